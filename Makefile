@@ -1,0 +1,93 @@
+# severn-ramp
+
+PYTHON ?= python3
+CONFIG := signoff/severn_ramp.toml
+VIN ?= 0.30
+LOGIC_SOURCES := logic/fine_encoder.sv logic/frame_sequencer.sv logic/stop_capture.sv logic/severn_ramp_logic.sv
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+TYPICAL_LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+
+LOGIC_BENCH_FLAGS := --binary --timing -Wno-fatal -Wno-lint
+
+.PHONY: all logic logic-bench logic-reset typ corners mc range check test signoff core model tester datasheet clean
+
+all: logic
+
+# Logic for co-simulation and its synthesised netlist
+logic: build/logic/severn_ramp_logic.so build/logic/severn_ramp_logic.netlist.v
+
+build/logic/severn_ramp_logic.so: logic/severn_ramp_cosim.sv $(LOGIC_SOURCES)
+	@echo "logic: verilating the co-simulation library"
+	rm -rf build/logic/cosim && mkdir -p build/logic/cosim
+	cd build/logic/cosim && ngspice -b vlnggen -- -Wno-fatal --top-module severn_ramp_cosim \
+		$(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1
+	test -s build/logic/cosim/.so || { tail -30 build/logic/cosim/vlnggen.log; exit 1; }
+	mv build/logic/cosim/.so $@
+
+build/logic/severn_ramp_logic.netlist.v: $(LOGIC_SOURCES)
+	@echo "logic: synthesising onto sg13g2_stdcell"
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p "read_slang $^ --top severn_ramp_logic; \
+		synth -flatten -top severn_ramp_logic; \
+		dfflibmap -liberty $(TYPICAL_LIBERTY); \
+		abc -liberty $(TYPICAL_LIBERTY); \
+		opt_clean -purge; \
+		stat -liberty $(TYPICAL_LIBERTY); \
+		write_verilog -noattr $@"
+
+# Logic testbenches
+build/logic/bench/Vsevern_ramp_logic_tb: logic/severn_ramp_logic_tb.sv $(LOGIC_SOURCES)
+	@echo "logic-bench: verilating the testbench"
+	rm -rf build/logic/bench
+	verilator $(LOGIC_BENCH_FLAGS) --top-module severn_ramp_logic_tb -Mdir build/logic/bench $^ \
+		> build/logic/bench.log 2>&1 || { tail -30 build/logic/bench.log; exit 1; }
+
+logic-bench: build/logic/bench/Vsevern_ramp_logic_tb
+	@echo "logic-bench: running against the reference model"
+	build/logic/bench/Vsevern_ramp_logic_tb
+
+logic-reset: logic/severn_ramp_logic_reset_tb.sv $(LOGIC_SOURCES)
+	@echo "logic-reset: Icarus from power-up"
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/reset_test $^
+	vvp -n build/logic/reset_test
+
+# Whole converter
+typ: logic
+	@echo "typ: converting $(VIN) V at tt, 1.2 V, 27 C"
+	VIN=$(VIN) signoff sim $(CONFIG) adc_typ --corner tt
+
+corners: logic
+	@echo "corners: converting $(VIN) V at tt, ss_cold, ss_hot and ff_hot"
+	$(PYTHON) bench/record_runs.py corners --vin $(VIN)
+
+mc: logic
+	@echo "mc: converting $(VIN) V at tt over 20 mismatch samples"
+	$(PYTHON) bench/record_runs.py mc --vin $(VIN)
+
+range: logic
+	@echo "range: converting 0 V, 0.099 V and 0.351 V at tt"
+	$(PYTHON) bench/record_runs.py range
+
+# Tests and sign-off
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	signoff run $(CONFIG)
+
+check: logic
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+# Parts not built yet
+core model tester datasheet:
+	@echo "$@: not built yet; see signoff/pending"
+	@exit 1
+
+clean:
+	rm -rf build

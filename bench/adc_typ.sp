@@ -1,0 +1,56 @@
+adc_typ: one conversion at typical after reset
+
+.include $ROOT/bench/converter_fixture.inc
+.param vin_level=0.30
+
+vsource vsource 0 {vin_level}
+vtest test 0 0
+vtin tin_src 0 0
+
+* Relax the tolerance of the run
+* reltol 1e-3 halves the run time of the whole converter, and the stop times
+* it measures stay well inside a fine step.
+.options reltol=1e-3
+
+.control
+set num_threads=1
+save v(vdda) v(ph0) v(stop) v(rst_l) v(valid) v(hit) v(bubble) i(vdda)
++ v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(coarse7) v(coarse6) v(coarse5) v(coarse4) v(coarse3) v(coarse2) v(coarse1) v(coarse0)
++ v(fine2) v(fine1) v(fine0)
+tran 0.2n 3.1u
+
+* Decode the logic outputs
+let supply = mean(v(vdda))
+let vh = supply/2
+let code = (512*v(code9)+256*v(code8)+128*v(code7)+64*v(code6)+32*v(code5)+16*v(code4)+8*v(code3)+4*v(code2)+2*v(code1)+v(code0))/supply
+let coarse = (128*v(coarse7)+64*v(coarse6)+32*v(coarse5)+16*v(coarse4)+8*v(coarse3)+4*v(coarse2)+2*v(coarse1)+v(coarse0))/supply
+let fine = (4*v(fine2)+2*v(fine1)+v(fine0))/supply
+let hitbit = v(hit)/supply
+let bubblebit = v(bubble)/supply
+
+* Write the event table
+meas tran clock_rise when v(ph0)=$&vh rise=1
+echo "clock $&clock_rise" > events.txt
+meas tran reset_fall when v(rst_l)=$&vh fall=1
+echo "ramp_start $&reset_fall" >> events.txt
+meas tran stop_rise when v(stop)=$&vh rise=1
+echo "stop $&stop_rise" >> events.txt
+meas tran valid_rise when v(valid)=$&vh rise=1
+let strobe = valid_rise + 2n
+meas tran code_out find code at=$&strobe
+meas tran coarse_out find coarse at=$&strobe
+meas tran fine_out find fine at=$&strobe
+meas tran hit_out find hitbit at=$&strobe
+meas tran bubble_out find bubblebit at=$&strobe
+echo "result $&valid_rise $&code_out $&coarse_out $&fine_out $&hit_out $&bubble_out" >> events.txt
+
+* Supply power over the first whole frame
+let frame_start = reset_fall - 10n
+let frame_end = frame_start + 2.5u
+meas tran supply_current avg i(vdda) from=$&frame_start to=$&frame_end
+let analog_uw = -supply_current*supply*1e6
+echo "analog_power_uw $&analog_uw" >> events.txt
+.endc
+
+.end

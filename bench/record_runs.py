@@ -1,0 +1,146 @@
+"""Recorded whole-converter runs behind make corners, mc and range"""
+
+import argparse
+import concurrent.futures
+import datetime
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = "signoff/severn_ramp.toml"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+RANGE_INPUTS = ((0.0, 0), (0.099, 0), (0.351, 1023))
+MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
+CELLS = ("sampler", "ramp", "comparator", "schmitt", "phase_sampler")
+FIGURES = ("code", "coarse", "fine", "stop_code", "code_error_lsb", "analog_power_uw", "logic_power_uw", "power_uw")
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def parse_figures(text):
+    """Figures that adc_typ printed as 'name = value'."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\w+) = (-?[0-9.eE+-]+)\s*$", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise RunError(f"adc_typ printed no {', '.join(missing)}")
+    return figures
+
+
+def signoff_run(label, corner, vin):
+    """One adc_typ run through signoff sim; returns its figures or its failure."""
+    out = os.path.join("build", "runs", label)
+    command = ["signoff", "sim", CONFIG, "adc_typ", "--corner", corner, "--out", out, "-j", "1"]
+    print(f"{label}: {' '.join(command)} with VIN={vin}", flush=True)
+    result = subprocess.run(command, cwd=ROOT, env=dict(os.environ, VIN=str(vin)), capture_output=True, text=True)
+    log = os.path.join(ROOT, out, "spec", "adc_typ", corner, "command.log")
+    try:
+        with open(log) as handle:
+            return parse_figures(handle.read())
+    except (OSError, RunError) as error:
+        return {"failure": f"{error}; signoff said: {result.stdout.strip().splitlines()[-1:]}"}
+
+
+def mismatch_header(folder, seed):
+    """Typical models with mismatch and a fixed seed, as a sample header."""
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "header.spice")
+    with open(path, "w") as handle:
+        handle.write(f"* tt mismatch sample {seed}\n")
+        for library, section in (("cornerMOSlv.lib", "mos_tt_mismatch"), ("cornerMOShv.lib", "mos_tt_mismatch"),
+                                 ("cornerRES.lib", "res_typ_mismatch"), ("cornerCAP.lib", "cap_typ_mismatch"),
+                                 ("cornerHBT.lib", "hbt_typ_mismatch"), ("cornerDIO.lib", "dio_tt")):
+            handle.write(f".lib {os.path.join(MODELS, library)} {section}\n")
+        handle.write(f".include {os.path.join(MODELS, 'sg13g2_bondpad.lib')}\n")
+        handle.write(f".option seed={seed} method=gear reltol=1e-4\n.temp 27\n.param vdd=1.2\n")
+    netlist = os.path.join(folder, "cells.spice")
+    with open(netlist, "w") as handle:
+        for cell in CELLS:
+            with open(os.path.join(ROOT, "circuit", f"{cell}.sp")) as source:
+                handle.write(source.read() + "\n")
+    return path, netlist
+
+
+def mismatch_run(seed, vin):
+    folder = os.path.join(ROOT, "build", "runs", f"mc_{seed}")
+    header, netlist = mismatch_header(folder, seed)
+    environment = dict(os.environ, SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=folder,
+                       SIGNOFF_CORNER="tt", SIGNOFF_SEED=str(seed), VIN=str(vin))
+    print(f"mc_{seed}: python3 bench/adc_typ.py with seed {seed}", flush=True)
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "adc_typ.py")], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    with open(os.path.join(folder, "command.log"), "w") as log:
+        log.write(result.stdout + result.stderr)
+    try:
+        if result.returncode != 0:
+            raise RunError(result.stderr.strip().splitlines()[-1] if result.stderr.strip() else "adc_typ failed")
+        return parse_figures(result.stdout)
+    except RunError as error:
+        return {"failure": str(error)}
+
+
+def table(rows, first_column):
+    lines = [f"| {first_column} | Code | Coarse | Fine | Code of stop time | Code error (LSB) | Power (uW) |",
+             "|---|---|---|---|---|---|---|"]
+    for label, figures in rows:
+        if "failure" in figures:
+            lines.append(f"| {label} | failed: {figures['failure']} | | | | | |")
+        else:
+            lines.append(f"| {label} | {figures['code']:.0f} | {figures['coarse']:.0f} | {figures['fine']:.0f} | "
+                         f"{figures['stop_code']:.0f} | {figures['code_error_lsb']:+.0f} | {figures['power_uw']:.1f} |")
+    return "\n".join(lines)
+
+
+def record(name, command, text):
+    path = os.path.join(ROOT, "doc", "runs", f"{name}.md")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(f"# {name.capitalize()} run\n\n")
+        handle.write(f"Made by `{command}` on {datetime.date.today().isoformat()}, "
+                     "with the transistor-level analog blocks and the co-simulated logic. "
+                     "This file is written by bench/record_runs.py.\n\n")
+        handle.write(text + "\n")
+    print(f"recorded in {os.path.relpath(path, ROOT)}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("what", choices=("corners", "mc", "range"))
+    parser.add_argument("--vin", type=float, default=0.30)
+    parser.add_argument("--jobs", type=int, default=4)
+    arguments = parser.parse_args()
+
+    with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
+        if arguments.what == "corners":
+            runs = {corner: pool.submit(signoff_run, f"corners_{corner}", corner, arguments.vin) for corner in CORNERS}
+            rows = [(corner, run.result()) for corner, run in runs.items()]
+            text = f"Input {arguments.vin} V, ideal code {round((arguments.vin - 0.1) * 4096)}.\n\n" + table(rows, "Corner")
+            record("corners", f"make corners VIN={arguments.vin}", text)
+        elif arguments.what == "mc":
+            runs = {seed: pool.submit(mismatch_run, seed, arguments.vin) for seed in range(1, 21)}
+            rows = [(f"seed {seed}", run.result()) for seed, run in runs.items()]
+            text = f"Input {arguments.vin} V at tt, 1.2 V, 27 C, with device mismatch.\n\n" + table(rows, "Sample")
+            record("mc", f"make mc VIN={arguments.vin}", text)
+        else:
+            runs = {vin: pool.submit(signoff_run, f"range_{vin}", "tt", vin) for vin, _ in RANGE_INPUTS}
+            rows = [(f"{vin} V (must read {want})", run.result()) for (vin, want), run in zip(RANGE_INPUTS, runs.values())]
+            misses = [label for (label, figures), (_, want) in zip(rows, RANGE_INPUTS)
+                      if "failure" in figures or round(figures["code"]) != want]
+            text = table(rows, "Input") + "\n\n" + (f"Missed: {', '.join(misses)}." if misses else "Every input read its code.")
+            record("range", "make range", text)
+            if misses:
+                sys.exit(1)
+
+    if any("failure" in figures for _, figures in rows):
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

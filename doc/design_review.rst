@@ -1,0 +1,173 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had
+no part in it and were given only the requirements and the plan. A second
+review of the plan later added four cases (S1 to S4). Every finding below was
+worked by hand, without simulation, and the plan was changed to fix it. No
+limit of the specification was eased.
+
+Where the covering test comes with a later part of the work, the table says
+so, and that part stands on the pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - With a 128-period window and the offset subtracted, the top codes
+       (1024 less the offset's fine part, up to 1022) can never appear, and a
+       stop at fine 6 or 7 of the last period is taken after the window.
+     - The raw count spans 129 periods, the enable runs to D + 130 and the
+       capture to D + 130.5, and the output saturates at 1023. D is at most
+       62, so tracking keeps 540 ns or more.
+     - Logic testbench over every slot of the last two periods at every
+       offset (later part, pending). The model's missing-code row (later
+       part, pending).
+   * - R2
+     - serious
+     - A stop in the period before the count starts reads -1, which wraps to
+       127 and gives full scale for inputs just above 0.1 V, for 0 V and for
+       the first frame after power-up.
+     - The count is signed. A stop before the count reaches 0, before the
+       enable or with the flag already high at the enable gives 0. Reset
+       lands in tracking, and valid waits for a whole frame.
+     - ``make range`` (0 V, 0.099 V and 0.351 V read 0, 0 and 1023). Logic
+       testbench over every slot before the start (later part, pending).
+   * - R3
+     - serious
+     - The NAND gates invert the phases, so the latches would store the
+       complement and the ROM and the edge rule would scramble codes by 4
+       LSB.
+     - Each latch stores the NAND output and drives q from its inverting
+       side, so q equals the phase at the stop edge, with equal loads.
+     - ``fine_code`` checks every decoded code against its stop time.
+       ``adc_corners`` checks every code against its stop time.
+   * - R4
+     - serious
+     - A six-transistor Schmitt trigger inverts, so stop would fall at the
+       trip and every frame would read 1023.
+     - The Schmitt block adds an inverter and is non-inverting overall. The
+       benches measure the converter's own edges.
+     - ``adc_typ`` and ``adc_corners``.
+   * - R5
+     - serious
+     - Every register on the free-running 100 MHz clock costs several uW, so
+       50 to 63 of them exceed the logic's power share several times over.
+     - Only the stop samplers and the frame timing run every cycle. The
+       other registers are clock-gated with the kit's gating cell. Logic
+       power comes from OpenSTA with the conversion's activity.
+     - The power row of ``adc_typ``. The first-cut logic has no clock gating
+       yet, so the row is unmet and pending (see the note on logic power).
+   * - R6
+     - serious
+     - Half a 0.75% trim step plus drift and delay change exceeds the 0.5%
+       gain-error limit.
+     - The trim step is 1/13 of the cap_cmim spread (0.77%), so the three
+       process corners sit on codes 3, 16 and 29. Drift is budgeted by term.
+     - ``gain_trim`` at three processes and nine supply and temperature
+       points.
+   * - R7
+     - serious
+     - The model would miss the ramp's start level and start delay and the
+       sampler pedestal, about 2 LSB in all, and fail its agreement row.
+     - The model takes all three from block simulations through the same
+       bridges and kit buffers.
+     - The model agreement row (later part, pending).
+   * - R8
+     - serious
+     - In test mode about half of the asynchronous tester edges fall outside
+       the window and pile into one bin, and a tsel change with tin high
+       makes a false stop.
+     - Each edge inside the window is a hit and re-arms. Others give valid
+       with hit low. tsel moves only while the ramp is in reset, and the
+       frame after a change is discarded.
+     - ``adc_corners`` test-mode frame (16 hits). Logic testbench test-mode
+       cases and ``make tester`` (later parts, pending).
+   * - R9
+     - serious
+     - No corner row would see a coarse and fine misalignment, because a
+       code span within 15% hides codes that are 8 LSB off.
+     - ``adc_corners`` compares every code with the code of its measured
+       stop time, within 1 LSB, at every corner.
+     - ``adc_corners``.
+   * - R10
+     - serious
+     - With a fixed bias current the comparator noise rises about 1.3 times
+       from 27 C to 125 C and reaches the 100 uV limit.
+     - The design target is 80 uV at 125 C (about 65 uV at 27 C).
+     - ``comp_noise`` at every corner.
+   * - R11
+     - minor
+     - Transitions judged against k x 1.25 ns from the tester edge include
+       the fixed stop-path delay and fail without any mismatch.
+     - The common offset is removed and printed apart.
+     - ``fine_code`` (see also S2).
+   * - R12
+     - minor
+     - The droop budget used the nominal hold capacitance.
+     - Hold capacitor 3.3 pF, leakage below 70 pA at ff_hot.
+     - ``gain_trim`` at ff_hot. The model's INL row (later part, pending).
+   * - R13
+     - minor
+     - A 2 Gohm ramp output resistance invites a gain-boosted cascode, which
+       is a feedback loop that the plan excludes.
+     - Target 400 Mohm with a plain cascode.
+     - The model's INL row through the ramp curvature term (later part,
+       pending).
+   * - R14
+     - minor
+     - The SNDR budget left out the ramp and reset noise.
+     - Ramp noise is budgeted at 50 uV with the mirror at gm/ID of 5 or
+       less, and the model carries both terms.
+     - The model's SNDR row, a stretch row (later part, pending).
+   * - R15
+     - minor
+     - A 0.7% trim step reaches only +10.5%, short of the range needed at
+       cap_cmim wcs.
+     - Covered by R6 (range -12.3% to +11.5%).
+     - ``gain_trim`` at ss_cold.
+   * - S1
+     - serious
+     - The logic would read q2 to choose the capture edge before q2 has
+       settled. A stop just before a falling edge with an old q of 1000
+       reads 5 LSB low.
+     - The stop flag is sampled on both edges and the slot of each first
+       sample is recorded. The logic reads q two rising edges after the
+       first sample saw the stop, more than a period after the stop, and
+       then selects the recorded sample.
+     - ``adc_corners`` test-mode frame. Logic testbench with q delayed by
+       its whole settling allowance (later part, pending).
+   * - S2
+     - serious
+     - A fitted line hides fine-transition errors. Rising-phase transitions
+       0.36 LSB early and falling-phase ones 0.36 LSB late pass at 0.29 LSB
+       with a free slope, while the true DNL is 0.72 LSB.
+     - ``fine_code`` compares the eight transitions with a grid of exactly
+       one eighth of the clock period and removes only their common offset.
+     - ``fine_code`` and its tests.
+   * - S3
+     - serious
+     - Output saturation gives the gain trim a false solution. A slow-ramp
+       part reads 1023 at 0.325 V and is trimmed 5% to 18% wrong.
+     - Gain is never computed from a reading of 0 or 1023. The gain code is
+       raised on 1023 and lowered on 0 until both readings are unsaturated.
+       ``gain_trim`` applies the same saturation.
+     - ``gain_trim`` and its tests. ``make tester`` (later part, pending)
+       must keep the same rule.
+   * - S4
+     - serious
+     - Rows specified on extracted layout (delay_spread, comp_noise,
+       fine_bubbles, fine_transition) could be met on schematics that lack
+       wiring capacitance.
+     - The schematics keep their estimated wire loads. Once a block is
+       drawn, signoff simulates its extracted netlist in every bench, and
+       until all of comparator, schmitt and phase_sampler are drawn these
+       four rows stay on the pending list.
+     - The layout part (later, pending).

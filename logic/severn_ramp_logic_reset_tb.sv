@@ -1,0 +1,54 @@
+// Reset test of the control logic
+
+`timescale 1ns / 1ps
+
+module severn_ramp_logic_reset_tb;
+
+    logic       clock = 1'b0;
+    logic       reset_n;
+    logic       stop = 1'b0;
+    logic [3:0] phases = 4'b0000;
+
+    wire       track, ramp_reset, enable, tester_select, valid, hit, bubble;
+    wire [9:0] code;
+    wire [7:0] coarse;
+    wire [2:0] fine;
+    wire [27:0] outputs = {track, ramp_reset, enable, tester_select, valid, hit, bubble, code, coarse, fine};
+
+    int unknown = 0;
+    int checks = 0;
+
+    severn_ramp_logic dut (
+        .clock(clock), .reset_n(reset_n), .test_mode(1'b0), .offset(9'd432),
+        .stop(stop), .phases(phases), .track(track), .ramp_reset(ramp_reset),
+        .enable(enable), .tester_select(tester_select), .code(code),
+        .coarse(coarse), .fine(fine), .valid(valid), .hit(hit), .bubble(bubble)
+    );
+
+    always #5 clock = ~clock;
+
+    // Count unknown output bits on every edge after reset
+    always @(clock) begin
+        if (reset_n && $time > 0) begin
+            checks++;
+            for (int bit_index = 0; bit_index < 28; bit_index++) begin
+                if ($isunknown(outputs[bit_index])) unknown++;
+            end
+        end
+    end
+
+    // Hold reset from power-up, release it, and run two frames
+    initial begin
+        reset_n = 1'b0;
+        #1;
+        for (int bit_index = 0; bit_index < 28; bit_index++) begin
+            if ($isunknown(outputs[bit_index])) unknown++;
+        end
+        #12 reset_n = 1'b1;
+        #6000;
+        $display("reset test: %0d output checks", checks);
+        $display("unknown_outputs = %0d", unknown);
+        $finish;
+    end
+
+endmodule

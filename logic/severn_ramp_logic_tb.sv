@@ -1,0 +1,201 @@
+// Self-checking testbench of the control logic
+
+`timescale 1ps / 1ps
+
+module severn_ramp_logic_tb;
+
+    localparam int  PERIOD = 10000;
+    localparam int  FINE = 1250;
+    localparam int  SETTLE = 2400;
+
+    logic       clock = 1'b0;
+    logic       reset_n = 1'b1;
+    logic       test_mode = 1'b0;
+    logic [8:0] offset = 9'd432;
+    logic       stop = 1'b0;
+    logic [3:0] phases = 4'b1000;
+
+    wire       track, ramp_reset, enable, tester_select, valid, hit, bubble;
+    wire [9:0] code;
+    wire [7:0] coarse;
+    wire [2:0] fine;
+
+    longint tester_start;
+    longint tester_spacing;
+    int     tester_count;
+    event   tester_go;
+
+    int failures = 0;
+    int conversions = 0;
+    int hits = 0;
+
+    severn_ramp_logic dut (
+        .clock(clock), .reset_n(reset_n), .test_mode(test_mode), .offset(offset),
+        .stop(stop), .phases(phases), .track(track), .ramp_reset(ramp_reset),
+        .enable(enable), .tester_select(tester_select), .code(code),
+        .coarse(coarse), .fine(fine), .valid(valid), .hit(hit), .bubble(bubble)
+    );
+
+    always #(PERIOD / 2) clock = ~clock;
+
+    // Reference model
+    // Fine k covers k to k + 1 fine steps after a rising ph0. A stop closer
+    // than 2 ps to a step edge may read either neighbour.
+    function automatic int expected_code(longint after_edge, int offset_code);
+        longint raw = after_edge >= 0 ? after_edge / FINE : -1;
+        int code_value = int'(raw) - offset_code;
+        if (code_value < 0) return 0;
+        if (code_value > 1023) return 1023;
+        return code_value;
+    endfunction
+
+    function automatic logic [3:0] phase_pattern(longint time_now, logic gates_open);
+        logic [3:0] pattern;
+        longint in_period = time_now % PERIOD;
+        for (int k = 0; k < 4; k++) begin
+            longint shifted = (in_period - k * FINE + PERIOD) % PERIOD;
+            pattern[k] = gates_open && shifted < PERIOD / 2;
+        end
+        return pattern;
+    endfunction
+
+    // Latch the phases at a stop, then let them settle late
+    task automatic fire_stop(longint at_time);
+        logic [3:0] pattern;
+        if (at_time < $time) $fatal(1, "stop time %0d lies in the past", at_time);
+        #(at_time - $time);
+        stop = 1'b1;
+        pattern = phase_pattern($time - PERIOD / 2, enable);
+        #(SETTLE) phases = pattern;
+    endtask
+
+    // Tester pin
+
+    always @(tester_go) begin
+        for (int k = 0; k < tester_count; k++) begin
+            fire_stop(tester_start + k * tester_spacing);
+            #(tester_spacing / 2) stop = 1'b0;
+        end
+    end
+
+    task automatic check(string what, int got, int want, int margin);
+        if (got < want - margin || got > want + margin) begin
+            failures++;
+            $display("FAIL %s: code %0d, expected %0d", what, got, want);
+        end
+    endtask
+
+    // One normal-mode frame with a stop at after_edge ps from the ramp edge
+    // The offset is a static trim, so it changes only just after the ramp
+    // edge, before any window of either offset opens. A stop later than two
+    // slots before track rises is not fired, and the frame must then read
+    // full scale.
+    task automatic normal_frame(longint after_edge, int offset_code);
+        longint frame_edge;
+        longint last_stop;
+        int want;
+        int margin;
+        @(negedge ramp_reset);
+        frame_edge = $time - (($time - PERIOD / 2) % PERIOD);
+        #1 offset = offset_code[8:0];
+        last_stop = longint'(offset_code / 8 + 131) * PERIOD;
+        if (after_edge < last_stop) begin
+            tester_start = frame_edge + after_edge;
+            tester_count = 1;
+            tester_spacing = 2 * (last_stop - after_edge) + 2 * PERIOD;
+            -> tester_go;
+        end
+        @(posedge valid);
+        want = after_edge < last_stop ? expected_code(after_edge, offset_code) : 1023;
+        margin = (after_edge % FINE) < 2 || (after_edge % FINE) > FINE - 2 ? 1 : 0;
+        conversions++;
+        check($sformatf("normal stop %0d ps offset %0d", after_edge, offset_code), code, want, margin);
+        stop = 1'b0;
+    endtask
+
+    // One test-mode frame of tester edges, spacing ps apart
+    task automatic tester_frame(int offset_code, longint first, int count, longint spacing);
+        longint frame_edge;
+        longint after_edge;
+        longint raw;
+        int delay = offset_code / 8;
+        @(negedge ramp_reset);
+        frame_edge = $time - (($time - PERIOD / 2) % PERIOD);
+        #1 offset = offset_code[8:0];
+        tester_start = frame_edge + first;
+        tester_count = count;
+        tester_spacing = spacing;
+        -> tester_go;
+        for (int k = 0; k < count; k++) begin
+            after_edge = first + k * spacing;
+            raw = after_edge / FINE - 8 * delay;
+            @(posedge valid);
+            conversions++;
+            check($sformatf("tester stop %0d ps offset %0d", after_edge, offset_code), code,
+                  expected_code(after_edge, offset_code),
+                  (after_edge % FINE) < 2 || (after_edge % FINE) > FINE - 2 ? 1 : 0);
+            if (hit != (raw >= 0 && raw < 8 * 129)) begin
+                failures++;
+                $display("FAIL tester stop %0d ps offset %0d: hit %0d", after_edge, offset_code, hit);
+            end
+            hits += hit;
+        end
+    endtask
+
+    initial begin
+        longint step;
+        int unused;
+        int offset_code;
+        int delay;
+        int first_slot;
+
+        // Reset into tracking
+        #1000 reset_n = 1'b0;
+        #2000 reset_n = 1'b1;
+
+        // Every fine slot of the first, second, last and first-outside periods
+        for (int period_index = 0; period_index < 4; period_index++) begin
+            offset_code = 432 + period_index * 17;
+            delay = offset_code / 8;
+            first_slot = period_index == 0 ? -1 : period_index == 1 ? 0 : period_index == 2 ? 128 : 129;
+            for (int slot_fine = 0; slot_fine < 8; slot_fine++) begin
+                step = longint'(delay + 1 + first_slot) * PERIOD - PERIOD + slot_fine * FINE + 600;
+                normal_frame(step, offset_code);
+            end
+        end
+
+        // Random stops over the whole range and beyond
+        unused = 7;
+        unused = $urandom(unused);
+        for (int trial = 0; trial < 40; trial++) begin
+            offset_code = $urandom % 504;
+            step = longint'($urandom % 2100000);
+            normal_frame(step, offset_code);
+        end
+
+        // No stop at all
+        normal_frame(3000000, 432);
+
+        // Stops exactly on phase edges
+        for (int edge_index = 0; edge_index < 16; edge_index++) begin
+            normal_frame(longint'(60) * PERIOD + edge_index * FINE, 432);
+        end
+
+        // Test mode, discarding the frame after the switch
+        test_mode = 1'b1;
+        @(posedge tester_select);
+        @(posedge ramp_reset);
+        for (int frame = 0; frame < 60; frame++) begin
+            offset_code = 400 + frame;
+            step = longint'(offset_code / 8 - 2) * PERIOD + (frame % 8) * 157 + 300;
+            tester_frame(offset_code, step, 20, 7 * PERIOD + FINE + 13);
+        end
+        test_mode = 1'b0;
+
+        $display("logic_bench: conversions %0d failures %0d tester hits %0d", conversions, failures, hits);
+        $display("failures = %0d", failures);
+        $display("conversions = %0d", conversions);
+        $finish;
+    end
+
+endmodule

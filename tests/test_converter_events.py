@@ -1,0 +1,86 @@
+"""Converter event table and code checks"""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
+
+import converter_events as events  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def write(tmp_path, text):
+    path = tmp_path / "events.txt"
+    path.write_text(text)
+    return str(path)
+
+
+def test_reads_the_two_frame_case():
+    table = events.read_events(os.path.join(CASES, "converter_events_two_frames.txt"))
+    assert table["clock"] == [pytest.approx(5.05e-9)]
+    assert len(table["stop"]) == 2
+    assert table["result"][1][1] == 819
+
+
+def test_ideal_code_has_the_right_scale():
+    # 0.30 V is 819.2 LSB above 0.1 V; twice or half the LSB would miss badly
+    assert events.ideal_code(0.30) == 819
+    assert events.ideal_code(0.20) == 409
+    assert events.ideal_code(0.099) == 0
+    assert events.ideal_code(0.351) == 1023
+
+
+def test_code_of_stop_counts_fine_steps_from_the_edge():
+    edge = 705.05e-9
+    # 1000.3 ns after the edge is raw 800, less the offset
+    assert events.code_of_stop(edge + 1000.3e-9, edge, 432) == 368
+    # a stop before the edge saturates at 0 and far after at 1023
+    assert events.code_of_stop(edge - 5e-9, edge, 432) == 0
+    assert events.code_of_stop(edge + 2000e-9, edge, 432) == 1023
+
+
+def test_counting_edge_is_the_clock_edge_before_the_ramp_start():
+    clock = 5.05e-9
+    assert events.counting_edge(clock, 705.35e-9) == pytest.approx(705.05e-9)
+    assert events.counting_edge(clock, 705.05e-9 + 9.9e-9) == pytest.approx(705.05e-9)
+
+
+def test_match_results_pairs_each_result_with_its_own_stop():
+    table = events.read_events(os.path.join(CASES, "converter_events_two_frames.txt"))
+    rows = events.match_results(table, 432)
+    assert [row["expected"] for row in rows] == [204, 819]
+    assert [row["code"] for row in rows] == [205, 819]
+
+
+def test_worst_error_keeps_the_sign_in_both_orders():
+    rows = [{"code": 10, "expected": 11}, {"code": 20, "expected": 18}]
+    assert events.worst_error(rows) == 2
+    assert events.worst_error(list(reversed(rows))) == 2
+    rows = [{"code": 10, "expected": 13}, {"code": 20, "expected": 19}]
+    assert events.worst_error(rows) == -3
+    assert events.worst_error(list(reversed(rows))) == -3
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(events.EventError):
+        events.read_events(str(tmp_path / "absent.txt"))
+
+
+def test_garbled_line_fails(tmp_path):
+    with pytest.raises(events.EventError):
+        events.read_events(write(tmp_path, "clock 5e-9\nramp_start 7e-7\nstop abc\nresult 1 2 3 4 5 6\n"))
+
+
+def test_repeated_time_from_a_failed_measure_fails(tmp_path):
+    text = ("clock 5e-9\nramp_start 7e-7\nstop 1.2e-6\nstop 1.2e-6\n"
+            "result 2.6e-6 10 1 2 1 0\nresult 2.7e-6 11 1 3 1 0\n")
+    with pytest.raises(events.EventError):
+        events.read_events(write(tmp_path, text))
+
+
+def test_table_without_results_fails(tmp_path):
+    with pytest.raises(events.EventError):
+        events.read_events(write(tmp_path, "clock 5e-9\nramp_start 7e-7\nstop 1.2e-6\n"))

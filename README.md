@@ -1,0 +1,63 @@
+# severn-ramp
+
+severn-ramp is a 10-bit single-slope housekeeping ADC for a power-management chip on IHP SG13G2. It converts divided-rail, current-sense and temperature voltages from 0.1 V to 0.35 V at 400 kS/s from the 1.2 V core rail (1.08 V to 1.32 V, -40 C to 125 C). A ramp starts after the input is held, a counter on the 100 MHz clock ph0 times it coarsely, and four clock phases 45 degrees apart, gated by NAND gates that open only while the ramp runs, resolve the last period to 3 bits. A tester pin can replace the comparator output, and the ramp current and the offset are trimmed.
+
+```
+ vin ──[sampler]── vhold ───────────┐
+          │ track                   ├─[comparator]── cmp ──[schmitt]── stop ────┐
+ iref ─[ramp]───── vramp ───────────┘       │ ibias        │ tin, tsel         │
+          │ ibias ──────────────────────────┘                                  ▼
+          │ trim[4:0], rst        ph0..ph3, en ──────────────────────▶ [phase_sampler] ── q[3:0]
+          │                                                                    │
+ ┌────────┴───────── logic (SystemVerilog, clocked by ph0) ◀─── stop, q[3:0] ──┘
+ │ sequencer, signed count, chosen-edge capture, ROM encoder, test mode, offset trim
+ └─▶ track, rst, en, tsel (through kit buffers)       code[9:0], coarse, fine, valid, hit, bubble ─▶
+```
+
+The five analog blocks are hand-written SPICE subcircuits in `circuit/`, and `circuit/severn_ramp.sp` joins them. The logic is SystemVerilog in `logic/` and runs inside every whole-converter transient through ngspice's d_cosim and Verilator.
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need the machine's tools on PATH (ngspice 45, Verilator, Yosys with read_slang, Icarus Verilog, OpenSTA) and the IHP SG13G2 PDK under `PDK_ROOT`. Install the Python packages with `python3 -m pip install -r requirements.txt`.
+
+To convert one input at typical, run:
+
+```
+make typ VIN=0.30
+```
+
+It builds the co-simulation library of the logic, runs the whole converter on transistors with the logic co-simulated, and prints the coarse count, the fine code, the output code and the power. A conversion takes about ten minutes of one core.
+
+To run the tests and the sign-off, run:
+
+```
+make check
+```
+
+| Target | What it does |
+|---|---|
+| `make typ VIN=0.30` | one conversion at tt, 1.2 V, 27 C |
+| `make corners VIN=0.30` | the same conversion at tt, ss_cold, ss_hot and ff_hot, recorded in `doc/runs/corners.md` |
+| `make mc VIN=0.30` | the same conversion over 20 mismatch samples at typical, recorded in `doc/runs/mc.md` |
+| `make range` | 0 V, 0.099 V and 0.351 V, which must read 0, 0 and 1023, recorded in `doc/runs/range.md` |
+| `make check` | the project's tests, then `signoff run` on every configuration in `signoff/` |
+| `make core`, `make model`, `make tester`, `make datasheet` | not built yet, and they say so |
+
+## Sign-off
+
+The project needs the command `signoff`, which is installed on the design machines and judges every row of the specification from the project's benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which CI prints. The locked limits in `signoff/severn_ramp.limits.toml` are copies and are never edited here.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `circuit/` | one subcircuit a file, and the analog top |
+| `logic/` | the SystemVerilog logic, its co-simulation wrapper and its activity testbench |
+| `bench/` | ngspice decks, the shared logic include, and the scripts of command benches |
+| `signoff/` | the configuration, the locked limits and the open items |
+| `doc/` | the design review, the design notes and recorded runs |
+| `tests/` | pytest for the project's own measurements, with their cases |
