@@ -1,0 +1,19 @@
+# Sampler hold leakage
+
+## Failure
+
+The first transmission gate had a 1 um PMOS. With vin equal to vhold at ff_hot, 110 pA to 140 pA flowed into vhold over the input range, against the 70 pA that keeps droop under 0.25 LSB in 2.2 us on the 2.97 pF of the hold capacitor at bcs.
+
+The run that showed it was an operating point with track low and vhold forced to 0.1 V, 0.225 V and 0.35 V against vin at 0 V, 0.1 V, 0.225 V and 0.35 V, at ff, 1.32 V and 125 C.
+
+## Cause
+
+Most of it was the gate-edge junction current of the PMOS drain into vhold, which scales with the device width. The PMOS gives little on-conductance in this input range (it is off at ss_cold below 0.35 V), so its width bought nothing.
+
+## Fix
+
+The PMOS is now 0.3 um. With vin equal to vhold the leakage at ff_hot is 39 pA at 0.1 V, 35 pA at 0.225 V and 30 pA at 0.35 V.
+
+## Open
+
+When vin moves away from vhold during the hold, the NMOS channel adds its subthreshold current. With vhold at 0.1 V and vin at 0.35 V the total is 156 pA (0.47 LSB of droop in 2.2 us), and with vin at 0 V it reaches 0.9 nA to 1.5 nA. The gain trim uses DC inputs and is not affected. A narrower NMOS would trade this for a longer settling time, because its on-resistance at ss_cold and 0.35 V is already 11.6 kOhm.
