@@ -1,0 +1,15 @@
+# fine_code sweep too slow for CI
+
+## Failure
+
+The first fine_code deck placed one stop every clock period plus one step (10.078 ns), so the 128 stops took a 1.31 us transient. A single run at tt was still in the transient after more than four minutes (`signoff sim signoff/severn_ramp.toml fine_code --corner tt --samples 2 -j 2`), against a CI budget of well under a minute for each of the 40 mismatch runs.
+
+## Cause
+
+The cost is set by the number of edges, not by the simulated time. With the configuration's `method=gear reltol=1e-4`, each phase edge and each stop edge takes 50 to 70 timesteps as it ripples through the kit buffer, the NAND gate and the latches. The 144 PSP transistors take about 1.2 ms for each Newton iteration, and almost all of that is device evaluation. A 100 ns slice cost about 19 s with only the phases running and about 19 s with only the stops running.
+
+## Fix
+
+The tester pin now rises every quarter period plus one step (2.578 ns). Four interleaved sets of 32 stops then cover one clock period at 1/16 fine LSB with 128 stops, in a 358 ns transient. The stop is high for about 1 ns, and q is read 2.3 ns after it, before the next stop. The window and tester select are tied to the supply, because they are static during the sweep, and each q is loaded by one sg13g2_inv_1.
+
+One run now takes about 1.5 to 2.5 minutes, depending on the corner and the machine load. That is still above the 30 s a run that the CI estimate assumes. Further cuts need a looser `reltol` for this deck or fewer stops, and neither has been made.
