@@ -1,0 +1,12 @@
+# Test cases
+
+Every file here was written for the project's own tests.
+
+| File | What it holds |
+|---|---|
+| `converter_events_two_frames.txt` | an event table of two conversions (codes 204 and 819), with times typed in from the frame timing |
+| `fine_code_ideal.txt` | the 128 stops of the fine_code sweep on an ideal grid, with the phase levels an ideal sampler latches |
+| `fine_code_short.txt`, `fine_code_cut.txt`, `fine_code_garbled.txt` | the ideal sweep with stops missing, cut off mid-line, or with an unreadable field |
+| `fine_code_inverted_q.txt` | a fine_code sweep simulated at ss_hot with the deliberate test bug `tests/faults/phase_sampler_q_side.patch` applied to a copy of the project |
+| `gain_trim_stop.txt`, `gain_trim_high_at_start.txt`, `gain_trim_nostop.txt`, `gain_trim_timestep.txt` | ngspice logs of the gain_trim frame deck: a normal stop, a comparator already high at the ramp start, no stop in the window, and a run stopped by 'timestep too small' |
+| `gain_trim_cut.txt`, `gain_trim_garbled.txt` | gain_trim logs cut short or with an unreadable figure |
