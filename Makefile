@@ -77,12 +77,16 @@ range: logic
 test:
 	$(PYTHON) -m pytest -q tests
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: logic
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: logic
+	@echo "check: signoff run on $(CONFIGS)"
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "check: the project's own tests"
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
 
 # Parts not built yet
 core model tester datasheet:

@@ -27,8 +27,8 @@ so, and that part stands on the pending list (``signoff/pending``).
      - The raw count spans 129 periods, the enable runs to D + 130 and the
        capture to D + 130.5, and the output saturates at 1023. D is at most
        62, so tracking keeps 540 ns or more.
-     - Logic testbench over every slot of the last two periods at every
-       offset (later part, pending). The model's missing-code row (later
+     - ``logic_bench`` over every fine slot of the first, last and first
+       outside periods at four offsets. The model's missing-code row (later
        part, pending).
    * - R2
      - serious
@@ -38,8 +38,9 @@ so, and that part stands on the pending list (``signoff/pending``).
      - The count is signed. A stop before the count reaches 0, before the
        enable or with the flag already high at the enable gives 0. Reset
        lands in tracking, and valid waits for a whole frame.
-     - ``make range`` (0 V, 0.099 V and 0.351 V read 0, 0 and 1023). Logic
-       testbench over every slot before the start (later part, pending).
+     - ``make range`` (0 V, 0.099 V and 0.351 V read 0, 0 and 1023).
+       ``logic_bench`` over stops before the window and the period before
+       the count starts, and ``logic_reset``.
    * - R3
      - serious
      - The NAND gates invert the phases, so the latches would store the
@@ -88,8 +89,9 @@ so, and that part stands on the pending list (``signoff/pending``).
      - Each edge inside the window is a hit and re-arms. Others give valid
        with hit low. tsel moves only while the ramp is in reset, and the
        frame after a change is discarded.
-     - ``adc_corners`` test-mode frame (16 hits). Logic testbench test-mode
-       cases and ``make tester`` (later parts, pending).
+     - ``adc_corners`` test-mode frame (16 hits). ``logic_bench`` test-mode
+       frames, with edges inside and outside the window. ``make tester``
+       (later part, pending).
    * - R9
      - serious
      - No corner row would see a coarse and fine misalignment, because a
@@ -139,18 +141,20 @@ so, and that part stands on the pending list (``signoff/pending``).
        settled. A stop just before a falling edge with an old q of 1000
        reads 5 LSB low.
      - The stop flag is sampled on both edges and the slot of each first
-       sample is recorded. The logic reads q two rising edges after the
-       first sample saw the stop, more than a period after the stop, and
+       sample is recorded. The logic reads q three rising edges after the
+       first sample saw the stop, at least two periods after the stop, and
        then selects the recorded sample.
-     - ``adc_corners`` test-mode frame. Logic testbench with q delayed by
-       its whole settling allowance (later part, pending).
+     - ``logic_bench``, which changes q 2.4 ns after each stop and keeps the
+       previous pattern until then. ``adc_corners`` test-mode frame.
    * - S2
      - serious
      - A fitted line hides fine-transition errors. Rising-phase transitions
        0.36 LSB early and falling-phase ones 0.36 LSB late pass at 0.29 LSB
        with a free slope, while the true DNL is 0.72 LSB.
      - ``fine_code`` compares the eight transitions with a grid of exactly
-       one eighth of the clock period and removes only their common offset.
+       one eighth of the clock period and removes only their common offset,
+       which may be at most one fine step so that a shifted decoder cannot
+       hide in it.
      - ``fine_code`` and its tests.
    * - S3
      - serious
