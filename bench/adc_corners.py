@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import converter_events as events  # noqa: E402
 
-OFFSET = 432
+OFFSET = events.DEFAULT_OFFSET
 NORMAL_RESULTS = 2
 TESTER_EDGES = 16
 

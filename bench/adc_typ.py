@@ -13,7 +13,7 @@ import logic_power  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "bench", "adc_typ.sp")
-OFFSET = 432
+OFFSET = events.DEFAULT_OFFSET
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 

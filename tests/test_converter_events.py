@@ -1,6 +1,7 @@
 """Converter event table and code checks"""
 
 import os
+import re
 import sys
 
 import pytest
@@ -84,3 +85,12 @@ def test_repeated_time_from_a_failed_measure_fails(tmp_path):
 def test_table_without_results_fails(tmp_path):
     with pytest.raises(events.EventError):
         events.read_events(write(tmp_path, "clock 5e-9\nramp_start 7e-7\nstop 1.2e-6\n"))
+
+
+def test_default_offset_is_the_same_everywhere():
+    import gain_trim
+    fixture = os.path.join(os.path.dirname(CASES), "..", "bench", "converter_fixture.inc")
+    with open(fixture) as handle:
+        match = re.search(r"^\.param ofs=(\d+)", handle.read(), re.MULTILINE)
+    assert match, "the fixture sets no offset code"
+    assert int(match.group(1)) == events.DEFAULT_OFFSET == gain_trim.DEFAULT_OFFSET
