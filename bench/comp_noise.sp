@@ -1,0 +1,78 @@
+Comparator input-referred noise at the trip point
+
+.param vhold=0.225
+.param vmid={vdd/2}
+.param slope=195.3e3
+
+* supply and bias
+vdd vdd 0 {vdd}
+ibn ibn 0 2u
+ibd ibd 0 2u
+
+* held input
+* An ideal source stands for the held input because the sampled kT/C noise is the sampler's own row.
+vhold hold 0 {vhold}
+
+* servo around the noise instance
+* The loop holds the output at vdd/2 through a 1 Gohm, 1 mF filter, whose corner lies far below 100 Hz,
+* so the comparator runs open loop across the band. The servo exists only in this testbench.
+vsig sig 0 dc 0 ac 1
+rservo cmpn servo 1g
+cservo servo 0 1m
+eservo rampn sig vol='vhold - (v(servo) - vmid)'
+
+xcmpn vdd 0 hold rampn ibn cmpn comparator
+xsmtn vdd 0 cmpn 0 0 stopn schmitt
+
+* delay instance on a nominal ramp
+* The ramp starts 80 mV below the held level, where the comparator is already settled low.
+vramp rampd 0 pwl(0 {vhold-0.08} 1u {vhold-0.08+1u*slope})
+xcmpd vdd 0 hold rampd ibd cmpd comparator
+xsmtd vdd 0 cmpd 0 0 stopd schmitt
+
+* phase sampler loads, gates closed
+xphn vdd 0 0 0 0 0 0 stopn qn0 qn1 qn2 qn3 phase_sampler
+xphd vdd 0 0 0 0 0 0 stopd qd0 qd1 qd2 qd3 phase_sampler
+
+.control
+set num_threads=1
+save v(stopd) v(rampd) v(cmpn) v(rampn) v(hold) v(vdd)
+
+* check the servo operating point
+op
+let vout = v(cmpn)
+let vtrip = v(rampn)
+let vheld = v(hold)
+let vmid = v(vdd) / 2
+echo "servo output $&vout V at ramp input $&vtrip V"
+set heldlevel = $&vheld
+set midlevel = $&vmid
+
+* measure the delay at the nominal slope
+tran 0.2n 0.6u
+meas tran tcross when v(rampd)=$heldlevel rise=1
+meas tran tstop when v(stopd)=$midlevel rise=1
+let td = tstop - tcross
+let td_ns = td * 1e9
+echo "comparator delay $&td_ns ns"
+set delayns = $&td_ns
+
+* integrate the input-referred density from 100 Hz to 1/(2 td)
+* This is an estimate from .noise: the comparator is clocked by the ramp, and ngspice has no periodic noise.
+if td > 5e-9 & td < 200e-9
+  let fstop = 1 / (2 * td)
+  delete all
+  noise v(cmpn) vsig dec 40 100 $&fstop
+  let vn_uv = inoise_total * 1e6
+  if vn_uv > 0 & vn_uv < 10000
+    echo "td_ns = $delayns"
+    echo "vn_in_uv = $&vn_uv"
+  else
+    echo "noise integral out of range: $&vn_uv uV"
+  end
+else
+  echo "delay out of range, no noise figure"
+end
+.endc
+
+.end
