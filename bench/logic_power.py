@@ -82,5 +82,7 @@ def logic_power_uw(stop_ns, offset, workdir):
 
 
 if __name__ == "__main__":
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    from converter_events import DEFAULT_OFFSET
     stop = float(sys.argv[1]) if len(sys.argv) > 1 else 1024.0
-    print(f"logic_power_uw = {logic_power_uw(stop, 432, os.path.join(ROOT, 'build', 'logic', 'power')):.2f}")
+    print(f"logic_power_uw = {logic_power_uw(stop, DEFAULT_OFFSET, os.path.join(ROOT, 'build', 'logic', 'power')):.2f}")

@@ -35,10 +35,11 @@ def ramp_model(gain, step=0.0077, delay=DELAY, calls=None):
 
 def test_stop_to_code_known_values():
     print("stop times to codes")
-    assert gain_trim.stop_to_code(640e-9) == 80
-    assert gain_trim.stop_to_code((432 + 5) * 1.25e-9 + 0.1e-9) == 5
-    assert gain_trim.stop_to_code((432 + 5) * 1.25e-9 - 0.1e-9) == 4
-    assert gain_trim.stop_to_code(1664e-9) == 899
+    assert gain_trim.stop_to_code(640e-9, offset=432) == 80
+    assert gain_trim.stop_to_code((432 + 5) * 1.25e-9 + 0.1e-9, offset=432) == 5
+    assert gain_trim.stop_to_code((432 + 5) * 1.25e-9 - 0.1e-9, offset=432) == 4
+    assert gain_trim.stop_to_code(1664e-9, offset=432) == 899
+    assert gain_trim.stop_to_code(1664e-9, offset=442) == 889
 
 
 def test_stop_to_code_saturates():
