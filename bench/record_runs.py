@@ -98,11 +98,12 @@ def table(rows, first_column):
     return "\n".join(lines)
 
 
-def record(name, command, text):
+def record(name, text):
     path = os.path.join(ROOT, "doc", "runs", f"{name}.md")
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as handle:
         handle.write(f"# {name.capitalize()} run\n\n")
+        command = " ".join(["python3", "bench/record_runs.py", *sys.argv[1:]])
         handle.write(f"Made by `{command}` on {datetime.date.today().isoformat()}, "
                      "with the transistor-level analog blocks and the co-simulated logic. "
                      "This file is written by bench/record_runs.py.\n\n")
@@ -122,19 +123,19 @@ def main():
             runs = {corner: pool.submit(signoff_run, f"corners_{corner}", corner, arguments.vin) for corner in CORNERS}
             rows = [(corner, run.result()) for corner, run in runs.items()]
             text = f"Input {arguments.vin} V, ideal code {round((arguments.vin - 0.1) * 4096)}.\n\n" + table(rows, "Corner")
-            record("corners", f"make corners VIN={arguments.vin}", text)
+            record("corners", text)
         elif arguments.what == "mc":
             runs = {seed: pool.submit(mismatch_run, seed, arguments.vin) for seed in range(1, 21)}
             rows = [(f"seed {seed}", run.result()) for seed, run in runs.items()]
             text = f"Input {arguments.vin} V at tt, 1.2 V, 27 C, with device mismatch.\n\n" + table(rows, "Sample")
-            record("mc", f"make mc VIN={arguments.vin}", text)
+            record("mc", text)
         else:
             runs = {vin: pool.submit(signoff_run, f"range_{vin}", "tt", vin) for vin, _ in RANGE_INPUTS}
             rows = [(f"{vin} V (must read {want})", run.result()) for (vin, want), run in zip(RANGE_INPUTS, runs.values())]
             misses = [label for (label, figures), (_, want) in zip(rows, RANGE_INPUTS)
                       if "failure" in figures or round(figures["code"]) != want]
             text = table(rows, "Input") + "\n\n" + (f"Missed: {', '.join(misses)}." if misses else "Every input read its code.")
-            record("range", "make range", text)
+            record("range", text)
             if misses:
                 sys.exit(1)
 
