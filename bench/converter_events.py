@@ -81,10 +81,13 @@ def match_results(events, offset):
         if not stops:
             raise EventError(f"result at {strobe:.4e} s has no stop before it")
         stop = stops[-1]
-        starts = [time for time in events["ramp_start"] if time < stop]
+        starts = [time for time in events["ramp_start"] if time < strobe]
         if not starts:
-            raise EventError(f"stop at {stop:.4e} s has no ramp start before it")
+            raise EventError(f"result at {strobe:.4e} s has no ramp start before it")
         edge = counting_edge(clock, starts[-1])
+
+        # A stop already high when the ramp starts must read 0
+        expected = code_of_stop(stop, edge, offset) if stop > starts[-1] else 0
         rows.append({
             "stop_s": stop,
             "code": round(code),
@@ -92,7 +95,7 @@ def match_results(events, offset):
             "fine": round(fine),
             "hit": round(hit),
             "bubble": round(bubble),
-            "expected": code_of_stop(stop, edge, offset),
+            "expected": expected,
         })
     return rows
 

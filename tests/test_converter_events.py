@@ -94,3 +94,18 @@ def test_default_offset_is_the_same_everywhere():
         match = re.search(r"^\.param ofs=(\d+)", handle.read(), re.MULTILINE)
     assert match, "the fixture sets no offset code"
     assert int(match.group(1)) == events.DEFAULT_OFFSET == gain_trim.DEFAULT_OFFSET
+
+
+def test_stop_before_the_ramp_start_expects_zero(tmp_path):
+    # 0 V trips the comparator during reset, so the stop precedes the ramp start
+    text = ("clock 5.1e-09\nramp_start 5.553e-07\nstop 2.926e-07\n"
+            "result 2.455e-06 0 200 7 0 0\n")
+    rows = events.match_results(events.read_events(write(tmp_path, text)), 442)
+    assert rows[0]["expected"] == 0
+    assert events.worst_error(rows) == 0
+
+
+def test_result_without_a_ramp_start_fails(tmp_path):
+    text = "clock 5.1e-09\nramp_start 3.0e-06\nstop 2.9e-07\nresult 2.4e-06 0 200 7 0 0\n"
+    with pytest.raises(events.EventError):
+        events.match_results(events.read_events(write(tmp_path, text)), 442)
