@@ -18,7 +18,25 @@ The five analog blocks are hand-written SPICE subcircuits in `circuit/`, and `ci
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `.ci/run` (that is, `make check` and `signoff run signoff/severn_ramp.toml`) on commit 948570b, run on 2026-12-20, on schematics with estimated wire loads. No block is drawn yet, so the rows that the specification states on extracted layout are shown on schematics here. The default trim is gain code 16 and offset code 442, which places code 0 at 0.1 V at tt (`VIN=0.10 signoff sim signoff/severn_ramp.toml adc_typ --corner tt`, the command behind `make typ`, read a stop 552.3 ns after the ramp edge).
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| convert_typ, code at 0.30 V less 819 | within 4 LSB | +3 LSB (code 822, coarse 103, fine 0) | tt | met |
+| convert_corners, each code against its stop time | within 1 LSB | CONVERT_CORNERS | four corners | CONVERT_STATUS |
+| power | 100 uW | 548 uW (analog 33.5 uW, logic 515 uW) | tt | not met, no clock gating yet |
+| delay_spread | 1.25 ns | 7.67 ns (5.68 ns to 7.67 ns) | ff_hot | not met, comparator kick on the hold node |
+| comp_noise, estimate from .noise | 100 uV | 91.8 uV | ff_hot | met |
+| sampler_ktc | 50 uV | 46.3 uV | ff_hot | met |
+| fine_bubbles, 20 mismatch samples | 0 | 0 | ss_cold, ss_hot | met |
+| fine_transition, 20 mismatch samples | 0.3 fine LSB | 0.057 fine LSB | ss_cold, sample 17 | met |
+| gain_error, trim found at 1.2 V and 27 C | 0.5% | +0.58% (one run of 27 stopped on 'timestep too small') | tt, 125 C | not met |
+| logic_bench | 0 failures | 0 failures in 1289 conversions | RTL | met |
+| logic_reset | 0 unknown outputs | 0 | RTL, Icarus | met |
+| dnl, inl, missing_codes, sndr, model_agreement | | not built yet | | open |
+| logic_route, logic_setup, logic_hold | | not built yet | | open |
+
+The logic has 63 registers, and in this first cut every one of them runs on the free-running 100 MHz clock. The open items and their reasons are in `signoff/pending`, and each design failure met so far has a note in `doc/notes/`.
 
 ## Using it
 
