@@ -48,7 +48,7 @@ To convert one input at typical, run:
 make typ VIN=0.30
 ```
 
-It builds the co-simulation library and the synthesised netlist of the logic, runs the whole converter on transistors with the logic co-simulated, and prints the coarse count, the fine code, the output code and the power. A conversion takes about ten minutes of one core.
+It builds the co-simulation library and the synthesised netlist of the logic, runs the whole converter on transistors with the logic co-simulated, and prints the coarse count, the fine code, the output code and the power. A conversion takes about fifteen minutes of one core.
 
 To run the tests and the sign-off, run:
 
