@@ -10,4 +10,4 @@ adc_corners simulates four frames (9.7 us) of the whole converter on transistors
 
 ## Fix
 
-The adc_corners bench has `minutes = 90` and adc_typ `minutes = 45`. A shorter corner run, for example with the normal and test-mode frames in two decks run side by side, is left for later.
+adc_typ has `minutes = 45` and finishes in about 15 minutes. adc_corners has `minutes = 70`, so that a whole CI run stays within its time. In the CI run of commit 948570b the four adc_corners runs had still not finished after 44 minutes of CPU each, so convert_corners has no figure yet and stands on the pending list. The corner run must become shorter, for example with the normal and test-mode frames in two decks run side by side, or fewer tester edges.
