@@ -23,7 +23,7 @@ Every figure below comes from `.ci/run` (that is, `make check` and `signoff run 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | convert_typ, code at 0.30 V less 819 | within 4 LSB | +3 LSB (code 822, coarse 103, fine 0) | tt | met |
-| convert_corners, each code against its stop time | within 1 LSB | no figure yet: the runs had not finished after 44 minutes | four corners | open |
+| convert_corners, each code against its stop time | within 1 LSB | +1 LSB (0 at tt, ss_hot and ff_hot), 16 of 16 tester edges hit | ss_cold | met |
 | power | 100 uW | 548 uW (analog 33.5 uW, logic 515 uW) | tt | not met, no clock gating yet |
 | delay_spread | 1.25 ns | 7.67 ns (5.68 ns to 7.67 ns) | ff_hot | not met, comparator kick on the hold node |
 | comp_noise, estimate from .noise | 100 uV | 91.8 uV | ff_hot | met |

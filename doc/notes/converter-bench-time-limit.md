@@ -10,4 +10,4 @@ adc_corners simulates four frames (9.7 us) of the whole converter on transistors
 
 ## Fix
 
-adc_typ has `minutes = 45` and finishes in about 15 minutes. adc_corners has `minutes = 70`, so that a whole CI run stays within its time. In the CI run of commit 948570b the four adc_corners runs had still not finished after 44 minutes of CPU each, so convert_corners has no figure yet and stands on the pending list. The corner run must become shorter, for example with the normal and test-mode frames in two decks run side by side, or fewer tester edges.
+adc_typ has `minutes = 45` and finishes in about 15 minutes. adc_corners has `minutes = 90`. In the CI run of commit 948570b its four runs took between about 45 and 60 minutes each (ss_cold the longest), and the whole CI run about 80 minutes, so the corner run must become shorter before more benches are added, for example with the normal and test-mode frames in two decks run side by side, or fewer tester edges.
