@@ -1,7 +1,5 @@
 Comparator and Schmitt delay against the held level
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 .param vlevel=0.1
 
 * supply and references

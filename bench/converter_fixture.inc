@@ -1,6 +1,4 @@
 * Whole-converter fixture
-
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuit/severn_ramp.sp
 .include $ROOT/bench/logic.inc
 

@@ -1,7 +1,5 @@
 Fine code sweep of the Schmitt trigger and the gated phase sampler
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 .param period=10n
 .param step=78.125p
 .param edge=50p

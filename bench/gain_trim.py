@@ -31,7 +31,6 @@ RAMP_START = 610e-9
 WINDOW = (FULL_CODE + DEFAULT_OFFSET + 1) * CODE_PERIOD + 10e-9
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SPICE_FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                            r"no such (vector|command)|unable to open", re.I | re.M)
 
@@ -163,7 +162,6 @@ def deck(header, netlist, code, level, override):
     return f"""gain trim frame, code {code}, input {level} V
 .include {header}
 {corner}.include {netlist}
-.include {STDCELLS}
 
 vdd vdd 0 {{vdd}}
 

@@ -1,7 +1,5 @@
 Sampled noise of the input sampler while tracking
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 vdd vdd 0 {vdd}
 
 * input through the source resistance
