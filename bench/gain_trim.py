@@ -30,7 +30,6 @@ TRACK_END = 600e-9
 RAMP_START = 610e-9
 WINDOW = (FULL_CODE + DEFAULT_OFFSET + 1) * CODE_PERIOD + 10e-9
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SPICE_FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                            r"no such (vector|command)|unable to open", re.I | re.M)
 
@@ -258,7 +257,9 @@ def main():
     vdd, temp = float(settings["vdd"]), float(settings["temp"])
 
     # copy the kit's start-up file for the device models
-    kit = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not os.environ.get("PDK_ROOT"):
+        raise TrimError("PDK_ROOT is not set")
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     shutil.copy(kit, folder / ".spiceinit")
     os.environ["PDK"] = "ihp-sg13g2"
 

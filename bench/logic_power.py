@@ -6,8 +6,6 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-STDCELL = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
-TYPICAL_LIBERTY = os.path.join(STDCELL, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
 NETLIST = os.path.join(ROOT, "build", "logic", "severn_ramp_logic.netlist.v")
 CLOCK_TREE_ALLOWANCE = 0.30
 
@@ -37,6 +35,13 @@ def parse_annotation(report):
     return int(annotated.group(1)), int(missing.group(1))
 
 
+def stdcell_folder():
+    """The kit's standard-cell folder under PDK_ROOT."""
+    if not os.environ.get("PDK_ROOT"):
+        raise PowerError("PDK_ROOT is not set")
+    return os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
+
+
 def run(command, workdir, log_name):
     print("logic power:", " ".join(command[:2]), "...", flush=True)
     result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
@@ -56,9 +61,10 @@ def logic_power_uw(stop_ns, offset, workdir):
     if not os.path.exists(NETLIST):
         raise PowerError(f"no synthesised netlist at {NETLIST}; run make logic")
     os.makedirs(workdir, exist_ok=True)
+    stdcell = stdcell_folder()
 
     # Replay the conversion on the netlist
-    models = [os.path.join(STDCELL, "verilog", name) for name in ("sg13g2_stdcell.v", "sg13g2_udp.v")]
+    models = [os.path.join(stdcell, "verilog", name) for name in ("sg13g2_stdcell.v", "sg13g2_udp.v")]
     run(["iverilog", "-g2012", "-gno-specify", "-o", "activity_sim",
          os.path.join(ROOT, "logic", "power_tb.sv"), NETLIST, *models], workdir, "iverilog.log")
     run(["vvp", "-n", "activity_sim", f"+stop_ns={stop_ns:.4f}", f"+offset={offset}"], workdir, "vvp.log")
@@ -66,7 +72,7 @@ def logic_power_uw(stop_ns, offset, workdir):
     # Read the activity into OpenSTA
     script = os.path.join(workdir, "logic_power.tcl")
     with open(script, "w") as handle:
-        handle.write(f"read_liberty {TYPICAL_LIBERTY}\n")
+        handle.write(f"read_liberty {os.path.join(stdcell, 'lib', 'sg13g2_stdcell_typ_1p20V_25C.lib')}\n")
         handle.write(f"read_verilog {NETLIST}\n")
         handle.write("link_design severn_ramp_logic\n")
         handle.write("create_clock -name ph0 -period 10 [get_ports clock]\n")

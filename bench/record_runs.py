@@ -12,7 +12,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/severn_ramp.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 RANGE_INPUTS = ((0.0, 0), (0.099, 0), (0.351, 1023))
-MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
 CELLS = ("sampler", "ramp", "comparator", "schmitt", "phase_sampler")
 FIGURES = ("code", "coarse", "fine", "stop_code", "code_error_lsb", "analog_power_uw", "logic_power_uw", "power_uw")
 
@@ -50,6 +49,10 @@ def signoff_run(label, corner, vin):
 
 def mismatch_header(folder, seed):
     """Typical models with mismatch and a fixed seed, as a sample header."""
+    if not os.environ.get("PDK_ROOT"):
+        raise RunError("PDK_ROOT is not set")
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+    models = os.path.join(kit, "libs.tech", "ngspice", "models")
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "header.spice")
     with open(path, "w") as handle:
@@ -57,9 +60,12 @@ def mismatch_header(folder, seed):
         for library, section in (("cornerMOSlv.lib", "mos_tt_mismatch"), ("cornerMOShv.lib", "mos_tt_mismatch"),
                                  ("cornerRES.lib", "res_typ_mismatch"), ("cornerCAP.lib", "cap_typ_mismatch"),
                                  ("cornerHBT.lib", "hbt_typ_mismatch"), ("cornerDIO.lib", "dio_tt")):
-            handle.write(f".lib {os.path.join(MODELS, library)} {section}\n")
-        handle.write(f".include {os.path.join(MODELS, 'sg13g2_bondpad.lib')}\n")
+            handle.write(f".lib {os.path.join(models, library)} {section}\n")
+        handle.write(f".include {os.path.join(models, 'sg13g2_bondpad.lib')}\n")
         handle.write(f".option seed={seed} method=gear reltol=1e-4\n.temp 27\n.param vdd=1.2\n")
+
+        # The configuration's spice include, as signoff's header carries it
+        handle.write(f".include {os.path.join(kit, 'libs.ref', 'sg13g2_stdcell', 'spice', 'sg13g2_stdcell.spice')}\n")
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
         for cell in CELLS:
