@@ -9,11 +9,15 @@ vtin tin_src 0 0
 
 * Relax the tolerance of the run
 * reltol 1e-3 halves the run time of the whole converter, and the stop times
-* it measures stay well inside a fine step.
-.options reltol=1e-3
+* it measures stay well inside a fine step. ngspice lowers trtol to 1 when
+* XSPICE devices are present, so xtrtol restores the usual 7. Trap gives the
+* same codes and stop times as gear here in 20% less time. These options
+* follow the configuration's in the run's deck, so they take effect.
+.options reltol=1e-3 xtrtol=7 method=trap
 
 .control
 set num_threads=1
+
 save v(vdda) v(ph0) v(stop) v(rst_l) v(valid) v(hit) v(bubble) i(vdda)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(coarse7) v(coarse6) v(coarse5) v(coarse4) v(coarse3) v(coarse2) v(coarse1) v(coarse0)

@@ -1,4 +1,5 @@
 * Whole-converter fixture
+
 .include $ROOT/circuit/severn_ramp.sp
 .include $ROOT/bench/logic.inc
 
@@ -7,8 +8,8 @@
 .param period=10n fine_lsb=1.25n
 
 * Supplies
-* The IP and its control buffers run from vdda. The clock and tester
-* drivers of the bench run from vddb, so they stay out of the power figure.
+* The IP and its control buffers run from vdda. The tester pin driver of the
+* bench runs from vddb, so it stays out of the power figure.
 vdda vdda 0 {vdd}
 vddb vddb 0 {vdd}
 
@@ -18,15 +19,17 @@ iref iref 0 2u
 * Input through the source impedance
 rsource vsource vin 10k
 
-* Clock phases through kit buffers
-vph0 ph0_src 0 pulse(0 {vdd} {5n} 50p 50p {period/2-50p} {period})
-vph1 ph1_src 0 pulse(0 {vdd} {5n+fine_lsb} 50p 50p {period/2-50p} {period})
-vph2 ph2_src 0 pulse(0 {vdd} {5n+2*fine_lsb} 50p 50p {period/2-50p} {period})
-vph3 ph3_src 0 pulse(0 {vdd} {5n+3*fine_lsb} 50p 50p {period/2-50p} {period})
-xbph0 ph0 ph0_src vddb 0 sg13g2_buf_4
-xbph1 ph1 ph1_src vddb 0 sg13g2_buf_4
-xbph2 ph2 ph2_src vddb 0 sg13g2_buf_4
-xbph3 ph3 ph3_src vddb 0 sg13g2_buf_4
+* Clock phases from pulse sources
+* A 300 Ohm source stands for the clock driver. Kit buffers here doubled the
+* run time of the whole converter, and 100 ps edges take a further quarter off.
+vph0 ph0_src 0 pulse(0 {vdd} {5n} 100p 100p {period/2-100p} {period})
+vph1 ph1_src 0 pulse(0 {vdd} {5n+fine_lsb} 100p 100p {period/2-100p} {period})
+vph2 ph2_src 0 pulse(0 {vdd} {5n+2*fine_lsb} 100p 100p {period/2-100p} {period})
+vph3 ph3_src 0 pulse(0 {vdd} {5n+3*fine_lsb} 100p 100p {period/2-100p} {period})
+rph0 ph0_src ph0 300
+rph1 ph1_src ph1 300
+rph2 ph2_src ph2 300
+rph3 ph3_src ph3 300
 xcpph0 ph0 0 cparasitic c=20f
 xcpph1 ph1 0 cparasitic c=20f
 xcpph2 ph2 0 cparasitic c=20f

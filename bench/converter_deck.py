@@ -1,0 +1,81 @@
+"""Whole-converter decks for command benches"""
+
+import os
+import re
+import shutil
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+FAILURE = re.compile(r"\berror\b|failed", re.IGNORECASE)
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+def expand(path, seen=()):
+    """Deck text with every project include inlined and $ROOT resolved."""
+    if path in seen:
+        raise DeckError(f"{path} includes itself")
+    lines = []
+    with open(path) as handle:
+        for line in handle.read().splitlines():
+            line = line.replace("$ROOT", ROOT)
+            match = INCLUDE.match(line)
+            if match and match.group(1).startswith(ROOT):
+                lines.append(f"* from {os.path.relpath(match.group(1), ROOT)}")
+                lines.extend(expand(match.group(1), seen + (path,)).splitlines())
+            else:
+                lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def write_deck(source, folder, header, netlist, parameters=None):
+    """Assemble a run's deck in its folder: title, corner header, cells, then the bench.
+
+    parameters replaces the value of each named .param line, which must occur once.
+    """
+    body = expand(source)
+    title, rest = body.split("\n", 1)
+    for name, value in (parameters or {}).items():
+        rest, count = re.subn(rf"^\.param {name}=.*$", f".param {name}={value}", rest, flags=re.MULTILINE)
+        if count != 1:
+            raise DeckError(f"{os.path.basename(source)} has no single {name} parameter")
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, os.path.basename(source))
+    with open(deck, "w") as handle:
+        handle.write(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
+    return deck
+
+
+def start(deck, label):
+    """Start ngspice on the deck in its own folder with the kit's start-up file."""
+    if not os.environ.get("PDK_ROOT"):
+        raise DeckError("PDK_ROOT is not set")
+    folder = os.path.dirname(deck)
+    shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"),
+                os.path.join(folder, ".spiceinit"))
+    environment = dict(os.environ, PDK="ihp-sg13g2", TMPDIR="/tmp")
+    print(f"{label}: simulating {os.path.basename(deck)} in {folder}", flush=True)
+    log = open(os.path.join(folder, "ngspice.log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, env=environment,
+                               stdout=log, stderr=subprocess.STDOUT, text=True)
+    return process, log
+
+
+def finish(process, log, label):
+    """Wait for a run started by start; fail on any error in its log."""
+    returncode = process.wait()
+    log.close()
+    with open(log.name) as handle:
+        text = handle.read()
+    failed = [line for line in text.splitlines() if FAILURE.search(line)]
+    if returncode != 0 or failed:
+        raise DeckError(f"{label}: ngspice failed:\n" + "\n".join(failed[:20] or [text[-2000:]]))
+    print(f"{label}: ngspice finished", flush=True)
+
+
+def simulate(deck, label):
+    """Run ngspice on the deck in its folder; fail on any error."""
+    finish(*start(deck, label), label)
