@@ -1,0 +1,62 @@
+Hold leakage and on-resistance of the input sampler
+
+vdd vdd 0 {vdd}
+
+* sampler with its input and hold node forced
+vtrack track 0 0
+vin vin 0 0.1
+vforce vhold 0 0.1
+xdut vdd 0 vin vhold track sampler
+
+.control
+set num_threads=1
+
+* Keep the results in the constant plot, which every operating point sees
+let worst = 0
+let highest = 0
+
+* Hold at three levels of the range with the input at the held level
+* The current that the source takes from vhold is the leakage into it.
+foreach level 0.1 0.225 0.35
+  alter vin dc=$level
+  alter vforce dc=$level
+  op
+  let leakage = i(vforce)*1e12
+  echo "leakage into vhold at $level V: $&leakage pA"
+  if abs(leakage) > worst
+    let worst = abs(leakage)
+  end
+end
+echo leakage_pa = $&worst
+
+* Hold with the input at the other end of the range
+* The channel then adds its subthreshold current, printed but not judged.
+alter vforce dc=0.1
+alter vin dc=0.35
+op
+let leakage = i(vforce)*1e12
+echo "leakage into vhold at 0.1 V with the input at 0.35 V: $&leakage pA"
+alter vforce dc=0.35
+alter vin dc=0.1
+op
+let leakage = i(vforce)*1e12
+echo "leakage into vhold at 0.35 V with the input at 0.1 V: $&leakage pA"
+
+* Track with 1 mV across the switch at the same levels
+let supply = v(vdd)
+alter vtrack dc=$&supply
+foreach level 0.1 0.225 0.35
+  alter vin dc=$level
+  let above = $level + 0.001
+  alter vforce dc=$&above
+  op
+  let resistance = -0.001/i(vforce)
+  echo "on-resistance at $level V: $&resistance Ohm"
+  if resistance > highest
+    let highest = resistance
+  end
+end
+let highest = highest/1000
+echo on_resistance_kohm = $&highest
+.endc
+.end
