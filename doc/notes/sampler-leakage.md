@@ -16,4 +16,6 @@ The PMOS is now 0.3 um. With vin equal to vhold the leakage at ff_hot is 39 pA a
 
 ## Open
 
-When vin moves away from vhold during the hold, the NMOS channel adds its subthreshold current. With vhold at 0.1 V and vin at 0.35 V the total is 156 pA (0.47 LSB of droop in 2.2 us), and with vin at 0 V it reaches 0.9 nA to 1.5 nA. The gain trim uses DC inputs and is not affected. A narrower NMOS would trade this for a longer settling time, because its on-resistance at ss_cold and 0.35 V is already 11.6 kOhm.
+When vin moves away from vhold during the hold, the NMOS channel adds its subthreshold current. With the first 0.5 um NMOS, vhold at 0.1 V and vin at 0.35 V, the total was 156 pA (0.47 LSB of droop in 2.2 us), and with vin at 0 V it reached 0.9 nA to 1.5 nA.
+
+The NMOS was widened to 1 um so that the sampler settles in the shortest track (`sampler-settling.md`). The same case now gives 275 pA at ff_hot, which is 0.83 LSB of droop in 2.2 us, and vhold at 0.35 V with vin at 0.1 V gives -206 pA (`signoff sim signoff/severn_ramp.toml sampler_switch --corner ff_hot`). The gain trim uses DC inputs and is not affected. A switch whose channel leakage does not follow the input swing (for example a T-switch with its middle node driven during the hold) would remove this term.
