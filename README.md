@@ -28,6 +28,8 @@ Every figure below comes from `.ci/run` (that is, `make check` and `signoff run 
 | delay_spread | 1.25 ns | 7.67 ns (5.68 ns to 7.67 ns) | ff_hot | not met, comparator kick on the hold node |
 | comp_noise, estimate from .noise | 100 uV | 91.8 uV | ff_hot | met |
 | sampler_ktc | 50 uV | 46.3 uV | ff_hot | met |
+| sampler_settle (project row), held level after 540 ns of tracking against its settled value | 0.5 LSB | 0.036 LSB | ss_cold | met |
+| sampler_leakage (project row), hold leakage with vin at vhold | 70 pA | 39.0 pA | ff_hot | met |
 | fine_bubbles, 20 mismatch samples | 0 | 0 | ss_cold, ss_hot | met |
 | fine_transition, 20 mismatch samples | 0.3 fine LSB | 0.057 fine LSB | ss_cold, sample 17 | met |
 | gain_error, trim found at 1.2 V and 27 C | 0.5% | +0.58% (one run of 27 stopped on 'timestep too small') | tt, 125 C | not met |
@@ -35,6 +37,8 @@ Every figure below comes from `.ci/run` (that is, `make check` and `signoff run 
 | logic_reset | 0 unknown outputs | 0 | RTL, Icarus | met |
 | dnl, inl, missing_codes, sndr, model_agreement | | not built yet | | open |
 | logic_route, logic_setup, logic_hold | | not built yet | | open |
+
+The two project rows were added after that run, with the sampler's NMOS switch widened from 0.5 um to 1 um so that it settles in the shortest track (`doc/notes/sampler-settling.md`). Their figures, and sampler_ktc on the wider switch, come from `signoff sim signoff/severn_ramp.toml sampler_settle sampler_noise --corner tt,ss_cold,ss_hot,ff_hot -j 1` and `signoff sim signoff/severn_ramp.toml sampler_switch --corner tt,ss_cold,ss_hot,ff_hot -j 1`. On the wider switch, `signoff sim signoff/severn_ramp.toml adc_typ --corner tt` reads code 821 (coarse 102, fine 7, +2 LSB), and gain_trim at tt, 1.2 V and 27 C gives +0.363% with code 16 (`signoff sim signoff/severn_ramp.toml gain_trim --corner tt --at vdd=1.2 --at temp=27`). The other rows have not been run again on it.
 
 The logic has 63 registers, and in this first cut every one of them runs on the free-running 100 MHz clock. The open items and their reasons are in `signoff/pending`, and each design failure met so far has a note in `doc/notes/`.
 
@@ -48,7 +52,7 @@ To convert one input at typical, run:
 make typ VIN=0.30
 ```
 
-It builds the co-simulation library and the synthesised netlist of the logic, runs the whole converter on transistors with the logic co-simulated, and prints the coarse count, the fine code, the output code and the power. A conversion takes about fifteen minutes of one core.
+It builds the co-simulation library and the synthesised netlist of the logic, runs the whole converter on transistors with the logic co-simulated, and prints the coarse count, the fine code, the output code and the power. A conversion takes about three and a half minutes of one core.
 
 To run the tests and the sign-off, run:
 

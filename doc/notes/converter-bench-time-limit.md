@@ -10,4 +10,20 @@ adc_corners simulates four frames (9.7 us) of the whole converter on transistors
 
 ## Fix
 
-adc_typ has `minutes = 45` and finishes in about 15 minutes. adc_corners has `minutes = 90`. In the CI run of commit 948570b its four runs took between about 45 and 60 minutes each (ss_cold the longest), and the whole CI run about 80 minutes, so the corner run must become shorter before more benches are added, for example with the normal and test-mode frames in two decks run side by side, or fewer tester edges.
+adc_typ was given `minutes = 45` and adc_corners `minutes = 90` at first. In the CI run of commit 948570b the four adc_corners runs took between about 45 and 60 minutes each (ss_cold the longest), and the whole CI run about 80 minutes.
+
+Three changes have since made the whole-converter runs short enough for signoff's default of 30 minutes:
+
+- The bench drives the four clock phases from pulse sources with 100 ps edges through 300 Ohm, in place of kit buffers with 50 ps edges.
+- The decks set `xtrtol=7`, because ngspice lowers trtol to 1 whenever an XSPICE device is present, and `method=trap`. These `.options` follow the configuration's `method=gear reltol=1e-4` in the run's deck and take effect, which ngspice's `option` listing of the assembled deck confirms (trapezoidal, reltol 1e-3, trtol 7).
+- adc_corners runs a normal-mode deck (0.15 V and 0.30 V in frames 1 and 2, 5.0 us) and a test-mode deck (test mode requested from reset, frame 1 discarded by the logic, 16 tester edges in frame 2, 4.7 us) side by side, in place of one 9.7 us deck. The logic discards the frame after every change of test select, so the discarded frame cannot be dropped, only moved to a run of its own.
+
+| Run | Method | Code, coarse, fine | Stop time | Wall time |
+|---|---|---|---|---|
+| adc_typ at tt | gear | 822, 103, 0 | 1580.562 ns | 213 s |
+| adc_typ at tt | trap | 822, 103, 0 | 1580.523 ns | 200 s |
+| adc_typ at ss_cold | gear | 947, 118, 5 | 1736.872 ns | 234 s |
+| adc_typ at ss_cold | trap | 947, 118, 5 | 1736.982 ns | 201 s |
+| adc_corners at ss_cold | trap | 18 of 18 codes equal to those of their stop times, 16 tester hits | | 322 s |
+
+Each adc_typ row is `signoff sim signoff/severn_ramp.toml adc_typ --corner CORNER` on the first-cut sampler, with three to six ngspice processes on the machine, and the adc_corners row is `signoff sim signoff/severn_ramp.toml adc_corners --corner ss_cold` with five ngspice processes on the machine. Both adc_corners decks finished within 7 s of each other.
