@@ -38,7 +38,7 @@ Every figure below comes from `.ci/run` (that is, `make check` and `signoff run 
 | dnl, inl, missing_codes, sndr, model_agreement | | not built yet | | open |
 | logic_route, logic_setup, logic_hold | | not built yet | | open |
 
-The two project rows were added after that run, with the sampler's NMOS switch widened from 0.5 um to 1 um so that it settles in the shortest track (`doc/notes/sampler-settling.md`). Their figures, and sampler_ktc on the wider switch, come from `signoff sim signoff/severn_ramp.toml sampler_settle sampler_noise --corner tt,ss_cold,ss_hot,ff_hot -j 1` and `signoff sim signoff/severn_ramp.toml sampler_switch --corner tt,ss_cold,ss_hot,ff_hot -j 1`. On the wider switch, `signoff sim signoff/severn_ramp.toml adc_typ --corner tt` reads code 821 (coarse 102, fine 7, +2 LSB), and gain_trim at tt, 1.2 V and 27 C gives +0.363% with code 16 (`signoff sim signoff/severn_ramp.toml gain_trim --corner tt --at vdd=1.2 --at temp=27`). The other rows have not been run again on it.
+The two project rows were added after that run, with the sampler's NMOS switch widened from 0.5 um to 1 um so that it settles in the shortest track (`doc/notes/sampler-settling.md`). Their figures, and sampler_ktc on the wider switch, come from `signoff sim signoff/severn_ramp.toml sampler_settle sampler_noise --corner tt,ss_cold,ss_hot,ff_hot -j 1` and `signoff sim signoff/severn_ramp.toml sampler_switch --corner tt,ss_cold,ss_hot,ff_hot -j 1`. On the wider switch, `signoff sim signoff/severn_ramp.toml adc_typ --corner tt` reads code 821 (coarse 102, fine 7, +2 LSB), and gain_trim at tt, 1.2 V and 27 C gives +0.363% with code 16 (`signoff sim signoff/severn_ramp.toml gain_trim --corner tt --at vdd=1.2 --at temp=27`). `signoff sim signoff/severn_ramp.toml adc_corners --corner CORNER` reads every code equal to that of its stop time, with 16 of 16 tester hits, at all four corners. The other rows have not been run again on it.
 
 The logic has 63 registers, and in this first cut every one of them runs on the free-running 100 MHz clock. The open items and their reasons are in `signoff/pending`, and each design failure met so far has a note in `doc/notes/`.
 

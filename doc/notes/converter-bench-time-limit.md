@@ -27,3 +27,5 @@ Three changes have since made the whole-converter runs short enough for signoff'
 | adc_corners at ss_cold | trap | 18 of 18 codes equal to those of their stop times, 16 tester hits | | 322 s |
 
 Each adc_typ row is `signoff sim signoff/severn_ramp.toml adc_typ --corner CORNER` on the first-cut sampler, with three to six ngspice processes on the machine, and the adc_corners row is `signoff sim signoff/severn_ramp.toml adc_corners --corner ss_cold` with five ngspice processes on the machine. Both adc_corners decks finished within 7 s of each other.
+
+On the sampler with the 1 um switch (`sampler-settling.md`), the same command took 269 s at tt, 356 s at ss_cold, 313 s at ss_hot and 312 s at ff_hot, one corner at a time with four to six ngspice processes on the machine, and read every code equal to that of its stop time with 16 of 16 tester hits at each corner.
