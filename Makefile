@@ -13,7 +13,7 @@ export TMPDIR := /tmp
 
 LOGIC_BENCH_FLAGS := --binary --timing -Wno-fatal -Wno-lint
 
-.PHONY: all logic logic-bench logic-reset typ corners mc range check test signoff core model tester datasheet clean
+.PHONY: all logic logic-bench logic-reset typ corners mc range crossings check test signoff core model tester datasheet clean
 
 all: logic
 
@@ -72,6 +72,10 @@ mc: logic
 range: logic
 	@echo "range: converting 0 V, 0.099 V and 0.351 V at tt"
 	$(PYTHON) bench/record_runs.py range
+
+crossings:
+	@echo "crossings: the block benches at the crossings of supply, temperature, process and passives"
+	$(PYTHON) bench/crossing_runs.py
 
 # Tests and sign-off
 test:

@@ -41,8 +41,8 @@ meas tran heldl find v(hold) at=0.49u
 
 * crossing and stop times
 * The crossing is taken at the level held before the ramp starts, as the converter sees it.
-* The input pair moves the held level by a few mV while the ramp runs, and that shift is
-* part of the delay; it is also printed apart as hold_kick.
+* Any charge that the comparator draws from the hold node while the ramp runs moves the
+* held level, and that shift is part of the delay; it is also printed apart as hold_kick.
 meas tran crossl when v(vramp)=$&heldl rise=1
 meas tran stopl when v(stop)=$midlevel rise=1
 meas tran kickl find v(hold) at=stopl

@@ -8,6 +8,13 @@ vin vin 0 0.1
 vforce vhold 0 0.1
 xdut vdd 0 vin vhold track sampler
 
+* comparator on the hold node, biased from the ramp block in reset
+* The hold-side follower's gate leakage flows into the same node, so it counts here.
+iref iref 0 2u
+vrst rst 0 {vdd}
+xramp vdd 0 iref ibias 0 0 0 0 0 rst vramp ramp
+xcmp vdd 0 vhold vramp ibias cmpout comparator
+
 .control
 set num_threads=1
 

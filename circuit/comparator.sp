@@ -3,57 +3,107 @@
 .subckt comparator vdd vss hold ramp ibias out
 
 * bias diode, 2 uA from the ramp block
-* long channel for the 7:1 tail ratio, 0.5 uA a finger
-xmb ibias ibias vdd vdd sg13_lv_pmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* 0.5 uA a 2u x 12u finger, the unit of every pmos mirror below
+xmb ibias ibias vdd vdd sg13_lv_pmos w=8u l=12u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
-* tail, 14 uA
-* wide fingers keep it saturated with 0.29 V left at 0.35 V input, 1.08 V, -40 C
-xmt tail ibias vdd vdd sg13_lv_pmos w=112u l=4u ng=28 as=22.48p ad=21.28p ps=131.24u pd=122.64u
+* follower sources, 7 uA each
+* Narrow and long for a low gm, because their noise reaches the input through the follower.
+xmsh fh ibias vdd vdd sg13_lv_pmos w=28u l=12u ng=14 as=5.92p ad=5.32p ps=37.92u pd=33.32u
+xmsr fr ibias vdd vdd sg13_lv_pmos w=28u l=12u ng=14 as=5.92p ad=5.32p ps=37.92u pd=33.32u
 
-* replica half for the sink bias
-* The 1 uA replica sees the tail's own drain voltage through a copy of the input device on hold,
-* so the sinks follow the tail current as the input level moves. Without it the diode current
-* moved 14% between 0.1 V and 0.35 V at ss_cold and the delay with it.
-xmrt rtail ibias vdd vdd sg13_lv_pmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmri nbias hold rtail rtail sg13_lv_pmos w=6u l=0.5u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
-xmbn nbias nbias vss vss sg13_lv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* input followers, wells on their own sources
+* The hold-side device keeps its current and every terminal voltage while the ramp runs,
+* so it takes no charge from the hold capacitor. 80u x 0.5u has the gate area of 40u x 1u,
+* which holds sampler_noise, and sits deeper in weak inversion for more gm.
+xmfh vss hold fh fh sg13_lv_pmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+xmfr vss ramp fr fr sg13_lv_pmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 
-* input pair, weak inversion for gm/ID near 23
-* Short and only 20 um2 a side: the gate charge of the hold-side device comes off the
-* hold capacitor as it turns on, and that charge grows with L squared and with W.
-* Both wells sit on the replica source, which follows hold and equals the tail at balance.
-* With the wells on the tail, the tail dragged the 3.3 pF hold node along with the ramp
-* through the gate-well capacitance (9 mV at 0.1 V, 22 mV at 0.35 V).
-xm1 n1 hold tail rtail sg13_lv_pmos w=40u l=0.5u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
-xm2 n2 ramp tail rtail sg13_lv_pmos w=40u l=0.5u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
+* nmos bias, 1 uA
+xmnb nbias ibias vdd vdd sg13_lv_pmos w=4u l=12u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmnd nbias nbias vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* current sinks, 6 uA each
-* long and narrow to keep their noise low, saturated down to 0.2 V
-xms1 n1 nbias vss vss sg13_lv_nmos w=12u l=6u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-xms2 n2 nbias vss vss sg13_lv_nmos w=12u l=6u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+* second-stage tail, 7 uA, cascoded
+* The tail node follows the held level over 0.22 V. Every nA the tail gains there moves the
+* balance current of the load diodes by half as much, and the delay with it.
+xmt tailx nbias vss vss sg13_lv_nmos w=56u l=4u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u
+xmc tail cbias tailx vss sg13_lv_nmos w=28u l=2u ng=7 as=5.92p ad=5.92p ps=34.96u pd=34.96u
 
-* diode loads, 1 uA each at balance
-* L = 2u lifts n1 and n2 to 0.2 V at ff_hot, which keeps the sinks saturated there.
-* Diodes rather than a mirror: the side that takes the whole tail is clamped near 0.35 V
-* whatever the input level, so the recovery before each crossing does not depend on it.
-xmd1 n1 n1 vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmd2 n2 n2 vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* tail cascode bias, 1 uA
+xmcp cbias ibias vdd vdd sg13_lv_pmos w=4u l=12u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmcd cbias cbias vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* second stage, twice the diode current at the diode geometry
-* The sources sit on vss with no tail, so the two currents match at n1 = n2 for any common level.
-xm5a pgate n1 vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xm5b out n2 vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xm6a pgate pgate vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xm6b out pgate vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* second-stage pair on the follower outputs
+* The hold side takes the whole tail before the crossing, so the tail stays put while the ramp runs.
+xm1 fa fh tail vss sg13_lv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+xm2 fb fr tail vss sg13_lv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 
-* output integration cap, 28 fF
-* Lengthens the delay by about 10 ns, which narrows the noise bandwidth at ff_hot.
-xcout out vss cap_cmim w=4.3u l=4.3u
+* folding sources, 8 uA each
+* 1 uA above the nominal tail, so the cascode on the side that takes the whole tail stays on.
+* The tail mirror runs 7.6 uA at ff_hot; at 7.5 uA the hold-side drain fell to the tail node
+* there with a 0.35 V input and the ramp in reset. Long for a low gm: they are the largest
+* noise source after the followers.
+xmph fa ibias vdd vdd sg13_lv_pmos w=32u l=12u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+xmpr fb ibias vdd vdd sg13_lv_pmos w=32u l=12u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+
+* folding cascodes
+xmqa la pcas fa vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmqb lb pcas fb vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+
+* folding cascode bias, 0.5 uA
+xmqn pcas nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmqd pcas pcas vdd vdd sg13_lv_pmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* sink bias, 0.5 uA
+xmkp kbias ibias vdd vdd sg13_lv_pmos w=2u l=12u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmkd kbias kbias vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* sinks, 4 uA each
+* They leave 0.5 uA to each load diode at balance, which gives the stage its gain. The side
+* that takes the whole folded current is clamped by its diode whatever the input level.
+xmka la kbias vss vss sg13_lv_nmos w=8u l=8u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+xmkb lb kbias vss vss sg13_lv_nmos w=8u l=8u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+
+* load diodes, 0.25 uA a finger at balance
+* Same current density as the sinks, so la and lb sit near kbias at balance and the sinks stay
+* saturated at ff_hot. With sparser diodes the sinks ran near triode there, the stage gain fell
+* with the common level, and the delay spread reached 2.6 ns at ss_hot.
+xmda la la vss vss sg13_lv_nmos w=1u l=8u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+xmdb lb lb vss vss sg13_lv_nmos w=1u l=8u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+
+* output stage tail, 1 uA
+xmot otail ibias vdd vdd sg13_lv_pmos w=4u l=12u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* output pair on the load diodes
+xm5a na la otail otail sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xm5b nb lb otail otail sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* output mirrors
+* The pair drains are mirrored to both rails, so out swings rail to rail although la and lb
+* stay below 0.7 V.
+xm6a na na vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm6b nb nb vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm7a out na vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm7b pg nb vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm8a pg pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm8b out pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* output integration cap, 42 fF
+* Sets the delay between 82 ns and 95 ns over the corners, which narrows the noise band.
+xcout out vss cap_cmim w=5.3u l=5.3u
 
 * wire estimates
+xcpfh fh vss cparasitic c=5f
+xcpfr fr vss cparasitic c=5f
 xcptail tail vss cparasitic c=5f
-xcpn1 n1 vss cparasitic c=3f
-xcpn2 n2 vss cparasitic c=3f
+xcptailx tailx vss cparasitic c=3f
+xcpfa fa vss cparasitic c=4f
+xcpfb fb vss cparasitic c=4f
+xcpla la vss cparasitic c=4f
+xcplb lb vss cparasitic c=4f
+xcpotail otail vss cparasitic c=3f
+xcpna na vss cparasitic c=3f
+xcpnb nb vss cparasitic c=3f
+xcppg pg vss cparasitic c=3f
 xcpout out vss cparasitic c=3f
 
 .ends comparator

@@ -175,3 +175,77 @@ so, and that part stands on the pending list (``signoff/pending``).
        until all of comparator, schmitt and phase_sampler are drawn these
        four rows stay on the pending list.
      - The layout part (later, pending).
+
+Review of the revision after the first cut
+------------------------------------------
+
+The first cut missed delay_spread by about six times, because the hold-side
+input of the comparator drew charge from the hold capacitor that grew with
+the input level. The revised plan weighed three arrangements that remove
+that charge: a follower front end (A), bottom-plate sampling with a fixed
+crossing level (B) and a split tail (C). One reviewer who had no part in it
+read the requirements and the revised plan and worked cases by hand. The
+findings below are restated from that review, with what this design did
+about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - serious
+     - In arrangement B the switch from the comparator input to vref sits
+       near threshold at ss_cold and 1.08 V (20 kOhm at 0.45 V for a
+       1u x 0.13u NMOS), and a switch wide enough for the tracking time leaks
+       3 nA to 40 nA at ff_hot, which moves the gain by up to 0.55%.
+     - Arrangement B was not adopted, so no vx switch exists. The follower
+       front end (A) was chosen (see V8).
+     - Not applicable. The comparator trial records why B was not
+       simulated.
+   * - V2
+     - serious
+     - In arrangement B vref lies in series with the tracking loop and must
+       stay under about 2 kOhm, 15 uA to 20 uA that the power line did not
+       carry.
+     - B not adopted. The sampler's own tracking loop (source, switch and
+       hold capacitor) is held to the shortest track by a project row.
+     - ``sampler_settle`` at every corner.
+   * - V3
+     - serious
+     - A diode cannot hold vref between 0.40 V and 0.50 V at every corner.
+     - B not adopted, so there is no vref.
+     - Not applicable.
+   * - V4
+     - minor
+     - The gain budget left out the leakage of the off switches.
+     - The hold leakage with the input at the held level is a project row
+       (at most 70 pA at every corner). The follower's gate leakage into
+       hold is part of that figure.
+     - ``sampler_leakage``, and ``gain_trim`` at ff_hot.
+   * - V5
+     - minor
+     - A 30 uW logic line cannot be reached with the planned structure.
+     - The logic line is at most 35 uW, measured by OpenSTA on real activity.
+     - The power row, which stays pending until the logic is rebuilt.
+   * - V6
+     - minor
+     - The simulation-time table used 3 minutes a frame instead of the
+       measured 4.4 minutes.
+     - Clock phases from pulse sources through 300 Ohm, ``xtrtol=7``,
+       trapezoidal integration in the whole-converter decks, and the corner
+       run split into a normal-mode and a test-mode deck run side by side.
+     - CI's wall time, recorded with each landing.
+   * - V7
+     - minor
+     - In arrangement B the comparator rests at its trip point while the
+       top plate is reset.
+     - B not adopted. With the follower front end the ramp sits at vss in
+       reset and tracking, below every held level from 0.1 V, so the
+       comparator output stays low.
+     - ``logic_bench`` (stop already high at the window), ``make range``
+       (0 V reads 0).
