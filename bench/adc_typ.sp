@@ -10,10 +10,11 @@ vtin tin_src 0 0
 * Relax the tolerance of the run
 * reltol 1e-3 halves the run time of the whole converter, and the stop times
 * it measures stay well inside a fine step. ngspice lowers trtol to 1 when
-* XSPICE devices are present, so xtrtol restores the usual 7. Trap gives the
-* same codes and stop times as gear here in 20% less time. These options
-* follow the configuration's in the run's deck, so they take effect.
-.options reltol=1e-3 xtrtol=7 method=trap
+* XSPICE devices are present, so xtrtol restores the usual 7. These options
+* follow the configuration's in the run's deck, so they take effect. The
+* integration stays gear: trap was 20% faster with the same codes, but
+* stopped on 'timestep too small' in one mismatch sample at tt.
+.options reltol=1e-3 xtrtol=7
 
 .control
 set num_threads=1
@@ -38,8 +39,17 @@ meas tran clock_rise when v(ph0)=$&vh rise=1
 echo "clock $&clock_rise" > events.txt
 meas tran reset_fall when v(rst_l)=$&vh fall=1
 echo "ramp_start $&reset_fall" >> events.txt
-meas tran stop_rise when v(stop)=$&vh rise=1
-echo "stop $&stop_rise" >> events.txt
+* Write a stop at time 0 when the stop is never low
+* At 0 V the ramp's reset level already lies above the held input, so the
+* stop never rises, and the logic must read 0. A stop that is high only at
+* the operating point, before the logic starts tracking, still rises later.
+let stop_lowest = minimum(v(stop))
+if stop_lowest > vh
+  echo "stop 0" >> events.txt
+else
+  meas tran stop_rise when v(stop)=$&vh rise=1
+  echo "stop $&stop_rise" >> events.txt
+end
 meas tran valid_rise when v(valid)=$&vh rise=1
 let strobe = valid_rise + 2n
 meas tran code_out find code at=$&strobe

@@ -5,11 +5,6 @@ Fine code sweep of the Schmitt trigger and the gated phase sampler
 .param edge=50p
 .param start=20n
 
-* Integrate with trap
-* Trap reads the same bubbles, transitions and common offset here as the
-* configuration's gear, in less time.
-.options method=trap
-
 vdd vdd 0 {vdd}
 
 * four clock phases, 45 degrees apart, each through its own buffer

@@ -249,3 +249,81 @@ about each.
        comparator output stays low.
      - ``logic_bench`` (stop already high at the window), ``make range``
        (0 V reads 0).
+   * - V8
+     - outcome
+     - The revised plan asked for a trial of at least two of the three
+       arrangements at tt, ss_cold and ff_hot before one was carried
+       through every corner.
+     - A and C were designed and run at four corners. C left the noise 16%
+       to 46% over its limit and the spread over it at ff_hot. A with a
+       folded second stage met delay_spread (0.78 ns at worst) and
+       comp_noise (95.4 uV at worst) and was chosen. B was weighed from V1
+       to V3 and V7 and not simulated.
+     - ``comp_delay`` and ``comp_noise`` at every corner. The trial's
+       record is the design note on the comparator arrangement trial.
+
+Review of the chosen comparator
+-------------------------------
+
+The follower front end changed the architecture, so before it was carried
+through the corners one more reviewer, who had no part in it, read only the
+requirements and the changed part of the plan. The reviewer worked cases by
+hand, from the kit's model files and from operating points of single kit
+devices, and ran no simulation of the design. The second stage was still
+open in the plan that was reviewed. The folded stage that the design now
+carries was chosen after W1 and W4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - serious
+     - Eight devices reach the input with a weight near 1 (two followers,
+       their sources, the second pair, its loads). By a hand sum of
+       single-device noise the total is 114 uV at ss_hot with td = 70 ns,
+       over the 100 uV limit, and 80 uV would need twice the current.
+     - The second stage is folded into NMOS loads with a gain, so the loads
+       and the output stage reach the input with a small weight, and the
+       delay is set between 84 ns and 95 ns to narrow the noise band. The
+       design meets 100 uV at every corner (95.4 uV at ff_hot) but not the
+       80 uV design target at 125 C.
+     - ``comp_noise`` at every corner, with the break-down by device group
+       in the follower front-end note.
+   * - W2
+     - serious
+     - At 0.1 V input the cascoded tail keeps about 0.22 V, so its current,
+       and with it the delay, changes with the input level. The estimate is
+       0.7 ns to 0.9 ns of delay difference at ff_hot and 1.1 ns to 1.5 ns
+       at sf_hot, and a change of 0.3 ns to 0.6 ns from 27 C to 125 C.
+     - The tail is cascoded, and the folded stage's loads keep one current
+       density in the diodes and sinks so that the stage gain does not
+       follow the load level. The measured difference is 0.23 ns to 0.78 ns
+       at the four corners. The skewed corners are run as crossings.
+     - ``comp_delay`` at every corner, ``gain_trim`` at nine supply and
+       temperature points for each process, and the crossing runs at
+       sf_hot_low and fs_cold_low.
+   * - W3
+     - minor
+     - The follower's gate leakage into the hold node (37.5 pA at ff_hot,
+       0.1 V) is not in the droop budget.
+     - The hold leakage bench carries the comparator on the hold node. The
+       total is 66 pA at ff_hot against the 70 pA of the row.
+     - ``sampler_leakage``.
+   * - W4
+     - minor
+     - With diode loads on the second pair, the pair keeps 0.08 V to 0.13 V
+       at 0.35 V input at ss_cold, which fixes the load size and the noise.
+     - The folded stage leaves the pair 0.30 V to 0.33 V there.
+     - ``comp_delay`` at ss_cold, the crossing run at fs_cold_low.
+   * - W5
+     - minor
+     - The plan's corners miss the ones that bind the comparator: sf hot,
+       fs cold and ff at 125 C and 1.08 V.
+     - The crossing runs include ff_hot_low, sf_hot_low and fs_cold_low.
+     - ``make crossings``.

@@ -20,8 +20,8 @@ def result(strobe, code):
 
 
 def normal_table():
-    # 0.15 V and 0.30 V, stops 0.5 ns into fine steps 646 and 1261
-    stops = [EDGES[0] + 646.4 * 1.25e-9, EDGES[1] + 1261.4 * 1.25e-9]
+    # 0.15 V and 0.30 V, stops 0.5 ns into the fine steps of codes 204 and 819
+    stops = [EDGES[0] + (adc_corners.OFFSET + 204.4) * 1.25e-9, EDGES[1] + (adc_corners.OFFSET + 819.4) * 1.25e-9]
     return {"clock": [CLOCK], "ramp_start": list(RAMP_STARTS), "stop": stops,
             "result": [result(2447.2e-9, 204), result(4947.2e-9, 819)], "analog_power_uw": []}
 

@@ -99,7 +99,8 @@ def test_search_finds_best_code(gain, expected):
 def test_search_never_uses_a_saturated_reading():
     print("ramp 10% slow at a late offset: code 16 saturates on the high input")
     calls = []
-    code, spans = gain_trim.search(ramp_model(1.1, delay=120e-9, calls=calls), log=lambda line: None)
+    # A 140 ns delay keeps code 24 saturated too at the default offset, so the search takes two moves up.
+    code, spans = gain_trim.search(ramp_model(1.1, delay=140e-9, calls=calls), log=lambda line: None)
     assert calls[0] == 16
     assert 16 not in spans
     assert calls[:3] == [16, 24, 31]

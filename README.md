@@ -1,6 +1,6 @@
 # severn-ramp
 
-severn-ramp is a 10-bit single-slope housekeeping ADC for a power-management chip on IHP SG13G2. It converts divided-rail, current-sense and temperature voltages from 0.1 V to 0.35 V at 400 kS/s from the 1.2 V core rail (1.08 V to 1.32 V, -40 C to 125 C). A ramp starts after the input is held, a counter on the 100 MHz clock ph0 times it coarsely, and four clock phases 45 degrees apart, gated by NAND gates that open only while the ramp runs, resolve the last period to 3 bits. A tester pin can replace the comparator output, and the ramp current and the offset are trimmed.
+severn-ramp is a 10-bit single-slope housekeeping ADC for a power-management chip on IHP SG13G2. It converts divided-rail, current-sense and temperature voltages from 0.1 V to 0.35 V at 400 kS/s from the 1.2 V core rail (1.08 V to 1.32 V, -40 C to 125 C). A ramp starts after the input is held, a counter on the 100 MHz clock ph0 times it coarsely, and four clock phases 45 degrees apart, gated by NAND gates that open only while the ramp runs, resolve the last period to 3 bits. A tester pin can replace the comparator output, and the ramp current and the offset are trimmed. The comparator takes the held input and the ramp through two matched source followers, so it draws no charge from the hold capacitor that depends on the input level.
 
 ```
  vin ──[sampler]── vhold ───────────┐
@@ -66,7 +66,8 @@ make check
 | `make corners VIN=0.30` | the same conversion at tt, ss_cold, ss_hot and ff_hot, recorded in `doc/runs/corners.md` |
 | `make mc VIN=0.30` | the same conversion over 20 mismatch samples at typical, recorded in `doc/runs/mc.md` |
 | `make range` | 0 V, 0.099 V and 0.351 V, which must read 0, 0 and 1023, recorded in `doc/runs/range.md` |
-| `make check` | the project's tests, then `signoff run` on every configuration in `signoff/` |
+| `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives (`bench/crossings.toml`), recorded in `doc/runs/crossings.md` |
+| `make check` | `signoff run` on every configuration in `signoff/`, then the project's tests |
 | `make core`, `make model`, `make tester`, `make datasheet` | not built yet, and they say so |
 
 ## Sign-off
@@ -79,7 +80,7 @@ The project needs the command `signoff`, which is installed on the design machin
 |---|---|
 | `circuit/` | one subcircuit a file, and the analog top |
 | `logic/` | the SystemVerilog logic, its co-simulation wrapper and its activity testbench |
-| `bench/` | ngspice decks, the shared logic include, and the scripts of command benches |
+| `bench/` | ngspice decks, the shared logic include, the scripts of command benches, and the crossing configuration |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `doc/` | the design review, the design notes and recorded runs |
-| `tests/` | pytest for the project's own measurements, with their cases |
+| `tests/` | pytest for the project's own measurements, with their cases and the planted fault patches |

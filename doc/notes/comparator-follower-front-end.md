@@ -40,14 +40,14 @@ comp_noise is met at every corner (limit 100 uV), but the 80 uV design target is
 
 The first version of the folded stage had 7.5 uA folding sources and 3.5 uA sinks, and gave 93.3 uV at ss_hot and 93.7 uV at ff_hot with a spread of 0.23 ns to 0.72 ns, but its tail could exceed its folding source (see Hazards). The folding sources and sinks went to 8 uA and 4 uA, which costs 1 uA and about 2 uV.
 
-The supply current of the comparator alone was taken, for the first version, from operating points with an ideal 2 uA sink on ibias, hold at 0.1 V and 0.35 V, and the ramp at 0 V, 50 mV below hold and 50 mV above hold. The deck is not part of the project: it was run with ngspice on the corner headers of the comp_noise runs. The figures include the 2 uA of the bias diode, and the 8 uA folding sources add 1 uA to each. The converter's analog power at tt, from adc_typ, is in the README.
+The supply current of the comparator alone comes from operating points with an ideal 2 uA sink on ibias, hold at 0.1 V and 0.35 V, and the ramp at 0 V, 50 mV below hold and 50 mV above hold. The deck is not part of the project: it ran ngspice on the corner headers and cell netlists that signoff wrote for the comp_noise runs above. The figures include the 2 uA of the bias diode.
 
 | Corner | Ramp below hold (uA) | Ramp above hold (uA) |
 |---|---|---|
-| tt | 34.9 | 36.1 to 36.2 |
-| ss_cold | 34.7 to 34.8 | 35.8 to 35.9 |
-| ss_hot | 34.8 to 34.9 | 36.0 to 36.1 |
-| ff_hot | 35.1 to 35.2 | 36.4 |
+| tt | 35.9 | 37.1 |
+| ss_cold | 35.7 to 35.8 | 36.7 to 36.9 |
+| ss_hot | 35.8 to 35.9 | 37.0 to 37.1 |
+| ff_hot | 36.1 | 37.4 |
 
 Above the crossing the output pull-up mirror adds about 1.2 uA.
 

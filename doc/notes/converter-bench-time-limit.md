@@ -12,10 +12,10 @@ adc_corners simulates four frames (9.7 us) of the whole converter on transistors
 
 adc_typ was given `minutes = 45` and adc_corners `minutes = 90` at first. In the CI run of commit 948570b the four adc_corners runs took between about 45 and 60 minutes each (ss_cold the longest), and the whole CI run about 80 minutes.
 
-Three changes have since made the whole-converter runs short enough for signoff's default of 30 minutes:
+These changes have since made the whole-converter runs short enough for signoff's default of 30 minutes:
 
 - The bench drives the four clock phases from pulse sources with 100 ps edges through 300 Ohm, in place of kit buffers with 50 ps edges.
-- The decks set `xtrtol=7`, because ngspice lowers trtol to 1 whenever an XSPICE device is present, and `method=trap`. These `.options` follow the configuration's `method=gear reltol=1e-4` in the run's deck and take effect, which ngspice's `option` listing of the assembled deck confirms (trapezoidal, reltol 1e-3, trtol 7).
+- The decks set `xtrtol=7`, because ngspice lowers trtol to 1 whenever an XSPICE device is present. These `.options` follow the configuration's `method=gear reltol=1e-4` in the run's deck and take effect, which ngspice's `option` listing of the assembled deck confirms (reltol 1e-3, trtol 7).
 - adc_corners runs a normal-mode deck (0.15 V and 0.30 V in frames 1 and 2, 5.0 us) and a test-mode deck (test mode requested from reset, frame 1 discarded by the logic, 16 tester edges in frame 2, 4.7 us) side by side, in place of one 9.7 us deck. The logic discards the frame after every change of test select, so the discarded frame cannot be dropped, only moved to a run of its own.
 
 | Run | Method | Code, coarse, fine | Stop time | Wall time |
@@ -29,3 +29,7 @@ Three changes have since made the whole-converter runs short enough for signoff'
 Each adc_typ row is `signoff sim signoff/severn_ramp.toml adc_typ --corner CORNER` on the first-cut sampler, with three to six ngspice processes on the machine, and the adc_corners row is `signoff sim signoff/severn_ramp.toml adc_corners --corner ss_cold` with five ngspice processes on the machine. Both adc_corners decks finished within 7 s of each other.
 
 On the sampler with the 1 um switch (`sampler-settling.md`), the same command took 269 s at tt, 356 s at ss_cold, 313 s at ss_hot and 312 s at ff_hot, one corner at a time with four to six ngspice processes on the machine, and read every code equal to that of its stop time with 16 of 16 tester hits at each corner.
+
+## Trapezoidal integration dropped
+
+The decks first set `method=trap` as well, which took about 15% to 20% off with the same codes (table above). On the follower-front-end comparator, `python3 bench/record_runs.py mc --vin 0.30 --jobs 7` then lost mismatch sample 16: ngspice stopped with "Timestep too small" at 1.106 us, just before the enable opens the phase sampler's gates, and the deck wrote no result. The same sample with gear ran to the end and read code 823. The whole-converter decks and fine_code therefore keep the configuration's gear, and the corner and mismatch records were made with gear.

@@ -14,7 +14,7 @@ The tester pin now rises every quarter period plus one step (2.578 ns). Four int
 
 One run took about 1.5 to 2.5 minutes, depending on the corner and the machine load, which is still above the 30 s a run that the CI estimate assumes.
 
-The deck now sets `method=trap`, which takes about a fifth off. On four mismatch samples at ss_cold it read the same bubbles, and the same fine code at 510 of the 512 stops:
+Trapezoidal integration (`method=trap`) was tried, and takes about a fifth off. On four mismatch samples at ss_cold it read the same bubbles, and the same fine code at 510 of the 512 stops:
 
 | Sample | Gear: transition error, offset | Trap: transition error, offset | Stops decoded differently |
 |---|---|---|---|
@@ -24,3 +24,5 @@ The deck now sets `method=trap`, which takes about a fifth off. On four mismatch
 | 70002 | 0.0010 fine LSB, 49.8 ps | 0.0007 fine LSB, 51.7 ps | none |
 
 The two methods place the stops within 6 ps of each other. Where a stop lies that close to a transition, the two read it on opposite sides, so that transition moves by one sweep step (1/16 fine LSB), and the common offset with it by an eighth of a step. The figures therefore agree to the sweep's resolution, not digit for digit. Two runs at a time took 98 s with gear and 79 s with trap for samples 1 and 2, and 106 s and 83 s for samples 70001 and 70002 (`signoff sim signoff/severn_ramp.toml fine_code --corner ss_cold --samples 2 -j 2`, and the same with `--seed 7`). Further cuts need a looser `reltol` for this deck or fewer stops, and neither has been made.
+
+The deck stays on the configuration's gear all the same. With trap, the whole-converter deck stopped on 'timestep too small' in one of 20 mismatch samples at tt (see converter-bench-time-limit.md), and the 40 mismatch runs of fine_code in CI must not stop on a numerical fault that gear does not show.
