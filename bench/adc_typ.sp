@@ -9,12 +9,11 @@ vtin tin_src 0 0
 
 * Relax the tolerance of the run
 * reltol 1e-3 halves the run time of the whole converter, and the stop times
-* it measures stay well inside a fine step. ngspice lowers trtol to 1 when
-* XSPICE devices are present, so xtrtol restores the usual 7. These options
-* follow the configuration's in the run's deck, so they take effect. The
-* integration stays gear: trap was 20% faster with the same codes, but
-* stopped on 'timestep too small' in one mismatch sample at tt.
-.options reltol=1e-3 xtrtol=7
+* it measures stay well inside a fine step. It follows the configuration's
+* options in the run's deck, so it takes effect. xtrtol=7 and trap each cut
+* the run time further but stopped runs on 'timestep too small', so neither
+* is set.
+.options reltol=1e-3
 
 .control
 set num_threads=1

@@ -12,10 +12,9 @@ adc_corners simulates four frames (9.7 us) of the whole converter on transistors
 
 adc_typ was given `minutes = 45` and adc_corners `minutes = 90` at first. In the CI run of commit 948570b the four adc_corners runs took between about 45 and 60 minutes each (ss_cold the longest), and the whole CI run about 80 minutes.
 
-These changes have since made the whole-converter runs short enough for signoff's default of 30 minutes:
+Two changes have since made the whole-converter runs short enough for signoff's default of 30 minutes:
 
 - The bench drives the four clock phases from pulse sources with 100 ps edges through 300 Ohm, in place of kit buffers with 50 ps edges.
-- The decks set `xtrtol=7`, because ngspice lowers trtol to 1 whenever an XSPICE device is present. These `.options` follow the configuration's `method=gear reltol=1e-4` in the run's deck and take effect, which ngspice's `option` listing of the assembled deck confirms (reltol 1e-3, trtol 7).
 - adc_corners runs a normal-mode deck (0.15 V and 0.30 V in frames 1 and 2, 5.0 us) and a test-mode deck (test mode requested from reset, frame 1 discarded by the logic, 16 tester edges in frame 2, 4.7 us) side by side, in place of one 9.7 us deck. The logic discards the frame after every change of test select, so the discarded frame cannot be dropped, only moved to a run of its own.
 
 | Run | Method | Code, coarse, fine | Stop time | Wall time |
@@ -30,6 +29,13 @@ Each adc_typ row is `signoff sim signoff/severn_ramp.toml adc_typ --corner CORNE
 
 On the sampler with the 1 um switch (`sampler-settling.md`), the same command took 269 s at tt, 356 s at ss_cold, 313 s at ss_hot and 312 s at ff_hot, one corner at a time with four to six ngspice processes on the machine, and read every code equal to that of its stop time with 16 of 16 tester hits at each corner.
 
-## Trapezoidal integration dropped
+## Trapezoidal integration and xtrtol dropped
 
-The decks first set `method=trap` as well, which took about 15% to 20% off with the same codes (table above). On the follower-front-end comparator, `python3 bench/record_runs.py mc --vin 0.30 --jobs 7` then lost mismatch sample 16: ngspice stopped with "Timestep too small" at 1.106 us, just before the enable opens the phase sampler's gates, and the deck wrote no result. The same sample with gear ran to the end and read code 823. The whole-converter decks and fine_code therefore keep the configuration's gear, and the corner and mismatch records were made with gear.
+The decks first set `xtrtol=7` (ngspice lowers trtol to 1 whenever an XSPICE device is present) and `method=trap` as well, which took about 15% to 20% off with the same codes (table above). Their `.options` follow the configuration's `method=gear reltol=1e-4` in the run's deck and took effect, which ngspice's `option` listing of the assembled deck confirmed (trapezoidal, reltol 1e-3, trtol 7). On the follower-front-end comparator, `python3 bench/record_runs.py mc --vin 0.30 --jobs 7` then lost mismatch sample 16: ngspice stopped with "Timestep too small" at 1.106 us, just before the enable opens the phase sampler's gates, and the deck wrote no result. The same sample with gear ran to the end and read code 823. With gear and `xtrtol=7`, `python3 bench/record_runs.py range --jobs 3` then lost the 0.099 V input: ngspice stopped with "Timestep too small" at 3.3 ns, just after the logic's reset. Short transients of both failing decks showed that `xtrtol=7` is what breaks them:
+
+| Deck | gear, xtrtol=7 | trap, xtrtol=7 | gear | trap | gear, reltol 1e-4, xtrtol=7 |
+|---|---|---|---|---|---|
+| range, 0.099 V, to 60 ns | stopped at 3.3 ns | ran | ran | not run | ran |
+| mismatch sample 16, to 1.3 us | ran | stopped at 1.106 us | ran, 157 s | ran, 147 s | not run |
+
+The whole-converter decks therefore set only `reltol=1e-3` and keep the configuration's gear, and fine_code keeps gear too. The corner, mismatch and range records were made with these settings.
