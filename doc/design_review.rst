@@ -236,9 +236,10 @@ about each.
      - minor
      - The simulation-time table used 3 minutes a frame instead of the
        measured 4.4 minutes.
-     - Clock phases from pulse sources through 300 Ohm, ``xtrtol=7``,
-       trapezoidal integration in the whole-converter decks, and the corner
-       run split into a normal-mode and a test-mode deck run side by side.
+     - Clock phases from pulse sources with 100 ps edges through 300 Ohm,
+       and the corner run split into a normal-mode and a test-mode deck run
+       side by side. ``xtrtol=7`` and trapezoidal integration were tried and
+       dropped, because each stopped a run on a timestep.
      - CI's wall time, recorded with each landing.
    * - V7
      - minor
