@@ -18,29 +18,31 @@ The five analog blocks are hand-written SPICE subcircuits in `circuit/`, and `ci
 
 ## Results
 
-Every figure below comes from `.ci/run` (that is, `make check` and `signoff run signoff/severn_ramp.toml`) on commit 948570b, run on 2026-12-20, on schematics with estimated wire loads. No block is drawn yet, so the rows that the specification states on extracted layout are shown on schematics here. The default trim is gain code 16 and offset code 442, which places code 0 at 0.1 V at tt (`VIN=0.10 signoff sim signoff/severn_ramp.toml adc_typ --corner tt`, the command behind `make typ`, read a stop 552.3 ns after the ramp edge).
+Every figure below comes from `.ci/run` (that is, `make check` and `signoff run signoff/severn_ramp.toml`) on commit 5aeec6c, run on 2026-12-21 in a clean clone, on schematics with estimated wire loads. No block is drawn yet, so the rows that the specification states on extracted layout are shown on schematics here. The default trim is gain code 16 and offset code 455, which places code 0 at 0.1 V at tt (`VIN=0.10 signoff sim signoff/severn_ramp.toml adc_typ --corner tt`, the command behind `make typ`, read a stop 569.19 ns after the counting edge).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| convert_typ, code at 0.30 V less 819 | within 4 LSB | +3 LSB (code 822, coarse 103, fine 0) | tt | met |
-| convert_corners, each code against its stop time | within 1 LSB | +1 LSB (0 at tt, ss_hot and ff_hot), 16 of 16 tester edges hit | ss_cold | met |
-| power | 100 uW | 548 uW (analog 33.5 uW, logic 515 uW) | tt | not met, no clock gating yet |
-| delay_spread | 1.25 ns | 7.67 ns (5.68 ns to 7.67 ns) | ff_hot | not met, comparator kick on the hold node |
-| comp_noise, estimate from .noise | 100 uV | 91.8 uV | ff_hot | met |
-| sampler_ktc | 50 uV | 46.3 uV | ff_hot | met |
-| sampler_settle (project row), held level after 540 ns of tracking against its settled value | 0.5 LSB | 0.036 LSB | ss_cold | met |
-| sampler_leakage (project row), hold leakage with vin at vhold | 70 pA | 39.0 pA | ff_hot | met |
+| convert_typ, code at 0.30 V less 819 | within 4 LSB | 0 LSB (code 819) | tt | met |
+| convert_corners, each code against its stop time | within 1 LSB | 0 LSB at every corner, 16 of 16 tester edges hit | all four | met |
+| power | 100 uW | 566 uW (analog 56.9 uW, logic 509.6 uW) | tt | not met, no clock gating yet |
+| delay_spread | 1.25 ns | 0.78 ns (0.23 ns to 0.78 ns) | ff_hot | met |
+| comp_noise, estimate from .noise | 100 uV | 95.4 uV (60.4 uV to 95.4 uV) | ff_hot | met |
+| sampler_ktc | 50 uV | 48.2 uV | ff_hot | met |
+| sampler_settle (project row), held level after 540 ns of tracking against its settled value | 0.5 LSB | 0.035 LSB | ss_cold | met |
+| sampler_leakage (project row), leakage into the hold node, sampler and comparator | 70 pA | 66.2 pA | ff_hot | met |
 | fine_bubbles, 20 mismatch samples | 0 | 0 | ss_cold, ss_hot | met |
 | fine_transition, 20 mismatch samples | 0.3 fine LSB | 0.057 fine LSB | ss_cold, sample 17 | met |
-| gain_error, trim found at 1.2 V and 27 C | 0.5% | +0.58% (one run of 27 stopped on 'timestep too small') | tt, 125 C | not met |
+| gain_error, trim found at 1.2 V and 27 C | 0.5% | -0.333% (-0.333% to +0.328%, all 27 runs to the end) | tt, -40 C, 1.32 V | met |
 | logic_bench | 0 failures | 0 failures in 1289 conversions | RTL | met |
 | logic_reset | 0 unknown outputs | 0 | RTL, Icarus | met |
 | dnl, inl, missing_codes, sndr, model_agreement | | not built yet | | open |
 | logic_route, logic_setup, logic_hold | | not built yet | | open |
 
-The two project rows were added after that run, with the sampler's NMOS switch widened from 0.5 um to 1 um so that it settles in the shortest track (`doc/notes/sampler-settling.md`). Their figures, and sampler_ktc on the wider switch, come from `signoff sim signoff/severn_ramp.toml sampler_settle sampler_noise --corner tt,ss_cold,ss_hot,ff_hot -j 1` and `signoff sim signoff/severn_ramp.toml sampler_switch --corner tt,ss_cold,ss_hot,ff_hot -j 1`. On the wider switch, `signoff sim signoff/severn_ramp.toml adc_typ --corner tt` reads code 821 (coarse 102, fine 7, +2 LSB), and gain_trim at tt, 1.2 V and 27 C gives +0.363% with code 16 (`signoff sim signoff/severn_ramp.toml gain_trim --corner tt --at vdd=1.2 --at temp=27`). `signoff sim signoff/severn_ramp.toml adc_corners --corner CORNER` reads every code equal to that of its stop time, with 16 of 16 tester hits, at all four corners. The other rows have not been run again on it.
+The planted fault (the sampler switch drawn at half width, `tests/faults/sampler_narrow_switch.patch`) was caught by sampler_settle. The CI run took 20 min 14 s of wall time and 154 CPU-minutes on 8 cores. The longest runs were adc_corners (527 s to 570 s a corner, two decks side by side), adc_typ (357 s) and fine_code (79 s to 108 s for each of 40 samples).
 
-The logic has 63 registers, and in this first cut every one of them runs on the free-running 100 MHz clock. The open items and their reasons are in `signoff/pending`, and each design failure met so far has a note in `doc/notes/`.
+The comparator takes the held input and the ramp through source followers into a folded second stage (`doc/notes/comparator-arrangement-trial.md` gives the trial behind the choice). The design target of 80 uV for comp_noise at 125 C is not reached, although the limit is met. The analog blocks take 56.9 uW at tt, 2 uW over the 55 uW analog line of the plan, and the logic has 63 registers that all run on the free-running 100 MHz clock in this first cut. The open items and their reasons are in `signoff/pending`, and each design failure met so far has a note in `doc/notes/`.
+
+The recorded runs outside CI are in `doc/runs/`: `make corners` (0.30 V reads 819 at tt, and each corner's code equals the code of its stop time), `make mc` (20 mismatch samples at tt read 813 to 828, each equal to the code of its stop time), `make range` (0 V, 0.099 V and 0.351 V read 0, 0 and 1023) and `make crossings` (every row held at the seven crossings of process, supply, temperature and passives).
 
 ## Using it
 
@@ -52,7 +54,7 @@ To convert one input at typical, run:
 make typ VIN=0.30
 ```
 
-It builds the co-simulation library and the synthesised netlist of the logic, runs the whole converter on transistors with the logic co-simulated, and prints the coarse count, the fine code, the output code and the power. A conversion takes about three and a half minutes of one core.
+It builds the co-simulation library and the synthesised netlist of the logic, runs the whole converter on transistors with the logic co-simulated, and prints the coarse count, the fine code, the output code and the power. A conversion takes about five to six minutes of one core.
 
 To run the tests and the sign-off, run:
 
