@@ -7,7 +7,7 @@ import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
-FAILURE = re.compile(r"\berror\b|failed", re.IGNORECASE)
+FAILURE = re.compile(r"\berror\b|failed|timestep too small|aborted", re.IGNORECASE)
 
 
 class DeckError(RuntimeError):
@@ -64,13 +64,22 @@ def start(deck, label):
     return process, log
 
 
+def failures(text):
+    """Failure lines of an ngspice log, each cut to its last 200 characters.
+
+    ngspice writes its progress on the same line as a timestep failure, so the
+    tail of the line holds the cause.
+    """
+    return [line.strip()[-200:] for line in text.splitlines() if FAILURE.search(line)]
+
+
 def finish(process, log, label):
     """Wait for a run started by start; fail on any error in its log."""
     returncode = process.wait()
     log.close()
     with open(log.name) as handle:
         text = handle.read()
-    failed = [line for line in text.splitlines() if FAILURE.search(line)]
+    failed = failures(text)
     if returncode != 0 or failed:
         raise DeckError(f"{label}: ngspice failed:\n" + "\n".join(failed[:20] or [text[-2000:]]))
     print(f"{label}: ngspice finished", flush=True)
