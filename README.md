@@ -18,7 +18,7 @@ The five analog blocks are hand-written SPICE subcircuits in `circuit/`, and `ci
 
 ## Results
 
-Every figure below comes from `.ci/run` (that is, `make check` and `signoff run signoff/severn_ramp.toml`) on commit 5aeec6c, run on 2026-12-21 in a clean clone, on schematics with estimated wire loads. No block is drawn yet, so the rows that the specification states on extracted layout are shown on schematics here. The default trim is gain code 16 and offset code 455, which places code 0 at 0.1 V at tt (`VIN=0.10 signoff sim signoff/severn_ramp.toml adc_typ --corner tt`, the command behind `make typ`, read a stop 569.19 ns after the counting edge).
+Every figure below comes from `.ci/run` (that is, `make check` and `signoff run signoff/severn_ramp.toml`) on commit fd78ff5, run on 2026-12-21 in a clean clone, on schematics with estimated wire loads. No block is drawn yet, so the rows that the specification states on extracted layout are shown on schematics here. The default trim is gain code 16 and offset code 455, which places code 0 at 0.1 V at tt (`VIN=0.10 signoff sim signoff/severn_ramp.toml adc_typ --corner tt`, the command behind `make typ`, read a stop 569.19 ns after the counting edge).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ Every figure below comes from `.ci/run` (that is, `make check` and `signoff run 
 | dnl, inl, missing_codes, sndr, model_agreement | | not built yet | | open |
 | logic_route, logic_setup, logic_hold | | not built yet | | open |
 
-The planted fault (the sampler switch drawn at half width, `tests/faults/sampler_narrow_switch.patch`) was caught by sampler_settle. The CI run took 20 min 14 s of wall time and 154 CPU-minutes on 8 cores. The longest runs were adc_corners (527 s to 570 s a corner, two decks side by side), adc_typ (357 s) and fine_code (79 s to 108 s for each of 40 samples).
+The planted fault (the sampler switch drawn at half width, `tests/faults/sampler_narrow_switch.patch`) was caught by sampler_settle. The CI run took 17 min 40 s of wall time and 135 CPU-minutes on 8 cores (an earlier run on 5aeec6c, before the failure report of the converter decks was sharpened, gave the same figures in 20 min 14 s). The longest runs were adc_corners (527 s to 570 s a corner, two decks side by side), adc_typ (357 s) and fine_code (79 s to 108 s for each of 40 samples).
 
 The comparator takes the held input and the ramp through source followers into a folded second stage (`doc/notes/comparator-arrangement-trial.md` gives the trial behind the choice). The design target of 80 uV for comp_noise at 125 C is not reached, although the limit is met. The analog blocks take 56.9 uW at tt, 2 uW over the 55 uW analog line of the plan, and the logic has 63 registers that all run on the free-running 100 MHz clock in this first cut. The open items and their reasons are in `signoff/pending`, and each design failure met so far has a note in `doc/notes/`.
 
