@@ -38,7 +38,7 @@ Every figure below comes from `.ci/run` (that is, `make check` and `signoff run 
 | dnl, inl, missing_codes, sndr, model_agreement | | not built yet | | open |
 | logic_route, logic_setup, logic_hold | | not built yet | | open |
 
-The planted fault (the sampler switch drawn at half width, `tests/faults/sampler_narrow_switch.patch`) was caught by sampler_settle. The CI run took 17 min 40 s of wall time and 135 CPU-minutes on 8 cores (an earlier run on 5aeec6c, before the failure report of the converter decks was sharpened, gave the same figures in 20 min 14 s). The longest runs were adc_corners (527 s to 570 s a corner, two decks side by side), adc_typ (357 s) and fine_code (79 s to 108 s for each of 40 samples).
+The planted fault (the sampler switch drawn at half width, `tests/faults/sampler_narrow_switch.patch`) was caught by sampler_settle. The CI run took 17 min 40 s of wall time and 135 CPU-minutes on 8 cores (an earlier run on 5aeec6c, before the failure report of the converter decks was sharpened, gave the same figures in 20 min 14 s). The longest runs were adc_corners (486 s to 533 s a corner, two decks side by side), adc_typ (341 s) and fine_code (68 s to 89 s for each of 40 samples).
 
 The comparator takes the held input and the ramp through source followers into a folded second stage (`doc/notes/comparator-arrangement-trial.md` gives the trial behind the choice). The design target of 80 uV for comp_noise at 125 C is not reached, although the limit is met. The analog blocks take 56.9 uW at tt, 2 uW over the 55 uW analog line of the plan, and the logic has 63 registers that all run on the free-running 100 MHz clock in this first cut. The open items and their reasons are in `signoff/pending`, and each design failure met so far has a note in `doc/notes/`.
 
