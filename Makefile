@@ -13,9 +13,22 @@ export TMPDIR := /tmp
 
 LOGIC_BENCH_FLAGS := --binary --timing -Wno-fatal -Wno-lint
 
-.PHONY: all logic logic-bench logic-reset typ corners mc range crossings check test signoff core model tester datasheet clean
+.PHONY: all layout logic logic-bench logic-reset typ corners mc range crossings check test signoff core model tester datasheet clean
 
 all: logic
+
+# Core layout
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_CELLS := comparator schmitt phase_sampler
+CORE_GDS := $(patsubst %,build/gds/%.gds,$(CORE_CELLS))
+
+layout: $(CORE_GDS)
+
+build/gds/%.gds: layout/%.py layout/draw.py
+	@echo "layout: drawing $*"
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $<
+	test -s $@
 
 # Logic for co-simulation and its synthesised netlist
 logic: build/logic/severn_ramp_logic.so build/logic/severn_ramp_logic.netlist.v
