@@ -28,9 +28,4 @@ xmnf vdd trig nbot vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1
 xmop out trig vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 xmon out trig vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
-* wire estimates
-xcpsel sel vss cparasitic c=2f
-xcptrig trig vss cparasitic c=2f
-xcpout out vss cparasitic c=10f
-
 .ends schmitt
