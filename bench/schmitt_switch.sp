@@ -25,8 +25,8 @@ let vmid = v(vdd)[0] / 2
 set midlevel = $&vmid
 
 * take the ramp level where the output passes mid-supply
-* The snap pulls charge from in through the source resistance, so in itself dips at the
-* crossing; the ramp is the level that in held just before.
+* The snap pulls charge from in through the source resistance and in dips at the crossing.
+* The ramp gives the level that in held just before, because in draws no DC current.
 meas tran rising find v(ramp) when v(out1)=$midlevel rise=1
 meas tran falling find v(ramp) when v(out1)=$midlevel fall=1
 let rise_mv = rising * 1e3

@@ -54,14 +54,11 @@ def pad(metal, x, y, w, h):
     block.box(metal, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
 
 
-def strap(x, y1, y2, metal="Metal3"):
-    """Vertical strap on metal between two Metal1 points, with Metal2 pads of legal area."""
-    block.via(x, y1, "Metal1", metal)
-    block.via(x, y2, "Metal1", metal)
-    if metal == "Metal3":
-        pad("Metal2", x, y1, 0.4, 0.4)
-        pad("Metal2", x, y2, 0.4, 0.4)
-    block.vwire(metal, x, y1, y2)
+def strap(x, y1, y2):
+    """Vertical Metal2 strap between two Metal1 points."""
+    block.via(x, y1, "Metal1", "Metal2")
+    block.via(x, y2, "Metal1", "Metal2")
+    block.vwire("Metal2", x, y1, y2)
 
 
 def to_rail(dev, index, y):
@@ -71,6 +68,8 @@ def to_rail(dev, index, y):
 
 
 # place the devices
+# Each transmission-gate row and each series stack is one two-finger PCell with the shared
+# net in the middle strip. The fingers get separate gates and extract as two devices.
 print("schmitt: placing devices")
 sel_n = block.mos("nmos", 0.4, L, 1, SELECT, N_BOTTOM)
 sel_p = block.mos("pmos", 0.6, L, 1, SELECT, P_BOTTOM)
@@ -99,10 +98,13 @@ for x in (SELECT - 0.4, STACK - 0.18, DRIVER):
 block.box("NWell", left - 0.2, P_BOTTOM - 0.31, right + 0.2, TAP_N_Y + 1.24)
 
 # fill the buried layer between the taps
-# The kit generates nBuLay under an NWell over 3 um wide, and that band meets the nBuLay
-# of each ntap1 in notches under 1 um (NBL.a), so one rectangle covers both.
+# The kit generates nBuLay under an NWell over 3 um wide. That band meets the nBuLay of
+# each ntap1 in notches under 1 um (NBL.a), so one rectangle covers both.
 LAYER["nBuLay"] = (32, 0)
 block.box("nBuLay", SELECT - 0.64, P_BOTTOM + 0.69, DRIVER + 1.24, TAP_N_Y + 1.24)
+
+# merge the PMOS implants
+# The PCells' own pSD regions would sit under 0.31 um apart (pSD.b).
 block.box("pSD", SELECT - 0.18, P_BOTTOM - 0.3, DRIVER + 1.5, P_BOTTOM + 1.8)
 
 # tie the sources to the rails
@@ -114,18 +116,18 @@ for index in (0, 2):
     to_rail(drive_n, index, VSS_RAIL[1])
     to_rail(drive_p, index, VDD_RAIL[0])
 
-# tsel inverter: gate to the tsel poly bar, output up the channel
+# wire the tsel inverter
 print("schmitt: wiring the tsel inverter and transmission gates")
 finger(SELECT + FINGER1, n_poly[sel_n], p_poly)
 block.vwire("Metal1", SELECT + MIDDLE, sel_n.sd[1][3] - 0.08, sel_p.sd[1][1] + 0.08)
 
-# tsel runs in poly: inverter gate, comparator PMOS and tester NMOS
+# run tsel in poly to the comparator PMOS and tester NMOS
 bar(SELECT, GATES + FINGER2 + L / 2, GATE_MID)
 side_contact(SELECT)
 finger(GATES + FINGER2, n_poly[gate_n], GATE_MID)
 finger(GATES + FINGER1, GATE_MID, p_poly)
 
-# tselb drives the comparator NMOS and the tester PMOS through their own contacts
+# contact tselb on the comparator NMOS and tester PMOS
 finger(GATES + FINGER1, n_poly[gate_n], GATE_LOW)
 block.polycon(GATES + FINGER1, GATE_LOW)
 finger(GATES + FINGER2, GATE_HIGH, p_poly)
@@ -133,13 +135,13 @@ block.polycon(GATES + FINGER2, GATE_HIGH)
 block.hwire("Metal1", SELECT + MIDDLE, GATES + FINGER1, GATE_LOW)
 block.hwire("Metal1", SELECT + MIDDLE, GATES + FINGER2, GATE_HIGH)
 
-# in, sel and tin cross the channel on Metal2
+# cross the channel with in, sel and tin on Metal2
 n_via = N_BOTTOM + 0.5
 p_via = P_BOTTOM + 0.5
 for x in (LEFT, MIDDLE, RIGHT):
-    strap(GATES + x, n_via, p_via, "Metal2")
+    strap(GATES + x, n_via, p_via)
 
-# sel to the stack gates
+# take sel to the stack gates
 print("schmitt: wiring the trigger and driver")
 block.via(GATES + MIDDLE, GATE_MID, "Metal1", "Metal2")
 block.hwire("Metal1", GATES + MIDDLE, STACK + LEFT, GATE_MID)
@@ -148,7 +150,7 @@ for x in (FINGER1, FINGER2):
 bar(STACK, STACK + FINGER2 + L / 2, GATE_MID)
 side_contact(STACK)
 
-# trig up the channel and across to the feedback and driver gates
+# take trig to the feedback and driver gates
 block.vwire("Metal1", STACK + RIGHT, n_top[stack_n] - 0.08, P_BOTTOM + 0.08)
 finger(FEEDBACK + FINGER1, n_poly[feed_n], p_poly)
 block.polycon(FEEDBACK + FINGER1, GATE_MID)
@@ -158,7 +160,7 @@ bar(DRIVER, DRIVER + FINGER2 + L / 2, GATE_MID)
 side_contact(DRIVER)
 block.hwire("Metal1", STACK + RIGHT, DRIVER + LEFT, GATE_MID)
 
-# nbot and ptop to the feedback pair on Metal2
+# take nbot and ptop to the feedback pair
 nbot_y = N_BOTTOM + 0.8
 block.via(STACK + MIDDLE, nbot_y, "Metal1", "Metal2")
 block.hwire("Metal2", STACK + MIDDLE, FEEDBACK + MIDDLE, nbot_y)
@@ -170,7 +172,7 @@ block.via(STACK + MIDDLE, ptop_y, "Metal1", "Metal2")
 block.via(FEEDBACK + LEFT, ptop_y, "Metal1", "Metal2")
 block.hwire("Metal2", STACK + MIDDLE, FEEDBACK + LEFT, ptop_y)
 
-# feedback drains to the far rails on Metal3
+# tie the feedback drains to the far rails on Metal3
 # The Metal2 pads are moved away from the nbot and ptop wires to keep Metal2 spacing.
 rail_vdd = (VDD_RAIL[0] + VDD_RAIL[1]) / 2
 rail_vss = (VSS_RAIL[0] + VSS_RAIL[1]) / 2
@@ -189,10 +191,10 @@ block.via(x, rail_vss, "Metal1", "Metal3")
 pad("Metal2", x, rail_vss, 0.4, 0.4)
 block.vwire("Metal3", x, rail_vss, feed_high)
 
-# out up the channel
+# join the driver drains
 block.vwire("Metal1", DRIVER + MIDDLE, n_top[drive_n] - 0.08, P_BOTTOM + 0.08)
 
-# ports
+# label the ports
 print("schmitt: labelling ports")
 block.via(SELECT + LEFT, GATE_MID, "Metal1", "Metal2")
 block.pin("tsel", "Metal2", SELECT + LEFT - 0.2, GATE_MID - 0.2, SELECT + LEFT + 0.2, GATE_MID + 0.2)
