@@ -13,7 +13,7 @@ export TMPDIR := /tmp
 
 LOGIC_BENCH_FLAGS := --binary --timing -Wno-fatal -Wno-lint
 
-.PHONY: all layout logic logic-bench logic-reset typ corners mc range crossings check test signoff core model tester datasheet clean
+.PHONY: all layout pictures logic logic-bench logic-reset typ corners mc range crossings check test signoff core model tester datasheet clean
 
 all: logic
 
@@ -23,6 +23,19 @@ CORE_CELLS := comparator schmitt phase_sampler
 CORE_GDS := $(patsubst %,build/gds/%.gds,$(CORE_CELLS))
 
 layout: $(CORE_GDS)
+
+pictures: $(CORE_GDS)
+	@echo "pictures: layout pictures of the drawn blocks in doc/"
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py -rd cells="$(CORE_CELLS)"
+
+core: layout logic
+	@echo "core: drawn $(CORE_CELLS)"
+	for cell in $(CORE_CELLS); do \
+		echo "core: signoff run on signoff/$$cell.toml"; \
+		signoff run signoff/$$cell.toml || exit 1; \
+	done
+	@echo "core: comp_delay and fine_code at tt, extracted and schematic"
+	$(PYTHON) bench/core_figures.py
 
 build/gds/%.gds: layout/%.py layout/draw.py
 	@echo "layout: drawing $*"
@@ -96,17 +109,17 @@ test:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: logic
+signoff: logic layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-check: logic
+check: logic layout
 	@echo "check: signoff run on $(CONFIGS)"
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "check: the project's own tests"
 	$(PYTHON) -m pytest -q tests
 
 # Parts not built yet
-core model tester datasheet:
+model tester datasheet:
 	@echo "$@: not built yet; see signoff/pending"
 	@exit 1
 
