@@ -91,19 +91,4 @@ xm8b out pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 * Sets the delay between 82 ns and 95 ns over the corners, which narrows the noise band.
 xcout out vss cap_cmim w=5.3u l=5.3u
 
-* wire estimates
-xcpfh fh vss cparasitic c=5f
-xcpfr fr vss cparasitic c=5f
-xcptail tail vss cparasitic c=5f
-xcptailx tailx vss cparasitic c=3f
-xcpfa fa vss cparasitic c=4f
-xcpfb fb vss cparasitic c=4f
-xcpla la vss cparasitic c=4f
-xcplb lb vss cparasitic c=4f
-xcpotail otail vss cparasitic c=3f
-xcpna na vss cparasitic c=3f
-xcpnb nb vss cparasitic c=3f
-xcppg pg vss cparasitic c=3f
-xcpout out vss cparasitic c=3f
-
 .ends comparator
