@@ -14,13 +14,6 @@ xs0 vdd vss ph0 en clk clkb q0 phase_slice
 xs1 vdd vss ph1 en clk clkb q1 phase_slice
 xs2 vdd vss ph2 en clk clkb q2 phase_slice
 xs3 vdd vss ph3 en clk clkb q3 phase_slice
-
-* wire estimates
-xcpclk clk vss cparasitic c=8f
-xcpclkb clkb vss cparasitic c=8f
-xcpstop stop vss cparasitic c=2f
-xcpen en vss cparasitic c=6f
-
 .ends phase_sampler
 
 .subckt phase_slice vdd vss ph en clk clkb q
@@ -60,13 +53,4 @@ xmskp1 skp slaveb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 * inv_1 size, to drive the logic input and its wire
 xmqn q slaveb vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u
 xmqp q slaveb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u
-
-* wire estimates
-xcpph ph vss cparasitic c=1.5f
-xcpgated gated vss cparasitic c=1f
-xcpmaster master vss cparasitic c=0.5f
-xcpmasterb masterb vss cparasitic c=0.5f
-xcpslaveb slaveb vss cparasitic c=0.5f
-xcpq q vss cparasitic c=2f
-
 .ends phase_slice
