@@ -1,7 +1,7 @@
 Phase sampler bubbles over one clock period
 
 .param period=10n
-.param stops=32
+.param stops=64
 .param step={period/stops}
 .param edge=50p
 .param start=6n
@@ -20,9 +20,9 @@ xbph3 ph3 ph3src vdd 0 sg13g2_buf_1
 
 ven en 0 {vdd}
 
-* Stop rises every quarter period plus one step, so the 32 stops land on 32 different
+* Stop rises every eighth of a period plus one step, so the 64 stops land on 64 different
 * steps of the clock period in 90 ns.
-vstop stopsrc 0 pulse(0 {vdd} {start} {edge} {edge} {1n} {period/4+step})
+vstop stopsrc 0 pulse(0 {vdd} {start} {edge} {edge} {0.5n} {period/8+step})
 xbstop stop stopsrc vdd 0 sg13g2_buf_1
 
 xdut vdd 0 ph0 ph1 ph2 ph3 en stop q0 q1 q2 q3 phase_sampler
@@ -36,10 +36,10 @@ xlq3 lq3 q3 vdd 0 sg13g2_inv_1
 .control
 set num_threads=1
 save v(vdd) v(stop) v(ph0) v(q0) v(q1) v(q2) v(q3)
-tran 20p 99n
+tran 20p 98n
 
 let T = 10n
-let nstops = 32
+let nstops = 64
 let s = T/nstops
 let supply = -1
 meas tran supply find v(vdd) at=1n > /dev/null
@@ -54,7 +54,7 @@ meas tran tph when v(ph0)=$&half rise=1 > /dev/null
 compose codeof values 8 1 0 2 0 0 0 3 7 0 0 0 6 0 5 4
 
 * read each stop into the slot of its delay from ph0
-let slots = vector(32)*0 - 2
+let slots = vector(64)*0 - 2
 let d0 = 0
 let i = 1
 while i <= nstops
@@ -67,7 +67,7 @@ while i <= nstops
   end
 
   * q after the stop has fallen and before the next one rises
-  let tread = tstop + 2.3n
+  let tread = tstop + 1n
   let pattern = 0
   let weight = 1
   foreach node q0 q1 q2 q3
@@ -109,6 +109,8 @@ while j < nstops
     let e = e - T*floor(e/T)
     let errors[code] = e
     let seen[code] = 1
+    let at_ps = (d0 + (j - 0.5)*s)*1e12
+    echo "code $&code from $&at_ps ps after ph0"
     let count = count + 1
   end
   let j = j + 1
@@ -153,8 +155,8 @@ if count <> 8 & worst < T/8
   let worst = T/8
 end
 
-let transition_error_ps = worst*1e12
-let offset_ps = offset*1e12
+let transition_error_ps = floor(worst*1e13 + 0.5)/10
+let offset_ps = floor(offset*1e13 + 0.5)/10
 echo "transitions = $&count"
 echo "bubbles = $&bubbles"
 echo "transition_error_ps = $&transition_error_ps"
