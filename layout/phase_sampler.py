@@ -49,9 +49,10 @@ BUFFER_DRAIN_TRACK = {"clkb": 0, "clk": 1}
 BUFFER_JUNCTION = {"clkb": (2, "R")}
 BUFFER_WIDTH = 7.2
 
-# Metal4 strip above the vdd rail: en bus and the two clock trees
-STRIP_TRACK = {"en": 0, ("clkb", "branch"): 1, ("clk", "branch"): 2, ("clkb", "trunk"): 3,
-               ("clk", "trunk"): 4, ("clkb", "feed"): 5, ("clk", "feed"): 6}
+# Metal4 strip above the vdd rail. The static en bus lies between the two clock trees,
+# to avoid a long run of clk beside clkb, whose coupling counts twice on opposite edges.
+STRIP_TRACK = {("clkb", "branch"): 0, ("clkb", "trunk"): 1, ("clkb", "feed"): 2, "en": 3,
+               ("clk", "feed"): 4, ("clk", "trunk"): 5, ("clk", "branch"): 6}
 
 STRIP_LANDING = ("Metal4",)
 
