@@ -156,11 +156,9 @@ if count <> 8 & worst < T/8
 end
 
 let transition_error_ps = floor(worst*1e13 + 0.5)/10
-let offset_ps = floor(offset*1e13 + 0.5)/10
 echo "transitions = $&count"
 echo "bubbles = $&bubbles"
 echo "transition_error_ps = $&transition_error_ps"
-echo "offset_ps = $&offset_ps"
 .endc
 
 .end
