@@ -55,6 +55,9 @@ compose codeof values 8 1 0 2 0 0 0 3 7 0 0 0 6 0 5 4
 
 * read each stop into the slot of its delay from ph0
 let slots = vector(64)*0 - 2
+let previous = vector(4)*0 - 1
+let delaysum = 0
+let changes = 0
 let d0 = 0
 let i = 1
 while i <= nstops
@@ -70,13 +73,26 @@ while i <= nstops
   let tread = tstop + 1n
   let pattern = 0
   let weight = 1
+  let n = 0
   foreach node q0 q1 q2 q3
     let level = -1
     meas tran level find v($node) at=$&tread > /dev/null
+    let bit = 0
     if level > half
-      let pattern = pattern + weight
+      let bit = 1
     end
+    let pattern = pattern + weight*bit
+
+    * time from stop to q where q changes
+    if previous[n] >= 0 & bit <> previous[n]
+      let tq = -1
+      meas tran tq when v($node)=$&half cross=1 td=$&tstop > /dev/null
+      let delaysum = delaysum + tq - tstop
+      let changes = changes + 1
+    end
+    let previous[n] = bit
     let weight = weight*2
+    let n = n + 1
   end
 
   let j = floor((delay - d0)/s + 0.5)
@@ -156,9 +172,11 @@ if count <> 8 & worst < T/8
 end
 
 let transition_error_ps = floor(worst*1e13 + 0.5)/10
+let clock_to_q_ps = delaysum/(changes + (changes = 0))*1e12
 echo "transitions = $&count"
 echo "bubbles = $&bubbles"
 echo "transition_error_ps = $&transition_error_ps"
+echo "clock_to_q_ps = $&clock_to_q_ps"
 .endc
 
 .end

@@ -18,17 +18,17 @@ PITCH = 1.1
 
 # slice columns: origin, shared gate, PMOS and NMOS as (width, left strip, right strip)
 SLICE_COLUMNS = [
-    (0.5, "en", (1.0, "vdd", "gated"), (1.0, "vss", "gstack")),
-    (1.6, "ph", (1.0, "gated", "vdd"), (1.0, "gstack", "gated")),
-    (3.85, "clkb", (0.3, "master", "mkp"), (0.5, "gated", "master")),
-    (4.95, "masterb", (0.3, "mkp", "vdd"), (0.3, "vss", "mkn")),
-    (6.05, "clk", (0.8, "gated", "master"), (0.3, "mkn", "master")),
-    (7.15, "master", (1.0, "vdd", "masterb"), (0.5, "vss", "masterb")),
-    (9.45, "clkb", (0.8, "masterb", "slave"), (0.3, "slave", "skn")),
-    (10.55, "slaveb", (0.3, "vdd", "skp"), (0.3, "skn", "vss")),
-    (11.65, "clk", (0.3, "skp", "slave"), (0.5, "masterb", "slave")),
-    (12.75, "slave", (1.0, "vdd", "slaveb"), (0.5, "vss", "slaveb")),
-    (13.85, "slaveb", (1.12, "vdd", "q"), (0.74, "vss", "q")),
+    (0.5, "en", (1.0, "vdd", "gated"), (1.0, "vss", "gstack")),             # mgpb mgnb
+    (1.6, "ph", (1.0, "gated", "vdd"), (1.0, "gstack", "gated")),           # mgpa mgna
+    (3.85, "clkb", (0.3, "master", "mkp"), (0.5, "gated", "master")),       # mmkp2 mmtn
+    (4.95, "masterb", (0.3, "mkp", "vdd"), (0.3, "vss", "mkn")),            # mmkp1 mmkn1
+    (6.05, "clk", (0.8, "gated", "master"), (0.3, "mkn", "master")),        # mmtp mmkn2
+    (7.15, "master", (1.0, "vdd", "masterb"), (0.5, "vss", "masterb")),     # mmip mmin
+    (9.45, "clkb", (0.8, "masterb", "slave"), (0.3, "slave", "skn")),       # mstp mskn2
+    (10.55, "slaveb", (0.3, "vdd", "skp"), (0.3, "skn", "vss")),            # mskp1 mskn1
+    (11.65, "clk", (0.3, "skp", "slave"), (0.5, "masterb", "slave")),       # mskp2 mstn
+    (12.75, "slave", (1.0, "vdd", "slaveb"), (0.5, "vss", "slaveb")),       # msip msin
+    (13.85, "slaveb", (1.12, "vdd", "q"), (0.74, "vss", "q")),              # mqp mqn
 ]
 SLICE_WIDTH = 14.9
 
@@ -54,6 +54,7 @@ BUFFER_WIDTH = 7.2
 STRIP_TRACK = {("clkb", "branch"): 0, ("clkb", "trunk"): 1, ("clkb", "feed"): 2, "en": 3,
                ("clk", "feed"): 4, ("clk", "trunk"): 5, ("clk", "branch"): 6}
 
+# via landings laid along the strip tracks
 STRIP_LANDING = ("Metal4",)
 
 # Metal3 tracks as wide as the via landings on them, to avoid notches between landings
@@ -140,7 +141,7 @@ def draw_row(cell, columns, gate_track, drain_track, junction):
     placed = [place_column(b, x, pmos, nmos) for x, _, pmos, nmos in columns]
 
     # gate contacts on their tracks
-    for (x, gate, _, _), (gx, _) in zip(columns, placed):
+    for (_, gate, _, _), (gx, _) in zip(columns, placed):
         y = TRACK[gate_track[gate]]
         b.polycon(gx, y)
         cell.reach("Metal1", gate, gx, y)
@@ -181,7 +182,6 @@ def draw_row(cell, columns, gate_track, drain_track, junction):
                 b.via(x, y, "Metal3", "Metal4")
             landing(b, "Metal3", x, y, True)
             cell.reach("Metal3", net, x, y)
-            s["track"] = y
 
     # series nodes joined across neighbouring strips
     for (kind, net), boxes in series.items():
@@ -265,7 +265,7 @@ def main():
 
     # four identical slices
     origins = [BUFFER_WIDTH + SLICE_WIDTH * k for k in range(4)]
-    for k, x in enumerate(origins):
+    for x in origins:
         b.top.insert(pya.CellInstArray(slice_cell.cell_index(), pya.Trans(um(x), 0)))
     right = origins[-1] + SLICE_WIDTH
     rails(b, 0.0, right)
