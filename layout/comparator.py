@@ -16,6 +16,7 @@ SEGMENT_GAP = 4.0
 BUS_LOW, BUS_HIGH = 0.55, 1.65
 GATE_Y = -0.55
 TIE_PITCH = 8.0
+SINK_HALF_WIDTH = 52.0
 SLOW = ("out", "na", "nb", "pg", "la", "lb", "otail")
 
 # extra layers for the output capacitor
@@ -69,12 +70,42 @@ class Comparator:
 
     # place one row of segments under the ceiling, with its bus above and its channel below
     def row(self, ceiling, segments):
-        b = self.block
         hmax = max(u.wf for s in segments for u in s.units)
         y0 = ceiling - 1.5 - BUS_HIGH - hmax
-        top = y0 + hmax
-        bus_mid = top + (BUS_LOW + BUS_HIGH) / 2
         drops = []
+        x = self.place(segments, y0, hmax, drops)
+        channel = y0 + GATE_Y - 0.65
+        self.rows.append((channel, drops))
+        nets = {d[0] for d in drops}
+        print(f"layout: row at y = {y0:.2f} um, {x:.1f} um wide, {len(nets)} nets below")
+        return channel - (len(nets) + len(nets & set(SLOW)) - 1) * TRACK_PITCH - 0.5
+
+    # place two rows on one channel, the lower row flipped with its bus below
+    def row_pair(self, ceiling, upper, lower):
+        high = max(u.wf for s in upper for u in s.units)
+        low = max(u.wf for s in lower for u in s.units)
+        y0 = ceiling - 1.5 - BUS_HIGH - high
+        drops = []
+        x = self.place(upper, y0, high, drops)
+        channel = y0 + GATE_Y - 0.65
+        lower_drops = []
+        self.place(lower, 0.0, low, lower_drops, probe=True)
+        nets = {d[0] for d in drops + lower_drops}
+        bottom = channel - (len(nets) + len(nets & set(SLOW)) - 1) * TRACK_PITCH
+        y1 = grid(bottom - 0.65 + GATE_Y - low)
+        self.place(lower, y1, low, drops, flip=True)
+        self.rows.append((channel, drops))
+        print(f"layout: rows at y = {y0:.2f} and {y1:.2f} um, {x:.1f} um wide, {len(nets)} nets between")
+        return y1 - BUS_HIGH - 0.5
+
+    # place the segments of one row from the left, return the right end
+    def place(self, segments, y0, hmax, drops, flip=False, probe=False):
+        b = self.block
+        top = y0 + hmax
+        if flip:
+            bus_mid = y0 - (BUS_LOW + BUS_HIGH) / 2
+        else:
+            bus_mid = top + (BUS_LOW + BUS_HIGH) / 2
         x = 0.0
         for index, seg in enumerate(segments):
             if index:
@@ -82,6 +113,11 @@ class Comparator:
             if seg.at is not None:
                 x = max(x, grid(seg.at))
             x_start = x
+            if probe:
+                for unit in seg.units:
+                    drops += [(net, 0.0, 0.0) for net in unit.strips + unit.gates if net != seg.top]
+                drops.append((seg.top, 0.0, 0.0))
+                continue
             up_poly = []
             for k, unit in enumerate(seg.units):
                 if k:
@@ -91,36 +127,35 @@ class Comparator:
                 strips = sorted(dev.sd)
                 gates = sorted(dev.gates)
                 assert len(strips) == ng + 1 and len(gates) == ng, (unit.strips, strips)
-                self.strips(unit, strips, seg.top, bus_mid, drops)
-                up_poly += self.gates(unit, gates, seg.top, bus_mid, y0, drops,
-                                      mirror=seg.drop == "left")
+                self.strips(unit, strips, seg.top, bus_mid, drops, flip)
+                up_poly += self.gates(unit, gates, seg.top, bus_mid, y0, top, drops,
+                                      mirror=seg.drop == "left", flip=flip)
                 x = grid(dev.box[2] if unit.kind == "nmos" else dev.box[2] - 0.31)
             x_end = x
-            self.bus(seg, x_start, x_end, top, bus_mid, up_poly, drops)
+            self.bus(seg, x_start, x_end, y0, top, bus_mid, up_poly, drops, flip)
             if seg.kind == "pmos":
-                b.box("NWell", x_start - 0.6, y0 - 0.6, x_end + 0.6, top + BUS_HIGH + 0.3)
+                if flip:
+                    b.box("NWell", x_start - 0.6, y0 - BUS_HIGH - 0.3, x_end + 0.6, top + 0.6)
+                else:
+                    b.box("NWell", x_start - 0.6, y0 - 0.6, x_end + 0.6, top + BUS_HIGH + 0.3)
             if seg.name:
                 self.places[seg.name] = (x_start, x_end, y0, top)
-        channel = y0 + GATE_Y - 0.65
-        self.rows.append((channel, drops))
-        nets = {d[0] for d in drops}
-        print(f"layout: row at y = {y0:.2f} um, {x:.1f} um wide, {len(nets)} nets below")
-        return channel - (len(nets) + len(nets & set(SLOW)) - 1) * TRACK_PITCH - 0.5
+        return x
 
     # connect source and drain strips
-    def strips(self, unit, strips, net_top, bus_mid, drops):
+    def strips(self, unit, strips, net_top, bus_mid, drops, flip=False):
         b = self.block
         for net, (x1, y1, x2, y2) in zip(unit.strips, strips):
             xc = (x1 + x2) / 2
             if net == net_top:
-                b.box("Metal1", x1, y2 - 0.1, x2, bus_mid)
+                b.box("Metal1", x1, y1 + 0.1 if flip else y2 - 0.1, x2, bus_mid)
             else:
-                yv = y1 + 0.15
+                yv = y2 - 0.15 if flip else y1 + 0.15
                 self.via1(xc, yv)
                 drops.append((net, xc, yv))
 
     # contact the gates, up to the bus for the top net, else down to a bar and a drop
-    def gates(self, unit, gates, net_top, bus_mid, y0, drops, mirror=False):
+    def gates(self, unit, gates, net_top, bus_mid, y0, top, drops, mirror=False, flip=False):
         b = self.block
         up = []
         runs = []
@@ -133,13 +168,16 @@ class Comparator:
             centres = [(g[0] + g[2]) / 2 for g in fingers]
             if net == net_top:
                 for (gx1, gy1, gx2, gy2), xc in zip(fingers, centres):
-                    b.box("GatPoly", xc - 0.15, gy2 - 0.05, xc + 0.15, bus_mid)
+                    b.box("GatPoly", xc - 0.15, gy1 + 0.05 if flip else gy2 - 0.05, xc + 0.15, bus_mid)
                     b.polycon(xc, bus_mid)
                     up.append(xc)
                 continue
-            yg = y0 + GATE_Y
+            yg = top - GATE_Y if flip else y0 + GATE_Y
             for (gx1, gy1, gx2, gy2), xc in zip(fingers, centres):
-                b.box("GatPoly", xc - 0.15, yg - 0.15, xc + 0.15, gy1 + 0.05)
+                if flip:
+                    b.box("GatPoly", xc - 0.15, yg + 0.15, xc + 0.15, gy2 - 0.05)
+                else:
+                    b.box("GatPoly", xc - 0.15, yg - 0.15, xc + 0.15, gy1 + 0.05)
                 b.polycon(xc, yg)
             b.box("Metal1", centres[0] - 0.155, yg - 0.155, centres[-1] + 0.155, yg + 0.155)
             xd = centres[len(centres) // 2]
@@ -150,11 +188,11 @@ class Comparator:
         return up
 
     # draw the bus of the top net with its well or substrate ties
-    def bus(self, seg, x_start, x_end, top, bus_mid, up_poly, drops):
+    def bus(self, seg, x_start, x_end, y0, top, bus_mid, up_poly, drops, flip=False):
         b = self.block
         xd = x_end + 1.0 if seg.drop == "right" else x_start - 1.0
-        b.box("Metal1", min(x_start - 0.3, xd - 0.3), top + BUS_LOW,
-              max(x_end + 0.3, xd + 0.3), top + BUS_HIGH)
+        b.box("Metal1", min(x_start - 0.3, xd - 0.3), bus_mid - 0.55,
+              max(x_end + 0.3, xd + 0.3), bus_mid + 0.55)
         self.via1(xd, bus_mid, bus=True)
         drops.append((seg.top, xd, bus_mid))
         tie = "ntap1" if seg.kind == "pmos" else "ptap1"
@@ -168,7 +206,7 @@ class Comparator:
                 # nBuLay under each ntap1 needs 1.5 um to the next one
                 if all(abs(xs + 0.5 - p) > 1.2 for p in up_poly) and \
                         all(abs(xs - q) > 3.1 for q in placed):
-                    b.pcell(tie, xs, top + 0.6, w="1u", l="1u")
+                    b.pcell(tie, xs, y0 - 1.6 if flip else top + 0.6, w="1u", l="1u")
                     placed.append(xs)
                     break
 
@@ -248,7 +286,8 @@ class Comparator:
                 for n, x, y in drops:
                     if n != net:
                         continue
-                    b.box("Metal2", x - DROP_W / 2, yt - 0.145, x + DROP_W / 2, y + 0.145)
+                    reach = 0.145 if y > yt else -0.145
+                    b.box("Metal2", x - DROP_W / 2, yt - reach, x + DROP_W / 2, y + reach)
                     b.box("Via2", x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
 
     # draw the spines once every wire that lands on them is known
@@ -308,6 +347,8 @@ def main():
     # draw the followers in mirrored wells, the cascodes, the output stage and the nmos pair
     follower_h = pairs(p, 5.0, 0.5, "fh", [("vss", "hold")] * 8)
     follower_r = pairs(p, 5.0, 0.5, "fr", [("vss", "ramp")] * 8)
+    mirrors = [Unit(n, 2.0, 2.0, ["out", "vss", "na"], ["na", "na"]),
+               Unit(n, 2.0, 2.0, ["nb", "vss", "pg"], ["nb", "nb"])]
     cascode = [Unit(p, 4.0, 1.0, [s, d, s], ["pcas", "pcas"])
                for s, d in (("fa", "la"), ("fb", "lb"), ("fb", "lb"), ("fa", "la"))]
     pcas_diode = Unit(p, 1.0, 16.0, ["vdd", "pcas"], ["pcas"])
@@ -322,29 +363,33 @@ def main():
         Segment(p, "vdd", [pcas_diode], drop="left", dummies=False),
         Segment(p, "fh", [follower_h], drop="right"),
         Segment(p, "fr", [follower_r], drop="left"),
-        Segment(p, "vdd", cascode, drop="right"),
+        Segment(p, "vdd", cascode, drop="right", name="cascode"),
         Segment(p, "otail", [out_pair], drop="right", name="output"),
-        Segment(p, "vdd", [top_mirror], drop="right", name="top_mirror"),
+        Segment(p, "vdd", [top_mirror], drop="right"),
+        Segment(n, "vss", mirrors, name="mirrors"),
         Segment(n, "vss", [pair], skip=11.0),
     ])
-    out_x = c.places["output"][0]
 
-    # draw the sinks in two ABBA halves around the load diodes, which are ABBA fingers
+    # draw the sinks in two ABBA halves on one channel, each with a crossed pair of load diodes
+    # The upper half ends and the lower half starts with its diodes, so sinks and diodes
+    # share one centre between the rows.
     order = [("la", "kbias"), ("lb", "kbias"), ("lb", "kbias"), ("la", "kbias")]
     sinks = pairs(n, 1.0, 8.0, "vss", order)
-    diodes = Unit(n, 0.5, 8.0, ["la", "vss", "lb", "vss", "la"], ["la", "lb", "lb", "la"])
-    y = c.row(y, [Segment(n, "vss", [sinks, diodes, sinks])])
+    diodes_upper = Unit(n, 0.5, 8.0, ["la", "vss", "lb"], ["la", "lb"])
+    diodes_lower = Unit(n, 0.5, 8.0, ["lb", "vss", "la"], ["lb", "la"])
+    x1, _, _, _ = c.places["cascode"]
+    _, x2, _, _ = c.places["output"]
+    sink_x = grid((x1 + x2) / 2 - SINK_HALF_WIDTH)
+    y = c.row_pair(y, [Segment(n, "vss", [sinks, diodes_upper], at=sink_x)],
+                   [Segment(n, "vss", [diodes_lower, sinks], at=sink_x)])
 
     # draw the nmos bias mirror on 4u x 4u fingers (xmqn, xmnd, xmt) and the output mirrors
     strips = ["pcas", "vss", "nbias", "vss"] + ["tailx", "vss"] * 7
     tail_mirror = Unit(n, 4.0, 4.0, strips, ["nbias"] * 17)
     cascode_tail = Unit(n, 4.0, 2.0, ["tailx", "tail"] * 4, ["cbias"] * 7)
     bias_diodes = Unit(n, 1.0, 8.0, ["cbias", "vss", "kbias"], ["cbias", "kbias"])
-    mirrors = [Unit(n, 2.0, 2.0, ["out", "vss", "na"], ["na", "na"]),
-               Unit(n, 2.0, 2.0, ["nb", "vss", "pg"], ["nb", "nb"])]
     y = c.row(y, [
         Segment(n, "vss", [bias_diodes], dummies=False),
-        Segment(n, "vss", mirrors, at=out_x),
         Segment(n, "vss", [tail_mirror]),
         Segment(n, "vss", [cascode_tail], dummies=False),
     ])
@@ -352,7 +397,7 @@ def main():
     # route the channels and spines, and place the output capacitor beside the output stage
     slow = list(SLOW)
     c.plan_tracks(slow)
-    x1, x2, y0, top = c.places["top_mirror"]
+    x1, x2, y0, top = c.places["mirrors"]
     cap_x, cap_y = grid(x2 + 3.0), grid(y0 - 0.3)
     c.spine_y["out"].append(cap_y + 0.2)
     c.spine_y["vss"].append(cap_y + 4.6)
