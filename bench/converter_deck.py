@@ -8,6 +8,8 @@ import subprocess
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 FAILURE = re.compile(r"\berror\b|failed|timestep too small|aborted", re.IGNORECASE)
+GMIN_STEP = re.compile(r"(dynamic|true) gmin stepping failed", re.IGNORECASE)
+OP_FOUND = re.compile(r"(source|gmin) stepping completed", re.IGNORECASE)
 
 
 class DeckError(RuntimeError):
@@ -70,7 +72,12 @@ def failures(text):
     ngspice writes its progress on the same line as a timestep failure, so the
     tail of the line holds the cause.
     """
-    return [line.strip()[-200:] for line in text.splitlines() if FAILURE.search(line)]
+    # Drop gmin stepping that failed only on the way to an operating point
+    # that a later step (source stepping) found.
+    lines = text.splitlines()
+    found = [i for i, line in enumerate(lines) if OP_FOUND.search(line)]
+    return [line.strip()[-200:] for i, line in enumerate(lines)
+            if FAILURE.search(line) and not (GMIN_STEP.search(line) and any(j > i for j in found))]
 
 
 def finish(process, log, label):

@@ -33,3 +33,15 @@ def test_long_lines_are_cut():
 def test_clean_log_has_no_failure():
     print("a log with no failure")
     assert converter_deck.failures("Circuit: adc_typ\nNote: Simulation executed from .control section\n") == []
+
+
+def test_operating_point_from_source_stepping_is_no_failure():
+    print("gmin stepping failed, then source stepping found the operating point")
+    assert converter_deck.failures(read_case("converter_deck_source_stepping.txt")) == []
+
+
+def test_operating_point_not_found_is_a_failure():
+    print("every stepping method failed and a transient op stood in")
+    lines = converter_deck.failures(read_case("converter_deck_no_op.txt"))
+    assert len(lines) == 3
+    assert lines[-1] == "Warning: source stepping failed"

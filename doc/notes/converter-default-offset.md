@@ -11,3 +11,7 @@ The default offset code (442) was set for the first comparator, whose comparator
 ## Fix
 
 The default offset code is now 455. `VIN=0.10 signoff sim signoff/severn_ramp.toml adc_typ --corner tt` read a stop 569.19 ns after the counting edge, which is 455.4 fine steps, so code 0 sits at 0.1 V. The offset field D (the top six bits) is 56, which leaves 610 ns of tracking. The value stands in bench/converter_events.py, bench/gain_trim.py and bench/converter_fixture.inc, and a test checks that the three agree.
+
+## Drawn core
+
+With the comparator, the Schmitt trigger and the phase sampler simulated from their extracted netlists, the comparator and Schmitt delay grew by about 11 ns at tt (88.3 ns against 77.4 ns on the schematics without wire loads in `make core`), and code 0 moved off 0.1 V again. `VIN=0.10 signoff sim signoff/severn_ramp.toml adc_typ --corner tt` read a stop 574.84 ns after the counting edge, which is 459.9 fine steps, so the default offset code is now 460 (D = 57, 600 ns of tracking). `VIN=0.30` then read code 819 at tt, equal to the ideal code.

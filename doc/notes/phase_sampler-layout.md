@@ -55,7 +55,7 @@ The per-slice nets agree within 0.1 fF. Slice 3 reads slightly lower, because it
 
 The deck prints `bubbles`, the number of stops whose q3..q0 is none of 0001 0011 0111 1111 1110 1100 1000 0000 (the order of the fine encoder). A stop that cannot be placed in the sweep counts as a bubble too. It also prints `transition_error_ps`, the largest distance of a code change from a grid of one eighth of the period after the common offset is removed. That figure resolves only to half a step (78 ps), so 0 means that all eight transitions fell on the grid within one step. `clock_to_q_ps` is the mean time from the stop at the sampler pin to a changing q crossing half the supply. It is the analog figure that shows mismatch acting, because signoff refuses a mismatch row whose samples all print the same.
 
-The project row `bubbles` allows no bubble at any of the four corners, because the encoder turns any other pattern into a wrong fine code. The row `bubbles_mismatch` holds the same limit over 20 mismatch samples at ss_cold, where q settles last. Both rows are gated on the extracted netlist. A deck with ph2 inverted read 32 bubbles, so the count does see a broken phase.
+The project row `bubbles` allows no bubble at any of the four corners, because the encoder turns any other pattern into a wrong fine code. It is gated on the extracted netlist. Mismatch is judged in the converter's fine_bubbles and fine_transition rows, which run 20 samples at ss_cold and ss_hot on the same extracted netlist, so this configuration keeps one row. A deck with ph2 inverted read 32 bubbles, so the count does see a broken phase.
 
 ## Results
 
@@ -68,8 +68,8 @@ The extracted figures come from `signoff run signoff/phase_sampler.toml`. The sc
 | ss_hot | 0 | 0 | 0 | 0 | 447 | 287 |
 | ff_hot | 0 | 0 | 0 | 0 | 193 | 131 |
 
-In the 20 mismatch samples at ss_cold, the extracted netlist read no bubble and no transition error, with a stop-to-q delay from 450 ps to 465 ps. The extracted netlist at tt and the schematic at all four corners were also run with 20 samples each (`--samples 20`), and none of them read a bubble or a transition error.
+The same sweep over 20 mismatch samples at ss_cold on the extracted netlist read no bubble and no transition error, with a stop-to-q delay from 450 ps to 465 ps. The extracted netlist at tt and the schematic at all four corners were also run with 20 samples each (`--samples 20`), and none of them read a bubble or a transition error.
 
 The two netlists agree on the codes at the sweep's resolution. The extracted stop-to-q delay is about 50% longer, largely because the two inverters of the stop buffer now drive 23 fF and 26 fF of clock wiring. That delay is common to the four latches, so it moves only the offset, which the sweep removes before it measures the error, and q still settles long before the logic reads it. About a quarter of the clock wiring (35 um of about 125 um for each clock) is the feed from the buffer at the left end to the centre of the row. Placing the buffer at the centre would remove that feed, if the Schmitt trigger can drive stop there.
 
-`signoff run signoff/phase_sampler.toml -j 2` ends in SIGNOFF PASS in 3 min 55 s on a shared machine: DRC 35 s, LVS and extraction a few seconds each, and 234 s for the 24 bench runs. Antenna and density rules were not run, and wire resistance was not extracted.
+`signoff run signoff/phase_sampler.toml` ends in SIGNOFF PASS. With the mismatch samples in the configuration it took 3 min 55 s with two jobs on a shared machine (DRC 35 s, LVS and extraction a few seconds each, 234 s for the 24 bench runs); with the four corner runs alone it took under 30 s in a run of `make core`. Antenna and density rules were not run, and wire resistance was not extracted.
