@@ -1,4 +1,4 @@
-"""Layout pictures for the datasheet"""
+"""Generate the layout pictures in doc/ from the drawn GDS"""
 import os
 import sys
 

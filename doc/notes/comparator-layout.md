@@ -87,4 +87,4 @@ A delay within 5 ns of the schematic's at tt (77 ns or less) therefore fails the
 
 ## Not run
 
-Mismatch samples, wire resistance (the extraction is capacitance only), antenna and density rules were not run on this layout. The converter benches (comp_delay, comp_noise and the converter decks) still simulate the comparator schematic and were not run on the extracted netlist.
+Wire resistance (the extraction is capacitance only), antenna and density rules were not run on this layout, and this configuration runs no mismatch samples. The converter's configuration simulates the extracted netlist in every bench (comp_delay, comp_noise, gain_trim and the converter decks), and its results are in the README.
