@@ -22,7 +22,15 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_CELLS := comparator schmitt phase_sampler
 CORE_GDS := $(patsubst %,build/gds/%.gds,$(CORE_CELLS))
 
-layout: $(CORE_GDS)
+layout: $(CORE_GDS) build/extracted/comparator_merged.spice
+
+# Magic's netlist of the comparator with its fingers merged, the one that signoff simulates
+build/extracted/comparator_merged.spice: build/gds/comparator.gds layout/merge_fingers.py layout/magic.toml
+	@echo "layout: merging the comparator's extracted fingers"
+	signoff extract layout/magic.toml comparator
+	mkdir -p build/magic
+	mv build/extracted/comparator.spice build/magic/comparator.spice
+	$(PYTHON) layout/merge_fingers.py build/magic/comparator.spice $@
 
 pictures: $(CORE_GDS)
 	@echo "pictures: layout pictures of the drawn blocks in doc/"

@@ -12,4 +12,4 @@ Every file here was written for the project's own tests.
 | `gain_trim_cut.txt`, `gain_trim_garbled.txt` | gain_trim logs cut short or with an unreadable figure |
 | `converter_deck_timestep.txt` | an excerpt of the ngspice log of a whole-converter run (mismatch sample 16 at tt, trapezoidal integration with xtrtol=7) that stopped on 'timestep too small', with the measure errors that followed |
 | `converter_deck_source_stepping.txt` | the first lines of the ngspice log of the test-mode corner deck at ss_hot on the extracted core, where gmin stepping failed and source stepping found the operating point |
-| `converter_deck_no_op.txt` | the same lines typed in with source stepping failed too and a transient operating point in its place |
+| `converter_deck_no_op.txt` | the first lines of the ngspice log of the normal-mode corner deck at ss_cold with the comparator's extracted fingers unmerged, where source stepping failed too and a transient operating point stood in |
