@@ -7,7 +7,7 @@ PERIOD_NS = 10.0
 FULL_SCALE = 1023
 LSB_V = 0.25 / 1024
 LOW_END_V = 0.1
-DEFAULT_OFFSET = 460
+DEFAULT_OFFSET = 459
 
 
 class EventError(ValueError):

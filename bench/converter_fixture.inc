@@ -4,7 +4,7 @@
 .include $ROOT/bench/logic.inc
 
 * Converter settings
-.param ofs=460 trim=16
+.param ofs=459 trim=16
 .param period=10n fine_lsb=1.25n
 
 * Supplies

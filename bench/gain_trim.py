@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 CODE_PERIOD = 1.25e-9
-DEFAULT_OFFSET = 460
+DEFAULT_OFFSET = 459
 FULL_CODE = 1023
 LOW_INPUT = 0.125
 HIGH_INPUT = 0.325
