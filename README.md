@@ -14,39 +14,55 @@ severn-ramp is a 10-bit single-slope housekeeping ADC for a power-management chi
  └─▶ track, rst, en, tsel (through kit buffers)       code[9:0], coarse, fine, valid, hit, bubble ─▶
 ```
 
-The five analog blocks are hand-written SPICE subcircuits in `circuit/`, and `circuit/severn_ramp.sp` joins them. The logic is SystemVerilog in `logic/` and runs inside every whole-converter transient through ngspice's d_cosim and Verilator.
+The five analog blocks are hand-written SPICE subcircuits in `circuit/`, and `circuit/severn_ramp.sp` joins them. The comparator, the Schmitt trigger and the gated phase sampler are drawn in `layout/` from the PDK's PCells, and every bench simulates them from their extracted netlists (capacitance only). The sampler and the ramp are not drawn and are simulated from their schematics with estimated wire loads. The logic is SystemVerilog in `logic/` and runs inside every whole-converter transient through ngspice's d_cosim and Verilator.
 
 ## Results
 
-Every figure below comes from `.ci/run` (that is, `make check` and `signoff run signoff/severn_ramp.toml`) on commit fd78ff5, run on 2026-12-21 in a clean clone, on schematics with estimated wire loads. No block is drawn yet, so the rows that the specification states on extracted layout are shown on schematics here. The default trim is gain code 16 and offset code 455, which places code 0 at 0.1 V at tt (`VIN=0.10 signoff sim signoff/severn_ramp.toml adc_typ --corner tt`, the command behind `make typ`, read a stop 569.19 ns after the counting edge).
+Every figure below comes from `.ci/run` (that is, `make check` and `signoff run` on each configuration in `signoff/`) on commit b44430a, run on 2026-12-21 in a clean clone. The default trim is gain code 16 and offset code 459, which places code 0 at 0.1 V at tt (`VIN=0.10 signoff sim signoff/severn_ramp.toml adc_typ --corner tt`, the command behind `make typ`, read a stop 573.27 ns after the counting edge, 458.6 fine steps).
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| convert_typ, code at 0.30 V less 819 | within 4 LSB | 0 LSB (code 819) | tt | met |
-| convert_corners, each code against its stop time | within 1 LSB | 0 LSB at every corner, 16 of 16 tester edges hit | all four | met |
-| power | 100 uW | 566 uW (analog 56.9 uW, logic 509.6 uW) | tt | not met, no clock gating yet |
-| delay_spread | 1.25 ns | 0.78 ns (0.23 ns to 0.78 ns) | ff_hot | met |
-| comp_noise, estimate from .noise | 100 uV | 95.4 uV (60.4 uV to 95.4 uV) | ff_hot | met |
-| sampler_ktc | 50 uV | 48.2 uV | ff_hot | met |
-| sampler_settle (project row), held level after 540 ns of tracking against its settled value | 0.5 LSB | 0.035 LSB | ss_cold | met |
-| sampler_leakage (project row), leakage into the hold node, sampler and comparator | 70 pA | 66.2 pA | ff_hot | met |
-| fine_bubbles, 20 mismatch samples | 0 | 0 | ss_cold, ss_hot | met |
-| fine_transition, 20 mismatch samples | 0.3 fine LSB | 0.057 fine LSB | ss_cold, sample 17 | met |
-| gain_error, trim found at 1.2 V and 27 C | 0.5% | -0.333% (-0.333% to +0.328%, all 27 runs to the end) | tt, -40 C, 1.32 V | met |
-| logic_bench | 0 failures | 0 failures in 1289 conversions | RTL | met |
-| logic_reset | 0 unknown outputs | 0 | RTL, Icarus | met |
-| dnl, inl, missing_codes, sndr, model_agreement | | not built yet | | open |
-| logic_route, logic_setup, logic_hold | | not built yet | | open |
+| Row | Limit | Worst figure | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| convert_typ, code at 0.30 V less 819 | within 4 LSB | -1 LSB (code 818) | tt | extracted core | met |
+| convert_corners, each code against its stop time | within 1 LSB | 0 LSB at every corner, 16 of 16 tester edges hit | all four | extracted core | met |
+| power | 100 uW | 569 uW (analog 58.0 uW, logic 510.9 uW) | tt | extracted core | not met, no clock gating yet |
+| delay_spread | 1.25 ns | 0.65 ns (0.26 ns to 0.65 ns) | ff_hot | extracted | met |
+| comp_noise, estimate from .noise | 100 uV | 95.1 uV (60.5 uV to 95.1 uV) | ss_hot | extracted | met |
+| sampler_ktc | 50 uV | 47.9 uV | ff_hot | sampler schematic, comparator extracted | met |
+| sampler_settle (project row), held level after 540 ns of tracking against its settled value | 0.5 LSB | 0.035 LSB | ss_cold | sampler schematic, comparator extracted | met |
+| sampler_leakage (project row), leakage into the hold node, sampler and comparator | 70 pA | 58.5 pA | ff_hot | sampler schematic, comparator extracted | met |
+| fine_bubbles, 20 mismatch samples | 0 | 0 | ss_cold, ss_hot | extracted | met |
+| fine_transition, 20 mismatch samples | 0.3 fine LSB | 0.033 fine LSB | ss_cold, sample 17 | extracted | met |
+| gain_error, trim found at 1.2 V and 27 C | 0.5% | -0.360% (-0.360% to +0.321%, all 27 runs to the end) | tt, 27 C, 1.32 V | extracted core | met |
+| logic_bench | 0 failures | 0 failures in 1289 conversions | RTL | | met |
+| logic_reset | 0 unknown outputs | 0 | RTL, Icarus | | met |
+| dnl, inl, missing_codes, sndr, model_agreement | | not built yet | | | open |
+| logic_route, logic_setup, logic_hold | | not built yet | | | open |
 
-The planted fault (the sampler switch drawn at half width, `tests/faults/sampler_narrow_switch.patch`) was caught by sampler_settle. The CI run took 17 min 40 s of wall time and 135 CPU-minutes on 8 cores (an earlier run on 5aeec6c, before the failure report of the converter decks was sharpened, gave the same figures in 20 min 14 s). The longest runs were adc_corners (486 s to 533 s a corner, two decks side by side), adc_typ (341 s) and fine_code (68 s to 89 s for each of 40 samples).
+The drawn blocks each have a configuration of their own, signed off alone at the four corners on their extracted netlists. Each passes DRC in the PDK's KLayout deck with no error and matches its schematic in LVS (Magic and Netgen).
 
-The comparator takes the held input and the ramp through source followers into a folded second stage (`doc/notes/comparator-arrangement-trial.md` gives the trial behind the choice). The design target of 80 uV for comp_noise at 125 C is not reached, although the limit is met. The analog blocks take 56.9 uW at tt, 2 uW over the 55 uW analog line of the plan, and the logic has 63 registers that all run on the free-running 100 MHz clock in this first cut. The open items and their reasons are in `signoff/pending`, and each design failure met so far has a note in `doc/notes/`.
+| Block | Size | Area | Wiring | Row | Worst figure |
+|---|---|---|---|---|---|
+| comparator | 251.7 um x 105.3 um | 26,517 um2 | 977 fF | noise of the block alone into a 16 fF trigger load, at most 100 uV | 97.9 uV at ss_hot |
+| schmitt | 9.1 um x 7.3 um | 66.3 um2 | 9.4 fF | hysteresis, at least 100 mV | 168 mV at ff_hot |
+| phase_sampler | 66.8 um x 9.6 um | 643 um2 | 109.7 fF | bubbles over a 64-stop sweep of one period, 0 | 0 at every corner |
 
-The recorded runs outside CI are in `doc/runs/`: `make corners` (0.30 V reads 819 at tt, and each corner's code equals the code of its stop time), `make mc` (20 mismatch samples at tt read 813 to 828, each equal to the code of its stop time), `make range` (0 V, 0.099 V and 0.351 V read 0, 0 and 1023) and `make crossings` (every row held at the seven crossings of process, supply, temperature and passives).
+![comparator](doc/layout_comparator.png)
+
+![Schmitt trigger](doc/layout_schmitt.png)
+
+![phase sampler](doc/layout_phase_sampler.png)
+
+The pictures are generated from the GDS by `make pictures` (`layout/plot.py`). `doc/notes/extracted-rows.md` compares the four extracted rows with their schematic figures, and each block's note in `doc/notes/` gives its floorplan and matching. The comparator's extracted fingers are merged back into multi-finger devices before simulation (`doc/notes/comparator-extracted-fingers.md`).
+
+Two planted faults were caught: the sampler switch drawn at half width (`tests/faults/sampler_narrow_switch.patch`) by sampler_settle, and a missing via on the source of the Schmitt trigger's feedback NMOS (`tests/faults/schmitt_feedback_via.patch`) by LVS. The CI run took 14 min 36 s of wall time and 102 CPU-minutes on 8 cores. The longest runs were adc_corners (390 s to 440 s a corner, two decks side by side), adc_typ (283 s) and fine_code (44 s to 57 s for each of 40 samples).
+
+The comparator takes the held input and the ramp through source followers into a folded second stage (`doc/notes/comparator-arrangement-trial.md` gives the trial behind the choice). Its delay at the nominal slope reaches 100.3 ns at ss_hot on the extracted netlist, 0.3 ns over the plan's budget, while every code still matches its stop time there. The design target of 80 uV for comp_noise at 125 C is not reached, although the limit is met. The analog blocks take 58.0 uW at tt, 3 uW over the 55 uW analog line of the plan, and the logic has 63 registers that all run on the free-running 100 MHz clock in this first cut. The open items and their reasons are in `signoff/pending`, and each design failure met so far has a note in `doc/notes/`.
+
+The recorded runs outside CI are in `doc/runs/`: `make corners` (0.30 V reads 819 at tt, and each corner's code equals the code of its stop time), `make mc` (20 mismatch samples at tt read 813 to 828, each equal to the code of its stop time), `make range` (0 V, 0.099 V and 0.351 V read 0, 0 and 1023) and `make crossings` (every row held at the seven crossings of process, supply, temperature and passives). They were made on the schematics before the core was drawn, with offset code 455, and have not been run again on the extracted core.
 
 ## Using it
 
-You need the machine's tools on PATH (ngspice 45, Verilator, Yosys with read_slang, Icarus Verilog, OpenSTA) and the IHP SG13G2 PDK under `PDK_ROOT`. Install the Python packages with `python3 -m pip install -r requirements.txt`.
+You need the machine's tools on PATH (ngspice 45, Verilator, Yosys with read_slang, Icarus Verilog, OpenSTA, KLayout, Magic and Netgen) and the IHP SG13G2 PDK under `PDK_ROOT`. Install the Python packages with `python3 -m pip install -r requirements.txt`.
 
 To convert one input at typical, run:
 
@@ -54,7 +70,7 @@ To convert one input at typical, run:
 make typ VIN=0.30
 ```
 
-It builds the co-simulation library and the synthesised netlist of the logic, runs the whole converter on transistors with the logic co-simulated, and prints the coarse count, the fine code, the output code and the power. A conversion takes about five to six minutes of one core.
+It builds the co-simulation library and the synthesised netlist of the logic, runs the whole converter on transistors with the logic co-simulated, and prints the coarse count, the fine code, the output code and the power. A conversion takes about five to seven minutes of one core. The drawn blocks are simulated from their extracted netlists, so draw them first with `make layout`.
 
 To run the tests and the sign-off, run:
 
@@ -69,8 +85,11 @@ make check
 | `make mc VIN=0.30` | the same conversion over 20 mismatch samples at typical, recorded in `doc/runs/mc.md` |
 | `make range` | 0 V, 0.099 V and 0.351 V, which must read 0, 0 and 1023, recorded in `doc/runs/range.md` |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives (`bench/crossings.toml`), recorded in `doc/runs/crossings.md` |
+| `make layout` | draws the comparator, the Schmitt trigger and the phase sampler into `build/gds/`, and merges the comparator's extracted fingers |
+| `make core` | draws the three blocks, runs `signoff run` on their configurations (DRC, LVS, extraction and their rows), and prints comp_delay and fine_code at tt on the extracted netlists beside the schematics |
+| `make pictures` | writes the layout pictures in `doc/` |
 | `make check` | `signoff run` on every configuration in `signoff/`, then the project's tests |
-| `make core`, `make model`, `make tester`, `make datasheet` | not built yet, and they say so |
+| `make model`, `make tester`, `make datasheet` | not built yet, and they say so |
 
 ## Sign-off
 
@@ -81,8 +100,9 @@ The project needs the command `signoff`, which is installed on the design machin
 | Folder | Contents |
 |---|---|
 | `circuit/` | one subcircuit a file, and the analog top |
+| `layout/` | the drawing scripts of the comparator, the Schmitt trigger and the phase sampler, their shared helpers, the finger merge of the comparator's netlist and the picture script |
 | `logic/` | the SystemVerilog logic, its co-simulation wrapper and its activity testbench |
 | `bench/` | ngspice decks, the shared logic include, the scripts of command benches, and the crossing configuration |
-| `signoff/` | the configuration, the locked limits and the open items |
+| `signoff/` | the converter's configuration, the locked limits, the drawn blocks' configurations and their corners, and the open items |
 | `doc/` | the design review, the design notes and recorded runs |
 | `tests/` | pytest for the project's own measurements, with their cases and the planted fault patches |
