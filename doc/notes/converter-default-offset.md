@@ -14,4 +14,4 @@ The default offset code is now 455. `VIN=0.10 signoff sim signoff/severn_ramp.to
 
 ## Drawn core
 
-With the comparator, the Schmitt trigger and the phase sampler simulated from their extracted netlists (the comparator's fingers merged), the comparator and Schmitt delay grew by about 10 ns at tt, and code 0 moved off 0.1 V again. `VIN=0.10 signoff sim signoff/severn_ramp.toml adc_typ --corner tt` read a stop 573.27 ns after the counting edge, which is 458.6 fine steps, so the default offset code is now 459 (D = 57, 600 ns of tracking). At 0.30 V the stop came 1596.5 ns after the counting edge (1277.2 fine steps, read with offset 460 as code 817), so offset 459 gives 818, 1 LSB under the ideal 819, because the span from 0.1 V to 0.30 V is 818.6 fine steps at the default gain code.
+With the comparator, the Schmitt trigger and the phase sampler simulated from their extracted netlists (the comparator's fingers merged), the comparator and Schmitt delay grew by about 10 ns at tt, and code 0 moved off 0.1 V again. `VIN=0.10 signoff sim signoff/severn_ramp.toml adc_typ --corner tt` read a stop 573.27 ns after the counting edge, which is 458.6 fine steps, so the default offset code is now 459 (D = 57, 600 ns of tracking). At 0.30 V the stop came 1596.5 ns after the counting edge (1277.2 fine steps), and adc_typ in the CI run of b44430a read code 818 with offset 459, 1 LSB under the ideal 819, because the span from 0.1 V to 0.30 V is 818.6 fine steps at the default gain code.
