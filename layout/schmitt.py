@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Block, LAYER, VIA_SIZE, VIA_ENC  # noqa: E402
+from draw import Block, VIA_SIZE, VIA_ENC  # noqa: E402
 
 L = 0.13
 
@@ -100,7 +100,6 @@ block.box("NWell", left - 0.2, P_BOTTOM - 0.31, right + 0.2, TAP_N_Y + 1.24)
 # fill the buried layer between the taps
 # The kit generates nBuLay under an NWell over 3 um wide. That band meets the nBuLay of
 # each ntap1 in notches under 1 um (NBL.a), so one rectangle covers both.
-LAYER["nBuLay"] = (32, 0)
 block.box("nBuLay", SELECT - 0.64, P_BOTTOM + 0.69, DRIVER + 1.24, TAP_N_Y + 1.24)
 
 # merge the PMOS implants
