@@ -25,7 +25,7 @@ CORE_GDS := $(patsubst %,build/gds/%.gds,$(CORE_CELLS))
 layout: $(CORE_GDS) build/extracted/comparator_merged.spice
 
 # Magic's netlist of the comparator with its fingers merged, the one that signoff simulates
-build/extracted/comparator_merged.spice: build/gds/comparator.gds layout/merge_fingers.py layout/magic.toml
+build/extracted/comparator_merged.spice: build/gds/comparator.gds circuit/comparator.sp layout/merge_fingers.py layout/magic.toml
 	@echo "layout: merging the comparator's extracted fingers"
 	signoff extract layout/magic.toml comparator
 	mkdir -p build/magic

@@ -1,6 +1,6 @@
 # Comparator layout
 
-The comparator is drawn in rows of kit PCells, each row with a Metal1 bus and its ties on one side and a routing channel on the other. You build it with `make build/gds/comparator.gds` and check it with `signoff run signoff/comparator.toml`, which runs DRC, LVS, capacitance extraction and the noise row at the four corners on the extracted netlist. The whole run takes about 40 s.
+The comparator is drawn in rows of kit PCells, each row with a Metal1 bus and its ties on one side and a routing channel on the other. You build it with `make build/gds/comparator.gds` and check it with `signoff run signoff/comparator.toml`, which runs DRC, LVS, capacitance extraction and the noise row at the four corners on the extracted netlist, in under a minute. The netlist that it simulates is Magic's with the fingers merged back into multi-finger devices (doc/notes/comparator-extracted-fingers.md).
 
 ## Floorplan
 
@@ -64,14 +64,16 @@ out, na, nb and pg are now under 8 fF. la and lb are still near 22 fF, because t
 
 The noise row runs the comparator testbench for this block. It places the comparator alone in an open-loop servo with out at vdd/2, loads out with a 3.3u x 3.3u MIM (16 fF) for the Schmitt trigger input, and integrates the input-referred noise from 100 Hz to 1/(2 td). Here td is the delay from the ramp crossing the held level at 195.3 V/ms to out crossing vdd/2. An AC run of the trigger schematic at tt reads 15 fF to 17 fF at its input between 0.1 V and 0.9 V. The limit is the specification's comparator noise limit of 100 uV (0.4 LSB of 244 uV), held by the block alone, because the converter's own comp_noise row adds only the trigger and the phase sampler around it.
 
-| Corner | Delay, schematic (ns) | Delay, extracted (ns) | Noise, schematic (uV) | Noise, extracted (uV) |
-|---|---|---|---|---|
-| tt | 72.0 | 83.9 | 83.5 | 79.1 |
-| ss_cold | 72.1 | 83.6 | 67.6 | 64.1 |
-| ss_hot | 81.3 | 94.3 | 103.4 | 95.2 |
-| ff_hot | 80.5 | 90.4 | 101.1 | 95.8 |
+The schematic columns come from `signoff sim signoff/comparator.toml comparator_noise --schematic` at each corner on the schematic without wire loads, the unmerged columns from `signoff run signoff/comparator.toml` on Magic's netlist of this floorplan (commit 87ba6ec), and the merged columns from the CI run of c794993, which signs the block off.
 
-The extracted delay is 10 ns to 13 ns longer than the schematic's, against 12 ns to 16 ns for the first cut (87.3 ns at tt and 97.7 ns at ss_hot).
+| Corner | Delay, schematic (ns) | Delay, unmerged (ns) | Delay, merged (ns) | Noise, schematic (uV) | Noise, unmerged (uV) | Noise, merged (uV) |
+|---|---|---|---|---|---|---|
+| tt | 72.0 | 83.9 | 82.5 | 83.5 | 79.1 | 79.1 |
+| ss_cold | 72.1 | 83.6 | 82.3 | 67.6 | 64.1 | 64.0 |
+| ss_hot | 81.3 | 94.3 | 92.7 | 103.4 | 95.2 | 97.9 |
+| ff_hot | 80.5 | 90.4 | 89.3 | 101.1 | 95.8 | 95.7 |
+
+The extracted delay is 10 ns to 13 ns longer than the schematic's, against 12 ns to 16 ns for the first cut (87.3 ns at tt and 97.7 ns at ss_hot). The merged netlist is 1.1 ns to 1.6 ns faster than the unmerged one, and at ss_hot that leaves 2.1 uV of margin to the limit.
 
 ## Delay against noise
 

@@ -59,7 +59,7 @@ The project row `bubbles` allows no bubble at any of the four corners, because t
 
 ## Results
 
-The extracted figures come from `signoff run signoff/phase_sampler.toml`. The schematic figures come from `signoff sim signoff/phase_sampler.toml phase_sampler_bubbles --corner CORNER --schematic --samples 0`.
+The extracted figures come from `signoff run signoff/phase_sampler.toml` on commit 7f82ad6, and the schematic figures from `signoff sim signoff/phase_sampler.toml phase_sampler_bubbles --corner CORNER --schematic --samples 0` on the same commit. The CI run of c794993 read no bubble at any corner.
 
 | Corner | Bubbles, extracted | Bubbles, schematic | Transition error (ps), extracted | Transition error (ps), schematic | Stop to q (ps), extracted | Stop to q (ps), schematic |
 |---|---|---|---|---|---|---|

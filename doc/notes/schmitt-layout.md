@@ -59,7 +59,7 @@ The testbench bench/schmitt_switch.sp holds tsel low. It ramps in from 0 V to vd
 
 The row requires at least 100 mV of hysteresis. The snap kicks in back against the edge by up to 49 mV (ff_hot, schematic), so twice that keeps the comparator's slow edge from producing a second stop edge.
 
-Extracted netlist:
+Extracted netlist (`signoff run signoff/schmitt.toml` on commit e469066; the CI run of c794993 read the same hysteresis, 168.4 mV to 285.0 mV):
 
 | Corner | Rising (mV) | Falling (mV) | Hysteresis (mV) | Kick (mV) | Delay rise (ns) | Delay fall (ns) |
 |---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ Extracted netlist:
 | ss_hot | 645.9 | 443.5 | 202.4 | 12.8 | 1.323 | 1.323 |
 | ff_hot | 747.5 | 579.1 | 168.4 | 43.1 | 0.752 | 0.715 |
 
-Schematic:
+Schematic (`signoff sim signoff/schmitt.toml schmitt_switch --schematic` at each corner on commit e469066):
 
 | Corner | Rising (mV) | Falling (mV) | Hysteresis (mV) | Kick (mV) | Delay rise (ns) | Delay fall (ns) |
 |---|---|---|---|---|---|---|
