@@ -54,7 +54,7 @@ The drawn blocks each have a configuration of their own, signed off alone at the
 
 The pictures are generated from the GDS by `make pictures` (`layout/plot.py`). `doc/notes/extracted-rows.md` compares the four extracted rows with their schematic figures, and each block's note in `doc/notes/` gives its floorplan and matching. The comparator's extracted fingers are merged back into multi-finger devices before simulation (`doc/notes/comparator-extracted-fingers.md`).
 
-Two planted faults were caught: the sampler switch drawn at half width (`tests/faults/sampler_narrow_switch.patch`) by sampler_settle, and a missing via on the source of the Schmitt trigger's feedback NMOS (`tests/faults/schmitt_feedback_via.patch`) by LVS. The CI run took 14 min 36 s of wall time and 102 CPU-minutes on 8 cores. The longest runs were adc_corners (390 s to 440 s a corner, two decks side by side), adc_typ (283 s) and fine_code (44 s to 57 s for each of 40 samples). A later CI run on c794993, after only the documents and the reasons in `signoff/pending` had changed, gave the same figures in 16 min 32 s and 122 CPU-minutes (adc_corners 476 s to 541 s a corner).
+Two planted faults were caught: the sampler switch drawn at half width (`tests/faults/sampler_narrow_switch.patch`) by sampler_settle, and a missing via on the source of the Schmitt trigger's feedback NMOS (`tests/faults/schmitt_feedback_via.patch`) by LVS. The CI run took 14 min 36 s of wall time and 102 CPU-minutes on 8 cores. The longest runs were adc_corners (390 s to 440 s a corner, two decks side by side), adc_typ (283 s) and fine_code (44 s to 57 s for each of 40 samples). Later CI runs gave the same figures: on c794993, after only the documents and the reasons in `signoff/pending` had changed, in 16 min 32 s and 122 CPU-minutes, and on 78f6a37, after the drawing helpers took over the block scripts' extra layers with the drawn shapes unchanged, in 15 min 6 s and 112 CPU-minutes.
 
 The comparator takes the held input and the ramp through source followers into a folded second stage (`doc/notes/comparator-arrangement-trial.md` gives the trial behind the choice). Its delay at the nominal slope reaches 100.3 ns at ss_hot on the extracted netlist, 0.3 ns over the plan's budget, while every code still matches its stop time there. The design target of 80 uV for comp_noise at 125 C is not reached, although the limit is met. The analog blocks take 58.0 uW at tt, 3 uW over the 55 uW analog line of the plan, and the logic has 63 registers that all run on the free-running 100 MHz clock in this first cut. The open items and their reasons are in `signoff/pending`, and each design failure met so far has a note in `doc/notes/`.
 
