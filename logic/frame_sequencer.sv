@@ -1,58 +1,181 @@
 // Frame sequencer
 
-module frame_sequencer (
-    input  logic       clock,
+module frame_sequencer
+    import slot_code::*;
+(
+    input  logic       event_clock,
     input  logic       reset_n,
+    input  code_t      counter,
     input  logic [5:0] delay,
     input  logic       test_request,
-    output logic [7:0] slot,
     output logic       track,
     output logic       ramp_reset,
     output logic       enable,
     output logic       tester_select,
-    output logic       frame_ok
+    output logic       frame_ok,
+    output logic       sampling,
+    output logic       fall_armed,
+    output logic       rise_armed,
+    output logic       fall_first,
+    output logic       rise_first,
+    output logic       alarm,
+    output logic [3:0] stage,
+    output logic       changes
 );
 
-    localparam logic [7:0] LAST_SLOT = 8'd249;
+    logic       request_due, request_clock, request;
+    logic [2:0] delay_tens;
+    logic [3:0] delay_units;
+    logic       test_next;
+    logic       use_delay;
+    logic [4:0] step_tens;
+    logic [3:0] step_units;
+    logic [4:0] units_sum;
+    logic [5:0] tens_sum;
+    logic [4:0] alarm_tens;
+    logic [3:0] alarm_units;
+    code_t      alarm_code;
+    logic [3:0] stage_next;
+    logic [1:0] line_next, line;
+    logic [5:0] window_next, window;
+    logic [1:0] mode_next, mode;
+    logic       stage_changes, line_changes, window_changes, mode_changes;
 
-    logic [7:0] next_slot;
-    logic [7:0] window_start;
-    logic [7:0] window_end;
-    logic [7:0] reset_slot;
+    // Sample the test request
+    // The tester drives it without regard to ph0. It is sampled at the start
+    // of slot 248 by a register whose clock gate opens on the alarm alone, so
+    // the asynchronous level never reaches a gate's enable, and it has 20 ns
+    // to resolve before the frame's start takes it.
+    assign request_due = alarm && stage == 4'd9;
 
-    assign next_slot    = (slot == LAST_SLOT) ? 8'd0 : slot + 8'd1;
-    assign window_start = {2'b00, delay};
-    assign window_end   = window_start + 8'd130;
-    assign reset_slot  = window_start + 8'd133;
+    clock_gate request_gate (.clock(event_clock), .enable(request_due), .gated(request_clock));
 
-    // Slot counter and control outputs
+    always_ff @(posedge request_clock or negedge reset_n) begin
+        if (!reset_n) request <= 1'b0;
+        else          request <= test_request;
+    end
+
+    // Split the delay into tens and units of slots
+    // The trim is static, so this logic does not switch while converting.
+    assign delay_tens  = 3'(delay / 6'd10);
+    assign delay_units = 4'(delay % 6'd10);
+
+    // Place the next event
+    // Each stage's event changes the control lines at the start of slot X.
+    // The alarm fires in slot X - 1 (modulo 250), from the counter's own
+    // code, so only a nine-bit equality sees every edge of ph0.
+    //
+    //   stage  normal    test
+    //   0      0         0        track low, test select taken
+    //   1      1         1        ramp released
+    //   2      D - 1     2        samplers started (normal)
+    //   3      D         3        en high, capture armed (normal)
+    //   4      D + 130   D        en low (normal), en high (test)
+    //   5      D + 131   D + 130  capture disarmed (normal), en low (test)
+    //   6      D + 133   D + 133  track and ramp reset high
+    //   7      D + 136   241      valid and result (normal)
+    //   8      D + 137   242      valid low (normal)
+    //   9      248       248      test request sampled
+    always_comb begin
+        use_delay  = 1'b1;
+        step_tens  = 5'd0;
+        step_units = 4'd0;
+        unique case ({tester_select, stage})
+            5'h00, 5'h10: begin use_delay = 1'b0; step_tens = 5'd24; step_units = 4'd9; end
+            5'h01, 5'h11: begin use_delay = 1'b0; end
+            5'h02:        begin step_tens = 5'd24; step_units = 4'd8; end
+            5'h03:        begin step_tens = 5'd24; step_units = 4'd9; end
+            5'h04:        begin step_tens = 5'd12; step_units = 4'd9; end
+            5'h05:        begin step_tens = 5'd13; end
+            5'h06, 5'h16: begin step_tens = 5'd13; step_units = 4'd2; end
+            5'h07:        begin step_tens = 5'd13; step_units = 4'd5; end
+            5'h08:        begin step_tens = 5'd13; step_units = 4'd6; end
+            5'h12:        begin use_delay = 1'b0; step_units = 4'd1; end
+            5'h13:        begin use_delay = 1'b0; step_units = 4'd2; end
+            5'h14:        begin step_tens = 5'd24; step_units = 4'd9; end
+            5'h15:        begin step_tens = 5'd12; step_units = 4'd9; end
+            5'h17:        begin use_delay = 1'b0; step_tens = 5'd24; end
+            5'h09, 5'h19: begin use_delay = 1'b0; step_tens = 5'd24; step_units = 4'd7; end
+            default:      begin use_delay = 1'b0; step_tens = 5'd24; step_units = 4'd1; end
+        endcase
+    end
+
+    // Add in tens and units, modulo 250
+    assign units_sum = (use_delay ? {1'b0, delay_units} : 5'd0) + {1'b0, step_units};
+    assign tens_sum  = (use_delay ? {3'd0, delay_tens} : 6'd0) + {1'b0, step_tens} + {5'd0, units_sum >= 5'd10};
+    assign alarm_units = units_sum >= 5'd10 ? 4'(units_sum - 5'd10) : units_sum[3:0];
+    assign alarm_tens  = tens_sum >= 6'd25 ? 5'(tens_sum - 6'd25) : tens_sum[4:0];
+    assign alarm_code  = code_of(alarm_tens, alarm_units);
+    assign alarm       = counter == alarm_code;
+
+    // Step to the next stage
+    // A stage whose slot coincides with an earlier one is skipped, and its
+    // lines are set with the earlier stage's.
+    always_comb begin
+        stage_next = stage;
+        if (alarm) begin
+            if (stage == 4'd9)                                         stage_next = 4'd0;
+            else if (!tester_select && stage == 4'd1 && delay <= 6'd1) stage_next = 4'd4;
+            else if (!tester_select && stage == 4'd1 && delay == 6'd2) stage_next = 4'd3;
+            else if (tester_select && stage == 4'd3 && delay <= 6'd3)  stage_next = 4'd5;
+            else                                                       stage_next = stage + 4'd1;
+        end
+    end
+
+    // Take the test request at the frame's start
+    // tsel changes while the ramp is still in reset, and the frame after a
+    // change is discarded.
+    always_comb begin
+        mode_next = mode;
+        if (alarm && stage == 4'd0) mode_next = {request, request == tester_select};
+    end
+
+    assign test_next = mode_next[1];
+
+    // Set the lines at each event
     // Reset lands in the tracking part of a frame, so the hold capacitor and
     // the ramp start from a known state before the first conversion.
-    always_ff @(posedge clock or negedge reset_n) begin
-        if (!reset_n) begin
-            slot       <= 8'd195;
-            track      <= 1'b1;
-            ramp_reset <= 1'b1;
-            enable     <= 1'b0;
-        end else begin
-            slot       <= next_slot;
-            track      <= next_slot >= reset_slot;
-            ramp_reset <= next_slot >= reset_slot || next_slot == 8'd0;
-            enable     <= next_slot >= window_start && next_slot < window_end;
+    always_comb begin
+        line_next   = line;
+        window_next = window;
+        if (alarm) begin
+            unique case ({test_next, stage})
+                5'h00: begin line_next = 2'b01; window_next = {delay == 6'd0, delay <= 6'd1, 4'b0000}; end
+                5'h01: begin line_next = 2'b00; window_next = {delay <= 6'd1, delay <= 6'd2, {2{delay <= 6'd1}}, 2'b00}; end
+                5'h02: window_next[4] = 1'b1;
+                5'h03: window_next = 6'b111100;
+                5'h04: window_next[5:4] = 2'b00;
+                5'h05: window_next[3:2] = 2'b00;
+                5'h06, 5'h16: line_next = 2'b11;
+                5'h10: begin line_next = 2'b01; window_next = {delay == 6'd0, 1'b1, 4'b0000}; end
+                5'h11: begin line_next = 2'b00; window_next = {delay <= 6'd1, 1'b1, 1'b1, 1'b0, 1'b1, 1'b0}; end
+                5'h12: window_next = {delay <= 6'd2, 1'b1, 1'b1, 1'b1, 1'b0, 1'b1};
+                5'h13: window_next = {delay <= 6'd3, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0};
+                5'h14: window_next[5] = 1'b1;
+                5'h15: window_next[5] = 1'b0;
+                5'h17: window_next[4:3] = 2'b00;
+                5'h18: window_next[2] = 1'b0;
+                default: ;
+            endcase
         end
     end
 
-    // Test select and frame qualification
-    // tsel moves only at the frame boundary, while the ramp is still in reset,
-    // and the frame after a change is discarded.
-    always_ff @(posedge clock or negedge reset_n) begin
-        if (!reset_n) begin
-            tester_select <= 1'b0;
-            frame_ok      <= 1'b0;
-        end else if (next_slot == 8'd0) begin
-            tester_select <= test_request;
-            frame_ok      <= test_request == tester_select;
-        end
-    end
+    // Reset lands in slot 195, so the first event is the request's sample
+    gated_register #(.WIDTH(4), .RESET_VALUE(4'd9)) stage_register (
+        .clock(event_clock), .reset_n(reset_n), .next(stage_next), .value(stage), .changes(stage_changes));
+
+    gated_register #(.WIDTH(2), .RESET_VALUE(2'b11)) line_register (
+        .clock(event_clock), .reset_n(reset_n), .next(line_next), .value(line), .changes(line_changes));
+
+    gated_register #(.WIDTH(6)) window_register (
+        .clock(event_clock), .reset_n(reset_n), .next(window_next), .value(window), .changes(window_changes));
+
+    gated_register #(.WIDTH(2)) mode_register (
+        .clock(event_clock), .reset_n(reset_n), .next(mode_next), .value(mode), .changes(mode_changes));
+
+    assign {track, ramp_reset} = line;
+    assign {enable, sampling, fall_armed, rise_armed, fall_first, rise_first} = window;
+    assign {tester_select, frame_ok} = mode;
+    assign changes = stage_changes | line_changes | window_changes | mode_changes;
 
 endmodule

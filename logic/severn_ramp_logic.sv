@@ -1,6 +1,8 @@
 // Converter control logic
 
-module severn_ramp_logic (
+module severn_ramp_logic
+    import slot_code::*;
+(
     input  logic       clock,
     input  logic       reset_n,
     input  logic       test_mode,
@@ -19,14 +21,19 @@ module severn_ramp_logic (
     output logic       bubble
 );
 
-    logic [7:0] slot;
+    code_t      counter;
+    logic       window_enable, window_clock;
+    logic       event_enable, event_clock;
+    logic       sequencer_changes, capture_changes, result_changes, valid_changes;
     logic       frame_ok;
+    logic       sampling, fall_armed, rise_armed, fall_first, rise_first;
+    logic       alarm;
+    logic [3:0] stage;
+    logic       frame_start, result_due, result_end;
     logic [5:0] delay;
-    logic [7:0] window_start;
-    logic [7:0] result_slot;
-    logic       decide;
+    logic       decide, done;
     logic       seen_rise, seen_fall;
-    logic [7:0] rise_slot, fall_slot;
+    code_t      rise_mark, fall_mark;
     logic [2:0] fine_read;
     logic       bubble_read;
     logic       chosen_seen;
@@ -37,39 +44,76 @@ module severn_ramp_logic (
     logic [9:0] code_read;
     logic       hit_read;
     logic       settled;
+    logic [22:0] result_next;
+    logic       valid_next;
 
-    assign delay        = offset[8:3];
-    assign window_start = {2'b00, delay};
-    assign result_slot  = window_start + 8'd135;
+    assign delay = offset[8:3];
+
+    // Count slots
+    // Only the halving register and the two clock gates see every edge of
+    // ph0. The rest of the frame timing runs on the divided clocks.
+    slot_counter counter_chain (
+        .clock      (clock),
+        .reset_n    (reset_n),
+        .tens       (counter.tens),
+        .pair       (counter.pair),
+        .half       (counter.half)
+    );
+
+    // Gate ph0
+    // The window clock runs the stop samplers, the event clock every other
+    // register, one pulse for each slot in which one of them changes.
+    clock_gate window_gate (.clock(clock), .enable(window_enable), .gated(window_clock));
+    clock_gate event_gate  (.clock(clock), .enable(event_enable),  .gated(event_clock));
+
+    assign event_enable = sequencer_changes | capture_changes | result_changes | valid_changes;
 
     frame_sequencer sequencer (
-        .clock        (clock),
+        .event_clock  (event_clock),
         .reset_n      (reset_n),
+        .counter      (counter),
         .delay        (delay),
         .test_request (test_mode),
-        .slot         (slot),
         .track        (track),
         .ramp_reset   (ramp_reset),
         .enable       (enable),
         .tester_select(tester_select),
-        .frame_ok     (frame_ok)
+        .frame_ok     (frame_ok),
+        .sampling     (sampling),
+        .fall_armed   (fall_armed),
+        .rise_armed   (rise_armed),
+        .fall_first   (fall_first),
+        .rise_first   (rise_first),
+        .alarm        (alarm),
+        .stage        (stage),
+        .changes      (sequencer_changes)
     );
 
-    // Normal mode takes one stop a frame, test mode every stop until the
-    // frame's end, so its capture windows run past the counting window.
+    assign frame_start = alarm && stage == 4'd0;
+    assign result_due  = alarm && stage == 4'd7 && !tester_select;
+    assign result_end  = alarm && stage == 4'd8 && !tester_select;
+
     stop_capture capture (
-        .clock         (clock),
-        .reset_n       (reset_n),
-        .stop          (stop),
-        .slot          (slot),
-        .last_rise_slot(tester_select ? 8'd240 : window_start + 8'd129),
-        .last_fall_slot(tester_select ? 8'd240 : window_start + 8'd130),
-        .rearm         (tester_select),
-        .decide        (decide),
-        .seen_rise     (seen_rise),
-        .seen_fall     (seen_fall),
-        .rise_slot     (rise_slot),
-        .fall_slot     (fall_slot)
+        .window_clock (window_clock),
+        .event_clock  (event_clock),
+        .reset_n      (reset_n),
+        .stop         (stop),
+        .counter      (counter),
+        .frame_start  (frame_start),
+        .sampling     (sampling),
+        .fall_armed   (fall_armed),
+        .rise_armed   (rise_armed),
+        .fall_first   (fall_first),
+        .rise_first   (rise_first),
+        .rearm        (tester_select),
+        .sample_enable(window_enable),
+        .changes      (capture_changes),
+        .decide       (decide),
+        .done         (done),
+        .seen_rise    (seen_rise),
+        .seen_fall    (seen_fall),
+        .rise_mark    (rise_mark),
+        .fall_mark    (fall_mark)
     );
 
     fine_encoder encoder (
@@ -81,14 +125,15 @@ module severn_ramp_logic (
     // Choose the counting edge
     // q2 high (fine 2 to 5) takes the rising edge after the stop, q2 low the
     // falling edge, one slot back for fines 6 and 7. The chosen edge then lies
-    // at least a quarter period from the stop.
+    // at least a quarter period from the stop. A rising mark is one slot past
+    // the slot it counts.
     always_comb begin
         if (phases[2]) begin
             chosen_seen = seen_rise;
-            chosen_slot = rise_slot;
+            chosen_slot = slot_of(rise_mark) - 8'd1;
         end else begin
             chosen_seen = seen_fall;
-            chosen_slot = fall_slot - {7'd0, fine_read[2] & fine_read[1]};
+            chosen_slot = slot_of(fall_mark) - {7'd0, fine_read[2] & fine_read[1]};
         end
     end
 
@@ -113,40 +158,31 @@ module severn_ramp_logic (
     assign hit_read = settled && !bubble_read;
 
     // Output registers
-    // Normal mode strobes valid once a frame, two slots after the last
-    // possible decision. Test mode strobes it for every decided stop.
-    always_ff @(posedge clock or negedge reset_n) begin
-        if (!reset_n) begin
-            code   <= 10'd0;
-            coarse <= 8'd0;
-            fine   <= 3'd0;
-            valid  <= 1'b0;
-            hit    <= 1'b0;
-            bubble <= 1'b0;
-        end else begin
-            valid <= 1'b0;
-
-            if (decide) begin
-                code   <= code_read;
-                coarse <= count[7:0];
-                fine   <= fine_read;
-                hit    <= hit_read;
-                bubble <= bubble_read;
-                valid  <= tester_select && frame_ok;
-            end
-
-            if (!tester_select && slot == result_slot) begin
-                valid <= frame_ok;
-            end
-
-            if (!tester_select && slot == 8'd0) begin
-                code   <= 10'd1023;
-                coarse <= 8'd0;
-                fine   <= 3'd0;
-                hit    <= 1'b0;
-                bubble <= 1'b0;
-            end
+    // Normal mode loads them once a frame with valid, two slots after the last
+    // possible decision, and reads full scale when no stop was taken. Test
+    // mode loads them for every decided stop.
+    always_comb begin
+        result_next = {code, coarse, fine, hit, bubble};
+        if (tester_select ? decide : result_due) begin
+            if (tester_select || done) result_next = {code_read, count[7:0], fine_read, hit_read, bubble_read};
+            else                       result_next = {10'd1023, 8'd0, 3'd0, 1'b0, 1'b0};
         end
+
+        if (tester_select)   valid_next = decide && frame_ok;
+        else if (result_due) valid_next = frame_ok;
+        else if (result_end) valid_next = 1'b0;
+        else                 valid_next = valid;
     end
+
+    gated_register #(.WIDTH(23), .RESET_VALUE(23'd0)) result_register (
+        .clock  (event_clock),
+        .reset_n(reset_n),
+        .next   (result_next),
+        .value  ({code, coarse, fine, hit, bubble}),
+        .changes(result_changes)
+    );
+
+    gated_register valid_register (
+        .clock(event_clock), .reset_n(reset_n), .next(valid_next), .value(valid), .changes(valid_changes));
 
 endmodule

@@ -86,18 +86,18 @@ module severn_ramp_logic_tb;
     endtask
 
     // One normal-mode frame with a stop at after_edge ps from the ramp edge
-    // The offset is a static trim, so it changes only just after the ramp
-    // edge, before any window of either offset opens. A stop later than two
-    // slots before track rises is not fired, and the frame must then read
+    // The offset is a static trim, so it is written while the converter
+    // tracks, after the previous frame's valid has ended. A stop later than
+    // two slots before track rises is not fired, and the frame must then read
     // full scale.
     task automatic normal_frame(longint after_edge, int offset_code);
         longint frame_edge;
         longint last_stop;
         int want;
         int margin;
+        offset = offset_code[8:0];
         @(negedge ramp_reset);
         frame_edge = $time - (($time - PERIOD / 2) % PERIOD);
-        #1 offset = offset_code[8:0];
         last_stop = longint'(offset_code / 8 + 131) * PERIOD;
         if (after_edge < last_stop) begin
             tester_start = frame_edge + after_edge;
@@ -105,12 +105,16 @@ module severn_ramp_logic_tb;
             tester_spacing = 2 * (last_stop - after_edge) + 2 * PERIOD;
             -> tester_go;
         end
-        @(posedge valid);
+        // Read the result just after valid rises
+        // valid and the result registers have clock gates of their own, so
+        // the code is not yet settled in the delta cycle that raises valid.
+        @(posedge valid) #1;
         want = after_edge < last_stop ? expected_code(after_edge, offset_code) : 1023;
         margin = (after_edge % FINE) < 2 || (after_edge % FINE) > FINE - 2 ? 1 : 0;
         conversions++;
         check($sformatf("normal stop %0d ps offset %0d", after_edge, offset_code), code, want, margin);
         stop = 1'b0;
+        @(negedge valid);
     endtask
 
     // One test-mode frame of tester edges, spacing ps apart
@@ -129,7 +133,7 @@ module severn_ramp_logic_tb;
         for (int k = 0; k < count; k++) begin
             after_edge = first + k * spacing;
             raw = after_edge / FINE - 8 * delay;
-            @(posedge valid);
+            @(posedge valid) #1;
             conversions++;
             check($sformatf("tester stop %0d ps offset %0d", after_edge, offset_code), code,
                   expected_code(after_edge, offset_code),

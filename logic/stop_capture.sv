@@ -1,109 +1,146 @@
 // Stop capture on both clock edges
 
-module stop_capture (
-    input  logic       clock,
-    input  logic       reset_n,
-    input  logic       stop,
-    input  logic [7:0] slot,
-    input  logic [7:0] last_rise_slot,
-    input  logic [7:0] last_fall_slot,
-    input  logic       rearm,
-    output logic       decide,
-    output logic       seen_rise,
-    output logic       seen_fall,
-    output logic [7:0] rise_slot,
-    output logic [7:0] fall_slot
+module stop_capture
+    import slot_code::*;
+(
+    input  logic  window_clock,
+    input  logic  event_clock,
+    input  logic  reset_n,
+    input  logic  stop,
+    input  code_t counter,
+    input  logic  frame_start,
+    input  logic  sampling,
+    input  logic  fall_armed,
+    input  logic  rise_armed,
+    input  logic  fall_first,
+    input  logic  rise_first,
+    input  logic  rearm,
+    output logic  sample_enable,
+    output logic  changes,
+    output logic  decide,
+    output logic  done,
+    output logic  seen_rise,
+    output logic  seen_fall,
+    output code_t rise_mark,
+    output code_t fall_mark
 );
 
-    logic rise_sample, rise_previous;
-    logic fall_sample, fall_previous;
-    logic rise_event, fall_event;
-    logic rise_armed, fall_armed;
-    logic pending, waited, done;
+    logic  rise_sample, rise_previous;
+    logic  fall_sample, fall_previous;
+    logic  rise_event, fall_event;
+    logic  pending, waited;
+    logic  pending_next, waited_next, done_next, decide_next;
+    logic  seen_rise_next, seen_fall_next;
+    code_t rise_mark_next, fall_mark_next;
+    logic  rise_previous_next, fall_previous_next;
+    logic  state_changes, rise_changes, fall_changes, previous_changes;
 
     // Stop samplers
-    // These four run on every edge of ph0. The rising sample is used one
+    // They run only while the window is open. The rising sample is used one
     // period later and the falling one half a period later, which gives each
     // sampler that long to resolve.
-    always_ff @(posedge clock or negedge reset_n) begin
-        if (!reset_n) begin
-            rise_sample   <= 1'b0;
-            rise_previous <= 1'b0;
-        end else begin
-            rise_sample   <= stop;
-            rise_previous <= rise_sample;
-        end
+    always_ff @(posedge window_clock or negedge reset_n) begin
+        if (!reset_n) rise_sample <= 1'b0;
+        else          rise_sample <= stop;
     end
 
-    always_ff @(negedge clock or negedge reset_n) begin
-        if (!reset_n) begin
-            fall_sample   <= 1'b0;
-            fall_previous <= 1'b0;
-        end else begin
-            fall_sample   <= stop;
-            fall_previous <= fall_sample;
-        end
+    always_ff @(negedge window_clock or negedge reset_n) begin
+        if (!reset_n) fall_sample <= 1'b0;
+        else          fall_sample <= stop;
     end
 
-    // Capture windows
+    // Detect stops in the armed windows
     // A rising sample taken at edge n belongs to slot n - 1, a falling one
-    // taken half a period after edge n to slot n. A flag that is already high
-    // when its window opens counts as an edge at the window's first slot.
-    assign rise_armed = slot >= 8'd2 && slot <= last_rise_slot + 8'd1;
-    assign fall_armed = slot >= 8'd1 && slot <= last_fall_slot;
-    assign rise_event = rise_armed && rise_sample && (!rise_previous || slot == 8'd2);
-    assign fall_event = fall_armed && fall_sample && (!fall_previous || slot == 8'd1);
+    // taken half a period after edge n to slot n. In test mode a flag that
+    // is already high when its window opens counts as an edge at the
+    // window's first slot.
+    assign rise_event = rise_armed && rise_sample && (!rearm || !rise_previous || rise_first);
+    assign fall_event = fall_armed && fall_sample && (!rearm || !fall_previous || fall_first);
 
     // Capture and decide
     // The result is taken two edges after the first sample saw the stop. By
     // then the chosen sample has been recorded and the fine latches have had
-    // more than a period to settle.
-    always_ff @(posedge clock or negedge reset_n) begin
-        if (!reset_n) begin
-            pending   <= 1'b0;
-            waited    <= 1'b0;
-            done      <= 1'b0;
-            decide    <= 1'b0;
-            seen_rise <= 1'b0;
-            seen_fall <= 1'b0;
-            rise_slot <= 8'd0;
-            fall_slot <= 8'd0;
-        end else begin
-            decide <= 1'b0;
+    // more than a period to settle. The marks hold the counter at the edge
+    // that saw the stop. Normal mode keeps the flags until the frame's
+    // result is out.
+    always_comb begin
+        pending_next   = pending;
+        waited_next    = waited;
+        done_next      = done;
+        decide_next    = 1'b0;
+        seen_rise_next = seen_rise;
+        seen_fall_next = seen_fall;
+        rise_mark_next = rise_mark;
+        fall_mark_next = fall_mark;
 
-            if (slot == 8'd0) begin
-                pending   <= 1'b0;
-                waited    <= 1'b0;
-                done      <= 1'b0;
-                seen_rise <= 1'b0;
-                seen_fall <= 1'b0;
-            end else if (pending) begin
-                if (rise_event && !seen_rise) begin
-                    seen_rise <= 1'b1;
-                    rise_slot <= slot - 8'd1;
-                end
-                if (fall_event && !seen_fall) begin
-                    seen_fall <= 1'b1;
-                    fall_slot <= slot;
-                end
-                waited <= 1'b1;
-                if (waited) begin
-                    pending <= 1'b0;
-                    waited  <= 1'b0;
-                    decide  <= 1'b1;
-                    done    <= !rearm;
-                end
-            end else if (decide) begin
-                seen_rise <= 1'b0;
-                seen_fall <= 1'b0;
-            end else if (!done && (rise_event || fall_event)) begin
-                pending   <= 1'b1;
-                seen_rise <= rise_event;
-                seen_fall <= fall_event;
-                if (rise_event) rise_slot <= slot - 8'd1;
-                if (fall_event) fall_slot <= slot;
+        if (frame_start) begin
+            pending_next   = 1'b0;
+            waited_next    = 1'b0;
+            done_next      = 1'b0;
+            seen_rise_next = 1'b0;
+            seen_fall_next = 1'b0;
+        end else if (pending) begin
+            if (rise_event && !seen_rise) begin
+                seen_rise_next = 1'b1;
+                rise_mark_next = counter;
             end
+            if (fall_event && !seen_fall) begin
+                seen_fall_next = 1'b1;
+                fall_mark_next = counter;
+            end
+            waited_next = 1'b1;
+            if (waited) begin
+                pending_next = 1'b0;
+                waited_next  = 1'b0;
+                decide_next  = 1'b1;
+                done_next    = !rearm;
+            end
+        end else if (decide && rearm) begin
+            seen_rise_next = 1'b0;
+            seen_fall_next = 1'b0;
+        end else if (!done && (rise_event || fall_event)) begin
+            pending_next   = 1'b1;
+            seen_rise_next = rise_event;
+            seen_fall_next = fall_event;
+            if (rise_event) rise_mark_next = counter;
+            if (fall_event) fall_mark_next = counter;
         end
     end
+
+    gated_register #(.WIDTH(6)) state_register (
+        .clock  (event_clock),
+        .reset_n(reset_n),
+        .next   ({pending_next, waited_next, done_next, decide_next, seen_rise_next, seen_fall_next}),
+        .value  ({pending, waited, done, decide, seen_rise, seen_fall}),
+        .changes(state_changes)
+    );
+
+    // Keep the previous samples in test mode only
+    // Normal mode takes one stop a frame, so a level is enough there, and
+    // these two then never clock. In test mode the event clock runs whenever
+    // a sample changes. A register clocked at edge n holds the rising sample
+    // of edge n - 1 and the falling sample of the half period before edge n,
+    // as a register on the sampler's own edge would.
+    assign rise_previous_next = rearm ? rise_sample : rise_previous;
+    assign fall_previous_next = rearm ? fall_sample : fall_previous;
+
+    gated_register #(.WIDTH(2)) previous_register (
+        .clock  (event_clock),
+        .reset_n(reset_n),
+        .next   ({rise_previous_next, fall_previous_next}),
+        .value  ({rise_previous, fall_previous}),
+        .changes(previous_changes)
+    );
+
+    gated_register #(.WIDTH($bits(code_t))) rise_register (
+        .clock(event_clock), .reset_n(reset_n), .next(rise_mark_next), .value(rise_mark), .changes(rise_changes));
+
+    gated_register #(.WIDTH($bits(code_t))) fall_register (
+        .clock(event_clock), .reset_n(reset_n), .next(fall_mark_next), .value(fall_mark), .changes(fall_changes));
+
+    assign changes = state_changes | rise_changes | fall_changes | previous_changes;
+
+    // Stop the samplers once a normal-mode stop is taken
+    assign sample_enable = sampling && !done_next;
 
 endmodule
