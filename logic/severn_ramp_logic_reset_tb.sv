@@ -16,6 +16,7 @@ module severn_ramp_logic_reset_tb;
     wire [27:0] outputs = {track, ramp_reset, enable, tester_select, valid, hit, bubble, code, coarse, fine};
 
     int unknown = 0;
+    int unknown_inside = 0;
     int checks = 0;
 
     severn_ramp_logic dut (
@@ -27,12 +28,27 @@ module severn_ramp_logic_reset_tb;
 
     always #5 clock = ~clock;
 
+    // Watch the divided and gated clocks and the gated registers too
+    // An unknown here can stay hidden behind a gate for a frame before it
+    // reaches an output.
+    wire [63:0] internal = {
+        dut.counter_chain.half, dut.counter_chain.half_clock, dut.counter_chain.pair,
+        dut.counter_chain.tenth_clock, dut.counter_chain.tens,
+        dut.window_clock, dut.event_clock, dut.sequencer.stage, dut.sequencer.request,
+        dut.sampling, dut.fall_armed, dut.rise_armed, dut.fall_first, dut.rise_first, dut.frame_ok,
+        dut.decide, dut.done, dut.seen_rise, dut.seen_fall, dut.rise_mark, dut.fall_mark,
+        dut.capture.rise_sample, dut.capture.fall_sample, dut.capture.rise_previous,
+        dut.capture.fall_previous, dut.capture.pending, dut.capture.waited, 12'd0};
+
     // Count unknown output bits on every edge after reset
     always @(clock) begin
         if (reset_n && $time > 0) begin
             checks++;
             for (int bit_index = 0; bit_index < 28; bit_index++) begin
                 if ($isunknown(outputs[bit_index])) unknown++;
+            end
+            for (int bit_index = 0; bit_index < 64; bit_index++) begin
+                if ($isunknown(internal[bit_index])) unknown_inside++;
             end
         end
     end
@@ -46,8 +62,9 @@ module severn_ramp_logic_reset_tb;
         end
         #12 reset_n = 1'b1;
         #6000;
-        $display("reset test: %0d output checks", checks);
-        $display("unknown_outputs = %0d", unknown);
+        $display("reset test: %0d checks of the outputs and the clocks and registers inside", checks);
+        $display("unknown_inside = %0d", unknown_inside);
+        $display("unknown_outputs = %0d", unknown + unknown_inside);
         $finish;
     end
 

@@ -25,7 +25,11 @@ module severn_ramp_logic_tb;
     int     tester_count;
     event   tester_go;
 
+    int edge_delays[8] = '{0, 1, 2, 3, 4, 61, 62, 63};
+
     int failures = 0;
+    int listed_misses = 0;
+    logic listing = 1'b0;
     int conversions = 0;
     int hits = 0;
 
@@ -80,8 +84,13 @@ module severn_ramp_logic_tb;
 
     task automatic check(string what, int got, int want, int margin);
         if (got < want - margin || got > want + margin) begin
-            failures++;
-            $display("FAIL %s: code %0d, expected %0d", what, got, want);
+            if (listing) begin
+                listed_misses++;
+                $display("LISTED MISS %s: code %0d, expected %0d", what, got, want);
+            end else begin
+                failures++;
+                $display("FAIL %s: code %0d, expected %0d", what, got, want);
+            end
         end
     endtask
 
@@ -117,6 +126,27 @@ module severn_ramp_logic_tb;
         @(negedge valid);
     endtask
 
+    // A stop pulse while the converter tracks
+    task automatic tracking_stop(longint width);
+        if (!track) @(posedge track);
+        #(PERIOD) stop = 1'b1;
+        #(width) stop = 1'b0;
+    endtask
+
+    // A normal-mode frame whose stop rose while tracking and stays high
+    task automatic held_stop_frame(int offset_code);
+        offset = offset_code[8:0];
+        if (!track) @(posedge track);
+        #(PERIOD) stop = 1'b1;
+        phases = 4'b0000;
+        @(negedge ramp_reset);
+        @(posedge valid) #1;
+        conversions++;
+        check($sformatf("stop held from tracking, offset %0d", offset_code), code, 0, 0);
+        stop = 1'b0;
+        @(negedge valid);
+    endtask
+
     // One test-mode frame of tester edges, spacing ps apart
     task automatic tester_frame(int offset_code, longint first, int count, longint spacing);
         longint frame_edge;
@@ -139,7 +169,8 @@ module severn_ramp_logic_tb;
                   expected_code(after_edge, offset_code),
                   (after_edge % FINE) < 2 || (after_edge % FINE) > FINE - 2 ? 1 : 0);
             if (hit != (raw >= 0 && raw < 8 * 129)) begin
-                failures++;
+                if (listing) listed_misses++;
+                else         failures++;
                 $display("FAIL tester stop %0d ps offset %0d: hit %0d", after_edge, offset_code, hit);
             end
             hits += hit;
@@ -168,6 +199,32 @@ module severn_ramp_logic_tb;
             end
         end
 
+        // The same at the smallest and largest coarse offsets
+        // Small offsets put the window's opening next to the ramp's start, large
+        // ones its closing next to the start of tracking.
+        foreach (edge_delays[delay_index]) begin
+            delay = edge_delays[delay_index];
+            offset_code = delay * 8 + delay % 8;
+            for (int period_index = 0; period_index < 4; period_index++) begin
+                first_slot = period_index == 0 ? -1 : period_index == 1 ? 0 : period_index == 2 ? 128 : 129;
+                for (int slot_fine = 0; slot_fine < 8; slot_fine++) begin
+                    step = longint'(delay + 1 + first_slot) * PERIOD - PERIOD + slot_fine * FINE + 600;
+                    if (step >= 0) normal_frame(step, offset_code);
+                end
+            end
+        end
+
+        // Stops while tracking
+        // A stop that falls again before the frame starts must not disturb the
+        // next conversion, and one still high when the window opens reads 0.
+        for (int trial = 0; trial < 8; trial++) begin
+            tracking_stop(3 * PERIOD + trial * 1111);
+            normal_frame(longint'(80 + trial * 9) * PERIOD + trial * 777, 300 + trial * 23);
+        end
+        for (int trial = 0; trial < 4; trial++) begin
+            held_stop_frame(16 + trial * 120);
+        end
+
         // Random stops over the whole range and beyond
         unused = 7;
         unused = $urandom(unused);
@@ -184,6 +241,9 @@ module severn_ramp_logic_tb;
         for (int edge_index = 0; edge_index < 16; edge_index++) begin
             normal_frame(longint'(60) * PERIOD + edge_index * FINE, 432);
         end
+        for (int edge_index = 0; edge_index < 16; edge_index++) begin
+            normal_frame(longint'(6) * PERIOD + edge_index * FINE, 9);
+        end
 
         // Test mode, discarding the frame after the switch
         test_mode = 1'b1;
@@ -194,10 +254,24 @@ module severn_ramp_logic_tb;
             step = longint'(offset_code / 8 - 2) * PERIOD + (frame % 8) * 157 + 300;
             tester_frame(offset_code, step, 20, 7 * PERIOD + FINE + 13);
         end
+
+        // Tester edges from the ramp's start to past the window, and edges
+        // five periods apart, the closest that the test procedure allows
+        tester_frame(320, PERIOD + 300, 30, 7 * PERIOD + FINE + 13);
+        tester_frame(440, longint'(50) * PERIOD + 300, 25, 5 * PERIOD + FINE + 13);
+
+        // Tester edges four periods apart, a listed miss
+        // An edge late in its slot is decided five edges after it, and the next
+        // edge has by then latched its own fine code, so such codes read one
+        // fine step high. These checks are counted apart from the failures.
+        listing = 1'b1;
+        tester_frame(440, longint'(50) * PERIOD + 300, 30, 4 * PERIOD + FINE + 13);
+        listing = 1'b0;
         test_mode = 1'b0;
 
         $display("logic_bench: conversions %0d failures %0d tester hits %0d", conversions, failures, hits);
         $display("failures = %0d", failures);
+        $display("listed_misses = %0d", listed_misses);
         $display("conversions = %0d", conversions);
         $finish;
     end
