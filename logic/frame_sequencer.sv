@@ -6,8 +6,9 @@ module frame_sequencer
     input  logic       event_clock,
     input  logic       reset_n,
     input  code_t      counter,
-    input  logic [5:0] delay,
+    input  logic [8:0] offset,
     input  logic       test_request,
+    output logic [8:0] trim,
     output logic       track,
     output logic       ramp_reset,
     output logic       enable,
@@ -24,6 +25,7 @@ module frame_sequencer
 );
 
     logic       request_due, request_clock, request;
+    logic [5:0] delay;
     logic [2:0] delay_tens;
     logic [3:0] delay_units;
     logic       test_next;
@@ -41,22 +43,31 @@ module frame_sequencer
     logic [1:0] mode_next, mode;
     logic       stage_changes, line_changes, window_changes, mode_changes;
 
-    // Sample the test request
-    // The tester drives it without regard to ph0. It is sampled at the start
-    // of slot 248 by a register whose clock gate opens on the alarm alone, so
-    // the asynchronous level never reaches a gate's enable, and it has 20 ns
-    // to resolve before the frame's start takes it.
+    // Sample the test request and the offset trim
+    // The tester drives the request without regard to ph0, and the trim may
+    // be written at any time. Both are sampled at the start of slot 248 by
+    // registers whose clock gate opens on the alarm alone, so neither reaches
+    // a gate's enable, the request has 20 ns to resolve before the frame's
+    // start takes it, and a new trim takes effect with a whole frame.
     assign request_due = alarm && stage == 4'd9;
 
     clock_gate request_gate (.clock(event_clock), .enable(request_due), .gated(request_clock));
 
     always_ff @(posedge request_clock or negedge reset_n) begin
-        if (!reset_n) request <= 1'b0;
-        else          request <= test_request;
+        if (!reset_n) begin
+            request <= 1'b0;
+            trim    <= 9'd0;
+        end else begin
+            request <= test_request;
+            trim    <= offset;
+        end
     end
 
+    assign delay = trim[8:3];
+
     // Split the delay into tens and units of slots
-    // The trim is static, so this logic does not switch while converting.
+    // The held trim changes once a frame at most, so this logic does not
+    // switch while converting.
     assign delay_tens  = 3'(delay / 6'd10);
     assign delay_units = 4'(delay % 6'd10);
 
@@ -70,8 +81,8 @@ module frame_sequencer
     //   1      1         1        ramp released
     //   2      D - 1     2        samplers started (normal)
     //   3      D         3        en high, capture armed (normal)
-    //   4      D + 130   D        en low (normal), en high (test)
-    //   5      D + 131   D + 130  capture disarmed (normal), en low (test)
+    //   4      D + 130   D        samplers stopped (normal), en high (test)
+    //   5      D + 131   D + 131  en low, capture disarmed (normal)
     //   6      D + 133   D + 133  track and ramp reset high
     //   7      D + 136   241      valid and result (normal)
     //   8      D + 137   242      valid low (normal)
@@ -93,7 +104,7 @@ module frame_sequencer
             5'h12:        begin use_delay = 1'b0; step_units = 4'd1; end
             5'h13:        begin use_delay = 1'b0; step_units = 4'd2; end
             5'h14:        begin step_tens = 5'd24; step_units = 4'd9; end
-            5'h15:        begin step_tens = 5'd12; step_units = 4'd9; end
+            5'h15:        begin step_tens = 5'd13; end
             5'h17:        begin use_delay = 1'b0; step_tens = 5'd24; end
             5'h09, 5'h19: begin use_delay = 1'b0; step_tens = 5'd24; step_units = 4'd7; end
             default:      begin use_delay = 1'b0; step_tens = 5'd24; step_units = 4'd1; end
@@ -144,8 +155,8 @@ module frame_sequencer
                 5'h01: begin line_next = 2'b00; window_next = {delay <= 6'd1, delay <= 6'd2, {2{delay <= 6'd1}}, 2'b00}; end
                 5'h02: window_next[4] = 1'b1;
                 5'h03: window_next = 6'b111100;
-                5'h04: window_next[5:4] = 2'b00;
-                5'h05: window_next[3:2] = 2'b00;
+                5'h04: window_next[4] = 1'b0;
+                5'h05: window_next = {1'b0, window[4], 2'b00, window[1:0]};
                 5'h06, 5'h16: line_next = 2'b11;
                 5'h10: begin line_next = 2'b01; window_next = {delay == 6'd0, 1'b1, 4'b0000}; end
                 5'h11: begin line_next = 2'b00; window_next = {delay <= 6'd1, 1'b1, 1'b1, 1'b0, 1'b1, 1'b0}; end

@@ -24,12 +24,14 @@ module severn_ramp_logic
     code_t      counter;
     logic       window_enable, window_clock;
     logic       event_enable, event_clock;
-    logic       sequencer_changes, capture_changes, result_changes, valid_changes;
+    logic       sequencer_changes, capture_changes, valid_changes;
+    logic       result_load, result_clock;
     logic       frame_ok;
     logic       sampling, fall_armed, rise_armed, fall_first, rise_first;
     logic       alarm;
     logic [3:0] stage;
     logic       frame_start, result_due, result_end;
+    logic [8:0] trim;
     logic [5:0] delay;
     logic       decide, done;
     logic       seen_rise, seen_fall;
@@ -47,7 +49,7 @@ module severn_ramp_logic
     logic [22:0] result_next;
     logic       valid_next;
 
-    assign delay = offset[8:3];
+    assign delay = trim[8:3];
 
     // Count slots
     // Only the halving register and the two clock gates see every edge of
@@ -66,14 +68,15 @@ module severn_ramp_logic
     clock_gate window_gate (.clock(clock), .enable(window_enable), .gated(window_clock));
     clock_gate event_gate  (.clock(clock), .enable(event_enable),  .gated(event_clock));
 
-    assign event_enable = sequencer_changes | capture_changes | result_changes | valid_changes;
+    assign event_enable = sequencer_changes | capture_changes | result_load | valid_changes;
 
     frame_sequencer sequencer (
         .event_clock  (event_clock),
         .reset_n      (reset_n),
         .counter      (counter),
-        .delay        (delay),
+        .offset       (offset),
         .test_request (test_mode),
+        .trim         (trim),
         .track        (track),
         .ramp_reset   (ramp_reset),
         .enable       (enable),
@@ -140,7 +143,7 @@ module severn_ramp_logic
     // Signed count and saturated code
     assign count   = $signed({2'b00, chosen_slot}) - $signed({4'b0000, delay}) - 10'sd1;
     assign raw     = $signed({count, 3'b000}) + $signed({10'd0, fine_read});
-    assign trimmed = raw - $signed({10'd0, offset[2:0]});
+    assign trimmed = raw - $signed({10'd0, trim[2:0]});
     assign settled = chosen_seen && count >= 0 && count <= 10'sd128;
 
     always_comb begin
@@ -158,29 +161,29 @@ module severn_ramp_logic
     assign hit_read = settled && !bubble_read;
 
     // Output registers
-    // Normal mode loads them once a frame with valid, two slots after the last
-    // possible decision, and reads full scale when no stop was taken. Test
-    // mode loads them for every decided stop.
-    always_comb begin
-        result_next = {code, coarse, fine, hit, bubble};
-        if (tester_select ? decide : result_due) begin
-            if (tester_select || done) result_next = {code_read, count[7:0], fine_read, hit_read, bubble_read};
-            else                       result_next = {10'd1023, 8'd0, 3'd0, 1'b0, 1'b0};
-        end
+    // The result is loaded at each decision, two edges after the stop, while
+    // the fine latches still hold that stop's code, and in normal mode also
+    // with valid when no stop was taken. Its clock gate opens on those events
+    // alone, so the fine code never reaches a gate's enable. Normal mode
+    // strobes valid once a frame, two slots after the last possible decision.
+    // Test mode strobes it for every decided stop.
+    assign result_load = decide || (!tester_select && result_due && !done);
+    assign result_next = decide ? {code_read, count[7:0], fine_read, hit_read, bubble_read}
+                                : {10'd1023, 8'd0, 3'd0, 1'b0, 1'b0};
 
+    always_comb begin
         if (tester_select)   valid_next = decide && frame_ok;
         else if (result_due) valid_next = frame_ok;
         else if (result_end) valid_next = 1'b0;
         else                 valid_next = valid;
     end
 
-    gated_register #(.WIDTH(23), .RESET_VALUE(23'd0)) result_register (
-        .clock  (event_clock),
-        .reset_n(reset_n),
-        .next   (result_next),
-        .value  ({code, coarse, fine, hit, bubble}),
-        .changes(result_changes)
-    );
+    clock_gate result_gate (.clock(event_clock), .enable(result_load), .gated(result_clock));
+
+    always_ff @(posedge result_clock or negedge reset_n) begin
+        if (!reset_n) {code, coarse, fine, hit, bubble} <= 23'd0;
+        else          {code, coarse, fine, hit, bubble} <= result_next;
+    end
 
     gated_register valid_register (
         .clock(event_clock), .reset_n(reset_n), .next(valid_next), .value(valid), .changes(valid_changes));

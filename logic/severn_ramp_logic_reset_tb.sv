@@ -38,7 +38,7 @@ module severn_ramp_logic_reset_tb;
         dut.sampling, dut.fall_armed, dut.rise_armed, dut.fall_first, dut.rise_first, dut.frame_ok,
         dut.decide, dut.done, dut.seen_rise, dut.seen_fall, dut.rise_mark, dut.fall_mark,
         dut.capture.rise_sample, dut.capture.fall_sample, dut.capture.rise_previous,
-        dut.capture.fall_previous, dut.capture.pending, dut.capture.waited, 12'd0};
+        dut.capture.fall_previous, dut.capture.pending, dut.capture.waited, dut.trim, 3'd0};
 
     // Count unknown output bits on every edge after reset
     always @(clock) begin

@@ -95,9 +95,9 @@ module severn_ramp_logic_tb;
     endtask
 
     // One normal-mode frame with a stop at after_edge ps from the ramp edge
-    // The offset is a static trim, so it is written while the converter
-    // tracks, after the previous frame's valid has ended. A stop later than
-    // two slots before track rises is not fired, and the frame must then read
+    // The offset trim is written after the previous frame's valid has ended,
+    // so the logic takes it at slot 248 for this frame. A stop later than two
+    // slots before track rises is not fired, and the frame must then read
     // full scale.
     task automatic normal_frame(longint after_edge, int offset_code);
         longint frame_edge;
@@ -153,9 +153,9 @@ module severn_ramp_logic_tb;
         longint after_edge;
         longint raw;
         int delay = offset_code / 8;
+        offset = offset_code[8:0];
         @(negedge ramp_reset);
         frame_edge = $time - (($time - PERIOD / 2) % PERIOD);
-        #1 offset = offset_code[8:0];
         tester_start = frame_edge + first;
         tester_count = count;
         tester_spacing = spacing;
@@ -259,6 +259,14 @@ module severn_ramp_logic_tb;
         // five periods apart, the closest that the test procedure allows
         tester_frame(320, PERIOD + 300, 30, 7 * PERIOD + FINE + 13);
         tester_frame(440, longint'(50) * PERIOD + 300, 25, 5 * PERIOD + FINE + 13);
+
+        // Single tester edges at every fine step of the last counted period and
+        // the two after it, where en falls
+        for (int count_index = 128; count_index <= 130; count_index++) begin
+            for (int slot_fine = 0; slot_fine < 8; slot_fine++) begin
+                tester_frame(400, longint'(50 + count_index) * PERIOD + slot_fine * FINE + 600, 1, 7 * PERIOD);
+            end
+        end
 
         // Tester edges four periods apart, a listed miss
         // An edge late in its slot is decided five edges after it, and the next
