@@ -328,3 +328,101 @@ carries was chosen after W1 and W4.
        fs cold and ff at 125 C and 1.08 V.
      - The crossing runs include ff_hot_low, sf_hot_low and fs_cold_low.
      - ``make crossings``.
+
+Review of the low-power logic
+-----------------------------
+
+The control logic was rebuilt for power: a free-running slot counter in three
+digits (a halving register on ph0, a divide-by-5 and a divide-by-25 on the
+divided clocks), a stage register and an alarm that compares the counter's
+digits with the next event's slot, stop samplers on a gated ph0, and every
+other register behind clock gates that open only when the register changes.
+The plan had asked for a coarse counter clocked inside the window, so before
+the change was carried further one reviewer, who had no part in it, read only
+the requirements and the changed part of the plan and worked cases by hand
+from slot-level models of its own. It ran none of the project's code. The
+findings below are restated from that review, with what the design did about
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - major
+     - en fell at the start of slot D + 130 while the falling window still
+       took that slot. A stop in its first half latched the closed gates'
+       code (fine 7) and read count 128 with hit high instead of count 129
+       with hit low. In test mode about 4.5 ns of edges a frame landed in
+       fine 7 of the top period. The first cut had the same windows.
+     - en stays high through slot D + 130 and falls with the disarming of
+       the capture at D + 131.
+     - ``logic_bench``: single tester edges at every fine step of counts
+       128 to 130. The bench failed four of them with the old timing.
+   * - L2
+     - minor
+     - With D = 0 the falling window opens at slot 1, so a stop in slot 0
+       reads count 0 with hit high instead of count -1.
+     - None in the logic. The datasheet gives the offset trim a range of 8
+       to 511 (D of 1 or more), which the trim procedure always meets
+       (about 459 at typical).
+     - Not covered by a test.
+   * - L3
+     - minor
+     - The result register's gate opened when the result changed, so the
+       fine latches' outputs, asynchronous to ph0, reached a gate's enable.
+       In test mode a second edge about one slot after the first rewrote
+       the fine code before the result was taken.
+     - The result loads on the decision (and, in normal mode, with valid
+       when no stop was taken), and its gate opens on those events alone.
+       Tester edges must be at least five periods apart. An edge late in its
+       slot is decided five edges after it, so edges four periods apart read
+       one fine step high.
+     - ``logic_bench``: a frame of edges five periods apart passes, and a
+       frame four periods apart stays in as a listed miss (four codes one
+       step high).
+   * - L4
+     - minor
+     - The offset trim fed the alarm, so a write at the wrong time lost a
+       frame, gave a false code with valid and reached a gate's enable
+       asynchronously.
+     - The trim is held in a register loaded at slot 248 by a gate that
+       opens on the alarm alone, with the test request. A write takes effect
+       with the next whole frame.
+     - ``logic_bench`` writes every offset between frames and checks each
+       frame's code.
+   * - L5
+     - minor
+     - The plan's text had the marks load at the edge that saw the stop,
+       which a gate opened by that same sample cannot do. Built literally, the
+       rising mark would sit one slot high.
+     - The marks load one edge after their sample rose, with the counter of
+       that slot, and the rising mark is read less one. Text corrected.
+     - ``logic_bench`` (every fine step of the first, second, last and
+       first-outside periods).
+   * - L6
+     - minor
+     - pair and tens are clocked by register outputs. Without generated
+       clocks their paths are untimed, and the marks take half and pair at
+       the edge where half toggles, a hold race.
+     - Generated clocks on the buffers after the dividers, propagated
+       clocks, and hold repair in the flow.
+     - ``logic_flow`` (setup and hold at the slow and fast corners).
+   * - L7
+     - minor
+     - The event clock's enable and the test-mode rows that open the
+       samplers' gate and windows were not written down.
+     - The event clock opens on the OR of every group's enable. The test
+       rows are stages 0 (samplers), 1 (falling window) and 2 (rising
+       window).
+     - ``logic_bench`` test-mode frames.
+
+The reviewer also worked the slot counter from reset, every stage and skip at
+D = 0 to 4, 62 and 63 in both modes, tracking time (540 ns at D = 63), the
+window edges, stops during tracking, the request's resolution time and the
+power figures, and found them to hold.
