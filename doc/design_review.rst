@@ -369,8 +369,7 @@ each.
      - With D = 0 the falling window opens at slot 1, so a stop in slot 0
        reads count 0 with hit high instead of count -1.
      - None in the logic. The datasheet gives the offset trim a range of 8
-       to 511 (D of 1 or more), which the trim procedure always meets
-       (about 459 at typical).
+       to 511 (D of 1 or more). The trim found at typical is 459.
      - Not covered by a test.
    * - L3
      - minor
