@@ -73,6 +73,19 @@ build/logic/severn_ramp_logic.netlist.v: $(LOGIC_SOURCES)
 		stat -liberty $(TYPICAL_LIBERTY); \
 		write_verilog -noattr $@"
 
+# Logic through the kit's OpenROAD flow
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_THREADS ?= 2
+FLOW_INPUTS := $(LOGIC_SOURCES) $(wildcard flow/*)
+
+.PHONY: flow
+
+flow: build/flow/severn_ramp_logic.spef
+
+build/flow/severn_ramp_logic.spef: $(FLOW_INPUTS)
+	@echo "flow: placing and routing the logic on $(FLOW_THREADS) threads"
+	FLOW_HOME=$(FLOW_HOME) FLOW_THREADS=$(FLOW_THREADS) flow/run_flow.sh $(LOGIC_SOURCES)
+
 # Logic testbenches
 build/logic/bench/Vsevern_ramp_logic_tb: logic/severn_ramp_logic_tb.sv $(LOGIC_SOURCES)
 	@echo "logic-bench: verilating the testbench"

@@ -1,0 +1,56 @@
+# Control logic on the OpenROAD flow
+
+export DESIGN_NAME = severn_ramp_logic
+export DESIGN_NICKNAME = severn_ramp_logic
+export PLATFORM = ihp-sg13g2
+
+# Sources
+export VERILOG_FILES = $(foreach source,$(LOGIC_SOURCES),$(PROJECT_ROOT)/$(source))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
+
+# The flow unsets SDC_FILE before the hook after the clock tree, which reads
+# the constraints again under this name.
+export LOGIC_SDC = $(SDC_FILE)
+
+# Liberty from the kit, with both sign-off corners repaired
+KIT_LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export TYP_LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_typ_1p20V_25C.lib
+
+# Floorplan and placement
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export PLACE_DENSITY = 0.60
+export PRE_FLOORPLAN_TCL = $(PROJECT_ROOT)/flow/divider_nets.tcl
+
+# Clock tree
+# The kit's Liberty limits every net to a fanout of 8, clock nets included,
+# so leaves are clustered by 8 at most and the root is buffered every 100 um.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+    -sink_clustering_size $(CTS_CLUSTER_SIZE) -distance_between_buffers $(CTS_BUF_DISTANCE) \
+    -apply_ndr none
+
+# Timing repair
+# Repair runs in the hook after the tree, once the port budgets follow the
+# built clock.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# Skip the flow's metric reports. The bench times the routed design itself,
+# and their report_checks -from can hang once delays carry a reference pin.
+export SKIP_REPORT_METRICS = 1
+
+# Routing
+# Tracks on the cells' grid shorten detailed routing by about a third.
+export MAKE_TRACKS = $(PROJECT_ROOT)/flow/make_tracks.tcl
+export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
+
+# Decap cells left out of the fill
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

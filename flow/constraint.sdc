@@ -1,0 +1,65 @@
+# Control logic constraints
+
+source /opt/signoff/sdc.tcl
+
+# Clocks
+create_clock -name ph0 -period 10 [get_ports clock]
+
+# The divided clocks start at the kit buffers behind the divider registers,
+# because the tree builder crashes on a clock defined on a register's output.
+# The tenth clock is high for one half-clock period in five.
+create_generated_clock -name half_clock -source [get_ports clock] -divide_by 2 \
+    [get_pins counter.half_buffer.kit_buffer/X]
+create_generated_clock -name tenth_clock -source [get_pins counter.half_buffer.kit_buffer/X] \
+    -master_clock half_clock -edges {1 3 11} [get_pins counter.tenth_buffer.kit_buffer/X]
+
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}
+
+set_clock_uncertainty -setup 0.2 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
+
+# Derates
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -net_delay 1.05
+
+# Port drivers and loads
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+# Outputs
+set outside [at_mean_arrival ph0]
+set_output_delay {*}$outside -max 2.0 [all_outputs]
+set_output_delay {*}$outside -min 0.0 [all_outputs]
+
+# Asynchronous inputs
+# Each is bounded by a path delay that ignores clock latency, and has no hold
+# check. The input delay on ph0 only marks the ports as constrained.
+set asynchronous [get_ports {stop phases[*] test_mode offset[*] reset_n}]
+set_input_delay -clock ph0 0.0 $asynchronous
+
+# Bound the stop's delay to both samplers by 2 ns, so that their difference
+# stays inside the quarter period (2.5 ns) between the stop and the chosen
+# counting edge.
+set_max_delay 2.0 -ignore_clock_latency -from [get_ports stop]
+set_false_path -hold -from [get_ports stop]
+
+# The phases are latched at the stop and read two or more edges after it was
+# sampled, so one period bounds them.
+set_max_delay 10.0 -ignore_clock_latency -from [get_ports {phases[*]}]
+set_false_path -hold -from [get_ports {phases[*]}]
+
+# The test request meets only its synchroniser's first stage on the tenth clock.
+set_max_delay 10.0 -ignore_clock_latency -from [get_ports test_mode]
+set_false_path -hold -from [get_ports test_mode]
+
+# The offset trim is static while a conversion runs.
+set_max_delay 10.0 -ignore_clock_latency -from [get_ports {offset[*]}]
+set_false_path -hold -from [get_ports {offset[*]}]
+
+# The reset is asserted without a clock, and half a period bounds its release.
+set_max_delay 5.0 -ignore_clock_latency -from [get_ports reset_n]
+set_false_path -hold -from [get_ports reset_n]
