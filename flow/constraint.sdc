@@ -9,9 +9,9 @@ create_clock -name ph0 -period 10 [get_ports clock]
 # because the tree builder crashes on a clock defined on a register's output.
 # The tenth clock is high for one half-clock period in five.
 create_generated_clock -name half_clock -source [get_ports clock] -divide_by 2 \
-    [get_pins counter.half_buffer.kit_buffer/X]
-create_generated_clock -name tenth_clock -source [get_pins counter.half_buffer.kit_buffer/X] \
-    -master_clock half_clock -edges {1 3 11} [get_pins counter.tenth_buffer.kit_buffer/X]
+    [get_pins counter_chain.half_buffer.kit_buffer/X]
+create_generated_clock -name tenth_clock -source [get_pins counter_chain.half_buffer.kit_buffer/X] \
+    -master_clock half_clock -edges {1 3 11} [get_pins counter_chain.tenth_buffer.kit_buffer/X]
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
@@ -52,11 +52,10 @@ set_false_path -hold -from [get_ports stop]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports {phases[*]}]
 set_false_path -hold -from [get_ports {phases[*]}]
 
-# The test request meets only its synchroniser's first stage on the tenth clock.
+# The test request and the offset trim meet only the registers that sample
+# them once a frame, at slot 248, through a gate opened by the alarm alone.
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports test_mode]
 set_false_path -hold -from [get_ports test_mode]
-
-# The offset trim is static while a conversion runs.
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports {offset[*]}]
 set_false_path -hold -from [get_ports {offset[*]}]
 

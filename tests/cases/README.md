@@ -13,3 +13,6 @@ Every file here was written for the project's own tests.
 | `converter_deck_timestep.txt` | an excerpt of the ngspice log of a whole-converter run (mismatch sample 16 at tt, trapezoidal integration with xtrtol=7) that stopped on 'timestep too small', with the measure errors that followed |
 | `converter_deck_source_stepping.txt` | the first lines of the ngspice log of the test-mode corner deck at ss_hot on the extracted core, where gmin stepping failed and source stepping found the operating point |
 | `converter_deck_no_op.txt` | the first lines of the ngspice log of the normal-mode corner deck at ss_cold with the comparator's extracted fingers unmerged, where source stepping failed too and a transient operating point stood in |
+| `logic_flow_route_clean.log` | the detailed router's log of a run of the logic that ended with no violation, shortened |
+| `logic_flow_route_left.log`, `logic_flow_route_left.rpt` | a router log and its final DRC report with three violations left, in the router's format |
+| `logic_flow_timing_slow.log`, `logic_flow_timing_fast.log` | the logic_flow bench's timing session at the slow and the fast corner, from a run of the bench on the first gated logic |
