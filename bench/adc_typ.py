@@ -20,6 +20,7 @@ class BenchError(RuntimeError):
 def main():
     workdir = os.environ["SIGNOFF_DIR"]
     vin = float(os.environ.get("VIN", "0.30"))
+    logic_power.check_inputs()
     path = deck.write_deck(DECK, workdir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                            {"vin_level": vin})
     deck.simulate(path, "adc_typ")
@@ -33,7 +34,7 @@ def main():
     edge = events.counting_edge(table["clock"][0], table["ramp_start"][0])
     stop_ns = (result["stop_s"] - edge) * 1e9
 
-    logic_uw = logic_power.logic_power_uw(stop_ns, OFFSET, os.path.join(workdir, "logic_power"))
+    logic_uw, logic_source = logic_power.frame_power(stop_ns, OFFSET, os.path.join(workdir, "logic_power"))
     ideal = events.ideal_code(vin)
 
     print(f"vin_v = {vin:.4f}")
@@ -47,8 +48,7 @@ def main():
     print(f"analog_power_uw = {analog_uw:.2f}")
     print(f"logic_power_uw = {logic_uw:.2f}")
     print(f"power_uw = {analog_uw + logic_uw:.2f}")
-    print("source: transistors for the analog blocks, co-simulated RTL, "
-          "logic power from OpenSTA on the synthesised netlist with a 30% clock-tree allowance")
+    print(f"source: transistors for the analog blocks, co-simulated RTL, {logic_source}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-// Activity testbench for the synthesised logic
+// Activity testbench for the gate-level logic
 
 `timescale 1ns / 1ps
 
@@ -10,7 +10,10 @@ module power_tb;
     logic [3:0] phases = 4'b0000;
     logic [8:0] offset;
     real        stop_ns;
-    int         fine_code;
+    realtime    last_rise = 0.0;
+    realtime    ramp_edge = -1.0;
+    int         fine_step;
+    string      vcd_name;
     logic [3:0] sequence_rom [8] = '{4'b0001, 4'b0011, 4'b0111, 4'b1111,
                                     4'b1110, 4'b1100, 4'b1000, 4'b0000};
 
@@ -26,37 +29,53 @@ module power_tb;
         .coarse(coarse), .fine(fine), .valid(valid), .hit(hit), .bubble(bubble)
     );
 
-    always #5 clock = ~clock;
+`ifdef SDF_FILE
+    initial $sdf_annotate(`SDF_FILE, dut);
+`endif
 
-    // Read the conversion to replay
-    // stop_ns counts from the clock edge that starts the ramp.
+    // ph0 and the power-on reset of the converter decks
+    always #5 clock = ~clock;
+    always @(posedge clock) last_rise = $realtime;
+
     initial begin
         if (!$value$plusargs("stop_ns=%f", stop_ns)) $fatal(1, "stop_ns missing");
         if (!$value$plusargs("offset=%d", offset)) $fatal(1, "offset missing");
-        fine_code = int'($floor(stop_ns / 1.25)) % 8;
-    end
-
-    // Run one frame after reset, then record a whole frame
-    // After reset the frame counter starts at slot 195, so slot 1 of the
-    // first frame begins at the 56th rising edge.
-    initial begin
+        if (!$value$plusargs("vcd=%s", vcd_name)) vcd_name = "activity.vcd";
+        fine_step = int'($floor(stop_ns / 1.25)) % 8;
+        $dumpfile(vcd_name);
+        $dumpvars(0, dut);
         #1 reset_n = 1'b0;
         #2 reset_n = 1'b1;
-        repeat (56) @(posedge clock);
-        $dumpfile("activity.vcd");
-        $dumpvars(0, dut);
-        fork
-            begin
-                #(stop_ns);
-                stop = 1'b1;
-                #2 phases = sequence_rom[fine_code];
-            end
-        join_none
-        repeat (249) @(posedge clock);
-        $display("activity: valid %0d code %0d", valid, code);
-        $finish;
     end
 
-    always @(posedge clock) if (ramp_reset) stop <= 1'b0;
+    // Start the stop timer at the edge that ends the ramp reset
+    // The edge is taken from the clock rather than from ramp_reset itself, so
+    // that the output delay of a timed netlist does not move the stop.
+    always @(negedge ramp_reset) begin
+        if (reset_n && ramp_edge < 0.0) begin
+            ramp_edge = last_rise;
+            $display("activity: ramp_edge_ns %0.3f", ramp_edge);
+            #(ramp_edge + stop_ns - $realtime) stop = 1'b1;
+            #0.2 phases = sequence_rom[fine_step];
+        end
+    end
+
+    // Let the comparator fall once the ramp is back in reset
+    always @(posedge ramp_reset) if (stop) stop <= #2 1'b0;
+
+    // Read the result at the strobe
+    always @(posedge valid) begin
+        #1;
+        $display("activity: strobe_ns %0.3f code %0d coarse %0d fine %0d hit %0d bubble %0d",
+                 $realtime - 1.0, code, coarse, fine, hit, bubble);
+    end
+
+    // Stop one frame after the ramp edge with some margin
+    initial begin
+        wait (ramp_edge >= 0.0);
+        #(2520.0);
+        $display("activity: end_ns %0.3f", $realtime);
+        $finish;
+    end
 
 endmodule
