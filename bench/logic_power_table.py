@@ -318,9 +318,10 @@ def build_table(measured, names, removed, stop_ns, offset, command):
                              "energy": energy_pj(instance)})
 
     lines = []
-    described = ("the routed netlist with its parasitics (SPEF), replayed with its clock tree and the wire delays"
-                 if measured.kind == "routed" else
-                 "the synthesised netlist, replayed with ideal clocks and no wire load")
+    path = os.path.relpath(netlist.path, power.ROOT)
+    described = (f"the routed netlist ({path}) with its parasitics (SPEF), replayed with its clock tree and "
+                 f"the wire delays" if measured.kind == "routed" else
+                 f"the synthesised netlist ({path}), replayed with ideal clocks and no wire load")
     lines += [
         "# Logic power by register",
         "",
