@@ -105,19 +105,19 @@ logic-reset: logic/severn_ramp_logic_reset_tb.sv $(LOGIC_SOURCES)
 	vvp -n build/logic/reset_test
 
 # Whole converter
-typ: logic
+typ: logic flow
 	@echo "typ: converting $(VIN) V at tt, 1.2 V, 27 C"
 	VIN=$(VIN) signoff sim $(CONFIG) adc_typ --corner tt
 
-corners: logic
+corners: logic flow
 	@echo "corners: converting $(VIN) V at tt, ss_cold, ss_hot and ff_hot"
 	$(PYTHON) bench/record_runs.py corners --vin $(VIN)
 
-mc: logic
+mc: logic flow
 	@echo "mc: converting $(VIN) V at tt over 20 mismatch samples"
 	$(PYTHON) bench/record_runs.py mc --vin $(VIN)
 
-range: logic
+range: logic flow
 	@echo "range: converting 0 V, 0.099 V and 0.351 V at tt"
 	$(PYTHON) bench/record_runs.py range
 
@@ -131,10 +131,10 @@ test:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: logic layout
+signoff: logic layout flow
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-check: logic layout
+check: logic layout flow
 	@echo "check: signoff run on $(CONFIGS)"
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "check: the project's own tests"

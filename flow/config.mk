@@ -21,26 +21,34 @@ export FAST_LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export TYP_LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_typ_1p20V_25C.lib
 
 # Floorplan and placement
-export CORE_UTILIZATION = 40
+# A dense core keeps the clock and data wires short.
+export CORE_UTILIZATION = 65
 export CORE_ASPECT_RATIO = 1
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.75
 export PRE_FLOORPLAN_TCL = $(PROJECT_ROOT)/flow/divider_nets.tcl
 
 # Clock tree
 # The kit's Liberty limits every net to a fanout of 8, clock nets included,
 # so leaves are clustered by 8 at most and the root is buffered every 100 um.
+# ph0 reaches only the halving register and the two clock gates, so the tree
+# is built from sg13g2_buf_1 and without the delay buffers that balance the
+# gated branches. With the defaults, each sg13g2_buf_8 on ph0 took about 9 uW,
+# and the balancing chain alone 117 uW, of a routed logic power of 276 uW.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
     -sink_clustering_size $(CTS_CLUSTER_SIZE) -distance_between_buffers $(CTS_BUF_DISTANCE) \
-    -apply_ndr none
+    -root_buf sg13g2_buf_1 -buf_list sg13g2_buf_1 -sink_clustering_buffer sg13g2_buf_1 \
+    -no_insertion_delay -apply_ndr none
 
 # Timing repair
 # Repair runs in the hook after the tree, once the port budgets follow the
 # built clock.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
-export HOLD_SLACK_MARGIN = 0.1
+# Every hold buffer on a path from the halving register switches at 100 MHz,
+# so the margin is kept small.
+export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.1
 
 # Skip the flow's metric reports. The bench times the routed design itself,

@@ -8,17 +8,38 @@ The figures are for one frame of 2500 ns on the routed netlist (build/flow/sever
 
 | Part | Cells | Energy a frame (pJ) | Power (uW) |
 |---|---:|---:|---:|
-| Registers on ph0 (direct) | 1 | 26.485 | 10.59 |
-| Registers on event_gate (gated) | 51 | 35.562 | 14.22 |
-| Registers on window_gate (gated) | 4 | 25.422 | 10.17 |
-| Registers on counter.half_buffer (divided) | 3 | 29.550 | 11.82 |
-| Registers on counter.tenth_buffer (divided) | 7 | 12.788 | 5.12 |
-| Clock gate event_gate.kit_gate | 1 | 6.052 | 2.42 |
-| Clock gate window_gate.kit_gate | 1 | 8.355 | 3.34 |
-| Clock buffers and inverters | 32 | 318.231 | 127.29 |
-| Combinational logic, data buffers and ties | 1066 | 323.217 | 129.29 |
-| Sum of the lines | 1166 | 785.661 | 314.26 |
-| Total from report_power | | 785.662 | 314.26 |
+| Registers on ph0 (direct) | 1 | 24.637 | 9.85 |
+| Registers on capture.fall_register.gate (gated) | 9 | 0.694 | 0.28 |
+| Registers on capture.previous_register.gate (gated) | 2 | 0.002 | 0.00 |
+| Registers on capture.rise_register.gate (gated) | 9 | 0.686 | 0.27 |
+| Registers on capture.state_register.gate (gated) | 6 | 1.961 | 0.78 |
+| Registers on result_gate (gated) | 23 | 1.868 | 0.75 |
+| Registers on sequencer.line_register.gate (gated) | 2 | 0.695 | 0.28 |
+| Registers on sequencer.mode_register.gate (gated) | 2 | 0.170 | 0.07 |
+| Registers on sequencer.request_gate (gated) | 10 | 0.612 | 0.24 |
+| Registers on sequencer.stage_register.gate (gated) | 4 | 4.193 | 1.68 |
+| Registers on sequencer.window_register.gate (gated) | 6 | 1.929 | 0.77 |
+| Registers on valid_register.gate (gated) | 1 | 0.289 | 0.12 |
+| Registers on window_gate (gated) | 2 | 12.548 | 5.02 |
+| Registers on counter_chain.half_buffer (divided) | 3 | 30.949 | 12.38 |
+| Registers on counter_chain.tenth_buffer (divided) | 5 | 10.605 | 4.24 |
+| Clock gate capture.fall_register.gate.kit_gate | 1 | 0.341 | 0.14 |
+| Clock gate capture.previous_register.gate.kit_gate | 1 | 0.228 | 0.09 |
+| Clock gate capture.rise_register.gate.kit_gate | 1 | 0.336 | 0.13 |
+| Clock gate capture.state_register.gate.kit_gate | 1 | 0.565 | 0.23 |
+| Clock gate event_gate.kit_gate | 1 | 5.243 | 2.10 |
+| Clock gate result_gate.kit_gate | 1 | 0.350 | 0.14 |
+| Clock gate sequencer.line_register.gate.kit_gate | 1 | 0.793 | 0.32 |
+| Clock gate sequencer.mode_register.gate.kit_gate | 1 | 0.300 | 0.12 |
+| Clock gate sequencer.request_gate.kit_gate | 1 | 0.404 | 0.16 |
+| Clock gate sequencer.stage_register.gate.kit_gate | 1 | 1.462 | 0.58 |
+| Clock gate sequencer.window_register.gate.kit_gate | 1 | 0.980 | 0.39 |
+| Clock gate valid_register.gate.kit_gate | 1 | 0.474 | 0.19 |
+| Clock gate window_gate.kit_gate | 1 | 7.128 | 2.85 |
+| Clock buffers and inverters | 69 | 515.436 | 206.17 |
+| Combinational logic, data buffers and ties | 1036 | 64.499 | 25.80 |
+| Sum of the lines | 1203 | 690.377 | 276.15 |
+| Total from report_power | | 690.377 | 276.15 |
 
 ## Registers
 
@@ -26,72 +47,91 @@ Clock edges count the active edges at the register's clock pin, output toggles c
 
 | Clock | Register | Edge | Clock edges | Output toggles | Energy a frame (pJ) |
 |---|---|---|---:|---:|---:|
-| ph0 (direct) | counter.half | rising | 250 | 250 | 26.485 |
-| event_gate (gated) | bubble | rising | 11 | 0 | 0.591 |
-| event_gate (gated) | capture.decide | rising | 11 | 2 | 0.722 |
-| event_gate (gated) | capture.done | rising | 11 | 1 | 0.696 |
-| event_gate (gated) | capture.fall_mark[0] | rising | 11 | 1 | 0.727 |
-| event_gate (gated) | capture.fall_mark[1] | rising | 11 | 0 | 0.591 |
-| event_gate (gated) | capture.fall_mark[2] | rising | 11 | 0 | 0.591 |
-| event_gate (gated) | capture.fall_mark[3] | rising | 11 | 0 | 0.591 |
-| event_gate (gated) | capture.fall_mark[4] | rising | 11 | 0 | 0.591 |
-| event_gate (gated) | capture.fall_mark[5] | rising | 11 | 1 | 0.697 |
-| event_gate (gated) | capture.fall_mark[6] | rising | 11 | 0 | 0.591 |
-| event_gate (gated) | capture.fall_mark[7] | rising | 11 | 1 | 0.683 |
-| event_gate (gated) | capture.pending | rising | 11 | 2 | 0.714 |
-| event_gate (gated) | capture.rise_mark[0] | rising | 11 | 1 | 0.707 |
-| event_gate (gated) | capture.rise_mark[1] | rising | 11 | 0 | 0.591 |
-| event_gate (gated) | capture.rise_mark[2] | rising | 11 | 0 | 0.591 |
-| event_gate (gated) | capture.rise_mark[3] | rising | 11 | 0 | 0.591 |
-| event_gate (gated) | capture.rise_mark[4] | rising | 11 | 0 | 0.591 |
-| event_gate (gated) | capture.rise_mark[5] | rising | 11 | 1 | 0.690 |
-| event_gate (gated) | capture.rise_mark[6] | rising | 11 | 0 | 0.591 |
-| event_gate (gated) | capture.rise_mark[7] | rising | 11 | 1 | 0.682 |
-| event_gate (gated) | capture.seen_fall | rising | 11 | 2 | 0.715 |
-| event_gate (gated) | capture.seen_rise | rising | 11 | 2 | 0.695 |
-| event_gate (gated) | capture.waited | rising | 11 | 2 | 0.696 |
-| event_gate (gated) | coarse[0] | rising | 11 | 0 | 0.591 |
-| event_gate (gated) | coarse[1] | rising | 11 | 1 | 0.680 |
-| event_gate (gated) | coarse[2] | rising | 11 | 1 | 0.681 |
-| event_gate (gated) | coarse[3] | rising | 11 | 0 | 0.591 |
-| event_gate (gated) | coarse[4] | rising | 11 | 0 | 0.613 |
-| event_gate (gated) | coarse[5] | rising | 11 | 1 | 0.705 |
-| event_gate (gated) | coarse[6] | rising | 11 | 1 | 0.681 |
-| event_gate (gated) | coarse[7] | rising | 11 | 0 | 0.591 |
-| event_gate (gated) | code[0] | rising | 11 | 1 | 0.754 |
-| event_gate (gated) | code[1] | rising | 11 | 2 | 0.789 |
-| event_gate (gated) | code[2] | rising | 11 | 2 | 0.774 |
-| event_gate (gated) | code[3] | rising | 11 | 2 | 0.773 |
-| event_gate (gated) | code[4] | rising | 11 | 1 | 0.780 |
-| event_gate (gated) | code[5] | rising | 11 | 1 | 0.778 |
-| event_gate (gated) | code[6] | rising | 11 | 2 | 0.769 |
-| event_gate (gated) | code[7] | rising | 11 | 2 | 0.767 |
-| event_gate (gated) | code[8] | rising | 11 | 1 | 0.783 |
-| event_gate (gated) | code[9] | rising | 11 | 1 | 0.749 |
-| event_gate (gated) | fine[0] | rising | 11 | 0 | 0.591 |
-| event_gate (gated) | fine[1] | rising | 11 | 0 | 0.591 |
-| event_gate (gated) | fine[2] | rising | 11 | 1 | 0.684 |
-| event_gate (gated) | hit | rising | 11 | 1 | 0.704 |
-| event_gate (gated) | sequencer.enable | rising | 11 | 2 | 1.141 |
-| event_gate (gated) | sequencer.frame_ok | rising | 11 | 1 | 0.747 |
-| event_gate (gated) | sequencer.ramp_reset | rising | 11 | 2 | 1.012 |
-| event_gate (gated) | sequencer.tester_select | rising | 11 | 0 | 0.591 |
-| event_gate (gated) | sequencer.track | rising | 11 | 2 | 1.005 |
-| event_gate (gated) | valid | rising | 11 | 2 | 0.730 |
-| window_gate (gated) | capture.fall_previous | falling | 109 | 1 | 6.322 |
-| window_gate (gated) | capture.fall_sample | falling | 109 | 1 | 6.374 |
-| window_gate (gated) | capture.rise_previous | rising | 109 | 1 | 6.331 |
-| window_gate (gated) | capture.rise_sample | rising | 109 | 1 | 6.395 |
-| counter.half_buffer (divided) | counter.pair[0] | rising | 125 | 50 | 10.758 |
-| counter.half_buffer (divided) | counter.pair[1] | rising | 125 | 50 | 9.510 |
-| counter.half_buffer (divided) | counter.pair[2] | rising | 125 | 50 | 9.282 |
-| counter.tenth_buffer (divided) | counter.tens[0] | rising | 25 | 24 | 2.613 |
-| counter.tenth_buffer (divided) | counter.tens[1] | rising | 25 | 12 | 2.269 |
-| counter.tenth_buffer (divided) | counter.tens[2] | rising | 25 | 6 | 1.945 |
-| counter.tenth_buffer (divided) | counter.tens[3] | rising | 25 | 4 | 1.661 |
-| counter.tenth_buffer (divided) | counter.tens[4] | rising | 25 | 2 | 1.641 |
-| counter.tenth_buffer (divided) | sequencer.request_meta | rising | 25 | 0 | 1.329 |
-| counter.tenth_buffer (divided) | sequencer.request_sync | rising | 25 | 0 | 1.329 |
+| ph0 (direct) | counter_chain.half | rising | 250 | 250 | 24.637 |
+| capture.fall_register.gate (gated) | capture.fall_register.value[0] | rising | 1 | 0 | 0.078 |
+| capture.fall_register.gate (gated) | capture.fall_register.value[1] | rising | 1 | 0 | 0.055 |
+| capture.fall_register.gate (gated) | capture.fall_register.value[2] | rising | 1 | 0 | 0.055 |
+| capture.fall_register.gate (gated) | capture.fall_register.value[3] | rising | 1 | 1 | 0.137 |
+| capture.fall_register.gate (gated) | capture.fall_register.value[4] | rising | 1 | 0 | 0.055 |
+| capture.fall_register.gate (gated) | capture.fall_register.value[5] | rising | 1 | 0 | 0.055 |
+| capture.fall_register.gate (gated) | capture.fall_register.value[6] | rising | 1 | 0 | 0.055 |
+| capture.fall_register.gate (gated) | capture.fall_register.value[7] | rising | 1 | 0 | 0.055 |
+| capture.fall_register.gate (gated) | capture.fall_register.value[8] | rising | 1 | 1 | 0.150 |
+| capture.previous_register.gate (gated) | capture.previous_register.value[0] | rising | 0 | 0 | 0.001 |
+| capture.previous_register.gate (gated) | capture.previous_register.value[1] | rising | 0 | 0 | 0.001 |
+| capture.rise_register.gate (gated) | capture.rise_register.value[0] | rising | 1 | 0 | 0.078 |
+| capture.rise_register.gate (gated) | capture.rise_register.value[1] | rising | 1 | 0 | 0.055 |
+| capture.rise_register.gate (gated) | capture.rise_register.value[2] | rising | 1 | 0 | 0.055 |
+| capture.rise_register.gate (gated) | capture.rise_register.value[3] | rising | 1 | 1 | 0.131 |
+| capture.rise_register.gate (gated) | capture.rise_register.value[4] | rising | 1 | 0 | 0.055 |
+| capture.rise_register.gate (gated) | capture.rise_register.value[5] | rising | 1 | 0 | 0.055 |
+| capture.rise_register.gate (gated) | capture.rise_register.value[6] | rising | 1 | 0 | 0.055 |
+| capture.rise_register.gate (gated) | capture.rise_register.value[7] | rising | 1 | 0 | 0.055 |
+| capture.rise_register.gate (gated) | capture.rise_register.value[8] | rising | 1 | 1 | 0.148 |
+| capture.state_register.gate (gated) | capture.state_register.value[0] | rising | 4 | 1 | 0.296 |
+| capture.state_register.gate (gated) | capture.state_register.value[1] | rising | 4 | 1 | 0.295 |
+| capture.state_register.gate (gated) | capture.state_register.value[2] | rising | 4 | 2 | 0.352 |
+| capture.state_register.gate (gated) | capture.state_register.value[3] | rising | 4 | 1 | 0.309 |
+| capture.state_register.gate (gated) | capture.state_register.value[4] | rising | 4 | 2 | 0.339 |
+| capture.state_register.gate (gated) | capture.state_register.value[5] | rising | 4 | 2 | 0.369 |
+| result_gate (gated) | bubble | rising | 1 | 0 | 0.055 |
+| result_gate (gated) | coarse[0] | rising | 1 | 0 | 0.055 |
+| result_gate (gated) | coarse[1] | rising | 1 | 1 | 0.111 |
+| result_gate (gated) | coarse[2] | rising | 1 | 1 | 0.112 |
+| result_gate (gated) | coarse[3] | rising | 1 | 0 | 0.055 |
+| result_gate (gated) | coarse[4] | rising | 1 | 0 | 0.055 |
+| result_gate (gated) | coarse[5] | rising | 1 | 1 | 0.112 |
+| result_gate (gated) | coarse[6] | rising | 1 | 1 | 0.110 |
+| result_gate (gated) | coarse[7] | rising | 1 | 0 | 0.055 |
+| result_gate (gated) | code[0] | rising | 1 | 1 | 0.086 |
+| result_gate (gated) | code[1] | rising | 1 | 0 | 0.077 |
+| result_gate (gated) | code[2] | rising | 1 | 0 | 0.077 |
+| result_gate (gated) | code[3] | rising | 1 | 0 | 0.077 |
+| result_gate (gated) | code[4] | rising | 1 | 1 | 0.086 |
+| result_gate (gated) | code[5] | rising | 1 | 1 | 0.089 |
+| result_gate (gated) | code[6] | rising | 1 | 0 | 0.077 |
+| result_gate (gated) | code[7] | rising | 1 | 0 | 0.077 |
+| result_gate (gated) | code[8] | rising | 1 | 1 | 0.086 |
+| result_gate (gated) | code[9] | rising | 1 | 1 | 0.086 |
+| result_gate (gated) | fine[0] | rising | 1 | 0 | 0.055 |
+| result_gate (gated) | fine[1] | rising | 1 | 0 | 0.055 |
+| result_gate (gated) | fine[2] | rising | 1 | 1 | 0.110 |
+| result_gate (gated) | hit | rising | 1 | 1 | 0.110 |
+| sequencer.line_register.gate (gated) | sequencer.line_register.value[0] | rising | 3 | 2 | 0.358 |
+| sequencer.line_register.gate (gated) | sequencer.line_register.value[1] | rising | 3 | 2 | 0.337 |
+| sequencer.mode_register.gate (gated) | sequencer.mode_register.value[0] | rising | 1 | 1 | 0.115 |
+| sequencer.mode_register.gate (gated) | sequencer.mode_register.value[1] | rising | 1 | 0 | 0.055 |
+| sequencer.request_gate (gated) | sequencer.request | rising | 1 | 0 | 0.055 |
+| sequencer.request_gate (gated) | sequencer.trim[0] | rising | 1 | 0 | 0.066 |
+| sequencer.request_gate (gated) | sequencer.trim[1] | rising | 1 | 0 | 0.066 |
+| sequencer.request_gate (gated) | sequencer.trim[2] | rising | 1 | 0 | 0.055 |
+| sequencer.request_gate (gated) | sequencer.trim[3] | rising | 1 | 0 | 0.066 |
+| sequencer.request_gate (gated) | sequencer.trim[4] | rising | 1 | 0 | 0.055 |
+| sequencer.request_gate (gated) | sequencer.trim[5] | rising | 1 | 0 | 0.055 |
+| sequencer.request_gate (gated) | sequencer.trim[6] | rising | 1 | 0 | 0.066 |
+| sequencer.request_gate (gated) | sequencer.trim[7] | rising | 1 | 0 | 0.066 |
+| sequencer.request_gate (gated) | sequencer.trim[8] | rising | 1 | 0 | 0.066 |
+| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[0] | rising | 10 | 10 | 1.485 |
+| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[1] | rising | 10 | 4 | 1.035 |
+| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[2] | rising | 10 | 2 | 0.812 |
+| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[3] | rising | 10 | 2 | 0.861 |
+| sequencer.window_register.gate (gated) | sequencer.window_register.value[0] | rising | 4 | 0 | 0.215 |
+| sequencer.window_register.gate (gated) | sequencer.window_register.value[1] | rising | 4 | 0 | 0.215 |
+| sequencer.window_register.gate (gated) | sequencer.window_register.value[2] | rising | 4 | 2 | 0.328 |
+| sequencer.window_register.gate (gated) | sequencer.window_register.value[3] | rising | 4 | 2 | 0.400 |
+| sequencer.window_register.gate (gated) | sequencer.window_register.value[4] | rising | 4 | 2 | 0.388 |
+| sequencer.window_register.gate (gated) | sequencer.window_register.value[5] | rising | 4 | 2 | 0.383 |
+| valid_register.gate (gated) | valid_register.value | rising | 2 | 2 | 0.289 |
+| window_gate (gated) | capture.fall_sample | falling | 107 | 1 | 6.267 |
+| window_gate (gated) | capture.rise_sample | rising | 107 | 1 | 6.281 |
+| counter_chain.half_buffer (divided) | counter_chain.pair[0] | rising | 125 | 50 | 11.430 |
+| counter_chain.half_buffer (divided) | counter_chain.pair[1] | rising | 125 | 50 | 10.576 |
+| counter_chain.half_buffer (divided) | counter_chain.pair[2] | rising | 125 | 50 | 8.943 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[0] | rising | 25 | 24 | 2.784 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[1] | rising | 25 | 12 | 2.475 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[2] | rising | 25 | 6 | 1.979 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[3] | rising | 25 | 4 | 1.707 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[4] | rising | 25 | 2 | 1.660 |
 
 ## Clock gates and clock buffers
 
@@ -99,41 +139,89 @@ Output edges count the rising edges that the cell passes on over the frame.
 
 | Instance | Cell | Role | Clock | Output edges | Energy a frame (pJ) |
 |---|---|---|---|---:|---:|
-| event_gate.kit_gate | sg13g2_lgcp_1 | clock gate on ph0 | event_gate | 11 | 6.052 |
-| window_gate.kit_gate | sg13g2_lgcp_1 | clock gate on ph0 | window_gate | 109 | 8.355 |
-| _2020__348 | sg13g2_inv_1 | inverter | window_gate | 109 | 0.905 |
-| _2020__349 | sg13g2_inv_1 | inverter | window_gate | 109 | 0.940 |
-| clkbuf_0_capture.event_clock | sg13g2_buf_8 | buffer | event_gate | 11 | 2.591 |
-| clkbuf_0_capture.window_clock | sg13g2_buf_8 | buffer | window_gate | 109 | 11.640 |
-| clkbuf_0_clock | sg13g2_buf_8 | buffer | ph0 | 250 | 27.701 |
-| clkbuf_0_clock_regs | sg13g2_buf_8 | buffer | ph0 | 250 | 22.311 |
-| clkbuf_0_counter.half_buffer.buffered | sg13g2_buf_8 | buffer | counter.half_buffer | 125 | 13.218 |
-| clkbuf_0_counter.tenth_buffer.buffered | sg13g2_buf_8 | buffer | counter.tenth_buffer | 25 | 2.853 |
-| clkbuf_1_0__f_capture.window_clock | sg13g2_buf_8 | buffer | window_gate | 109 | 9.753 |
-| clkbuf_1_0__f_clock | sg13g2_buf_8 | buffer | ph0 | 250 | 22.956 |
-| clkbuf_1_0__f_clock_regs | sg13g2_buf_8 | buffer | ph0 | 250 | 20.029 |
-| clkbuf_1_0__f_counter.half_buffer.buffered | sg13g2_buf_8 | buffer | counter.half_buffer | 125 | 10.392 |
-| clkbuf_1_0__f_counter.tenth_buffer.buffered | sg13g2_buf_8 | buffer | counter.tenth_buffer | 25 | 2.723 |
-| clkbuf_1_1__f_capture.window_clock | sg13g2_buf_8 | buffer | window_gate | 109 | 9.676 |
-| clkbuf_1_1__f_clock | sg13g2_buf_8 | buffer | ph0 | 250 | 21.934 |
-| clkbuf_1_1__f_counter.half_buffer.buffered | sg13g2_buf_8 | buffer | counter.half_buffer | 125 | 11.338 |
-| clkbuf_1_1__f_counter.tenth_buffer.buffered | sg13g2_buf_8 | buffer | counter.tenth_buffer | 25 | 2.662 |
-| clkbuf_3_0__f_capture.event_clock | sg13g2_buf_8 | buffer | event_gate | 11 | 1.243 |
-| clkbuf_3_1__f_capture.event_clock | sg13g2_buf_8 | buffer | event_gate | 11 | 1.298 |
-| clkbuf_3_2__f_capture.event_clock | sg13g2_buf_8 | buffer | event_gate | 11 | 1.400 |
-| clkbuf_3_3__f_capture.event_clock | sg13g2_buf_8 | buffer | event_gate | 11 | 1.287 |
-| clkbuf_3_4__f_capture.event_clock | sg13g2_buf_8 | buffer | event_gate | 11 | 1.603 |
-| clkbuf_3_5__f_capture.event_clock | sg13g2_buf_8 | buffer | event_gate | 11 | 1.402 |
-| clkbuf_3_6__f_capture.event_clock | sg13g2_buf_8 | buffer | event_gate | 11 | 1.295 |
-| clkbuf_3_7__f_capture.event_clock | sg13g2_buf_8 | buffer | event_gate | 11 | 1.294 |
-| clkbuf_regs_0_ph0 | sg13g2_buf_8 | buffer | ph0 | 250 | 21.813 |
-| counter.half_buffer.kit_buffer | sg13g2_buf_1 | divided clock buffer | counter.half_buffer | 125 | 3.532 |
-| counter.tenth_buffer.kit_buffer | sg13g2_buf_1 | divided clock buffer | counter.tenth_buffer | 25 | 0.625 |
-| delaybuf_0_ph0 | sg13g2_buf_8 | buffer | ph0 | 250 | 22.043 |
-| delaybuf_1_ph0 | sg13g2_buf_8 | buffer | ph0 | 250 | 22.137 |
-| delaybuf_2_ph0 | sg13g2_buf_8 | buffer | ph0 | 250 | 21.952 |
-| delaybuf_3_ph0 | sg13g2_buf_8 | buffer | ph0 | 250 | 21.687 |
+| capture.fall_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.fall_register.gate | 1 | 0.341 |
+| capture.previous_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.previous_register.gate | 0 | 0.228 |
+| capture.rise_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.rise_register.gate | 1 | 0.336 |
+| capture.state_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.state_register.gate | 4 | 0.565 |
+| event_gate.kit_gate | sg13g2_lgcp_1 | clock gate on ph0 | event_gate | 14 | 5.243 |
+| result_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | result_gate | 1 | 0.350 |
+| sequencer.line_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.line_register.gate | 3 | 0.793 |
+| sequencer.mode_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.mode_register.gate | 1 | 0.300 |
+| sequencer.request_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.request_gate | 1 | 0.404 |
+| sequencer.stage_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.stage_register.gate | 10 | 1.462 |
+| sequencer.window_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.window_register.gate | 4 | 0.980 |
+| valid_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | valid_register.gate | 2 | 0.474 |
+| window_gate.kit_gate | sg13g2_lgcp_1 | clock gate on ph0 | window_gate | 107 | 7.128 |
+| _1931__340 | sg13g2_inv_1 | inverter | window_gate | 107 | 0.975 |
+| clkbuf_0_capture.event_clock | sg13g2_buf_8 | buffer | event_gate | 14 | 1.534 |
+| clkbuf_0_capture.fall_register.gate.gated | sg13g2_buf_8 | buffer | capture.fall_register.gate | 1 | 0.111 |
+| clkbuf_0_capture.previous_register.gate.gated | sg13g2_buf_8 | buffer | capture.previous_register.gate | 0 | 0.002 |
+| clkbuf_0_capture.rise_register.gate.gated | sg13g2_buf_8 | buffer | capture.rise_register.gate | 1 | 0.108 |
+| clkbuf_0_capture.state_register.gate.gated | sg13g2_buf_8 | buffer | capture.state_register.gate | 4 | 0.430 |
+| clkbuf_0_capture.window_clock | sg13g2_buf_8 | buffer | window_gate | 107 | 11.510 |
+| clkbuf_0_clock | sg13g2_buf_8 | buffer | ph0 | 250 | 26.259 |
+| clkbuf_0_clock_regs | sg13g2_buf_8 | buffer | ph0 | 250 | 22.894 |
+| clkbuf_0_counter_chain.half_buffer.buffered | sg13g2_buf_8 | buffer | counter_chain.half_buffer | 125 | 13.214 |
+| clkbuf_0_counter_chain.tenth_buffer.buffered | sg13g2_buf_8 | buffer | counter_chain.tenth_buffer | 25 | 2.662 |
+| clkbuf_0_result_clock | sg13g2_buf_8 | buffer | result_gate | 1 | 0.154 |
+| clkbuf_0_sequencer.line_register.gate.gated | sg13g2_buf_8 | buffer | sequencer.line_register.gate | 3 | 0.324 |
+| clkbuf_0_sequencer.mode_register.gate.gated | sg13g2_buf_8 | buffer | sequencer.mode_register.gate | 1 | 0.112 |
+| clkbuf_0_sequencer.request_clock | sg13g2_buf_8 | buffer | sequencer.request_gate | 1 | 0.108 |
+| clkbuf_0_sequencer.stage_register.gate.gated | sg13g2_buf_8 | buffer | sequencer.stage_register.gate | 10 | 1.096 |
+| clkbuf_0_sequencer.window_register.gate.gated | sg13g2_buf_8 | buffer | sequencer.window_register.gate | 4 | 0.443 |
+| clkbuf_1_0__f_capture.event_clock | sg13g2_buf_8 | buffer | event_gate | 14 | 2.619 |
+| clkbuf_1_0__f_capture.fall_register.gate.gated | sg13g2_buf_8 | buffer | capture.fall_register.gate | 1 | 0.108 |
+| clkbuf_1_0__f_capture.previous_register.gate.gated | sg13g2_buf_8 | buffer | capture.previous_register.gate | 0 | 0.002 |
+| clkbuf_1_0__f_capture.rise_register.gate.gated | sg13g2_buf_8 | buffer | capture.rise_register.gate | 1 | 0.102 |
+| clkbuf_1_0__f_capture.state_register.gate.gated | sg13g2_buf_8 | buffer | capture.state_register.gate | 4 | 0.371 |
+| clkbuf_1_0__f_capture.window_clock | sg13g2_buf_8 | buffer | window_gate | 107 | 8.876 |
+| clkbuf_1_0__f_clock | sg13g2_buf_8 | buffer | ph0 | 250 | 21.536 |
+| clkbuf_1_0__f_clock_regs | sg13g2_buf_8 | buffer | ph0 | 250 | 20.001 |
+| clkbuf_1_0__f_counter_chain.half_buffer.buffered | sg13g2_buf_8 | buffer | counter_chain.half_buffer | 125 | 10.689 |
+| clkbuf_1_0__f_counter_chain.tenth_buffer.buffered | sg13g2_buf_8 | buffer | counter_chain.tenth_buffer | 25 | 2.277 |
+| clkbuf_1_0__f_sequencer.line_register.gate.gated | sg13g2_buf_8 | buffer | sequencer.line_register.gate | 3 | 0.239 |
+| clkbuf_1_0__f_sequencer.mode_register.gate.gated | sg13g2_buf_8 | buffer | sequencer.mode_register.gate | 1 | 0.080 |
+| clkbuf_1_0__f_sequencer.request_clock | sg13g2_buf_8 | buffer | sequencer.request_gate | 1 | 0.141 |
+| clkbuf_1_0__f_sequencer.stage_register.gate.gated | sg13g2_buf_8 | buffer | sequencer.stage_register.gate | 10 | 0.881 |
+| clkbuf_1_0__f_sequencer.window_register.gate.gated | sg13g2_buf_8 | buffer | sequencer.window_register.gate | 4 | 0.380 |
+| clkbuf_1_1__f_capture.event_clock | sg13g2_buf_8 | buffer | event_gate | 14 | 2.322 |
+| clkbuf_1_1__f_capture.fall_register.gate.gated | sg13g2_buf_8 | buffer | capture.fall_register.gate | 1 | 0.102 |
+| clkbuf_1_1__f_capture.previous_register.gate.gated | sg13g2_buf_8 | buffer | capture.previous_register.gate | 0 | 0.002 |
+| clkbuf_1_1__f_capture.rise_register.gate.gated | sg13g2_buf_8 | buffer | capture.rise_register.gate | 1 | 0.106 |
+| clkbuf_1_1__f_capture.state_register.gate.gated | sg13g2_buf_8 | buffer | capture.state_register.gate | 4 | 0.379 |
+| clkbuf_1_1__f_capture.window_clock | sg13g2_buf_8 | buffer | window_gate | 107 | 8.537 |
+| clkbuf_1_1__f_clock | sg13g2_buf_8 | buffer | ph0 | 250 | 21.003 |
+| clkbuf_1_1__f_counter_chain.half_buffer.buffered | sg13g2_buf_8 | buffer | counter_chain.half_buffer | 125 | 10.508 |
+| clkbuf_1_1__f_counter_chain.tenth_buffer.buffered | sg13g2_buf_8 | buffer | counter_chain.tenth_buffer | 25 | 2.256 |
+| clkbuf_1_1__f_sequencer.line_register.gate.gated | sg13g2_buf_8 | buffer | sequencer.line_register.gate | 3 | 0.249 |
+| clkbuf_1_1__f_sequencer.mode_register.gate.gated | sg13g2_buf_8 | buffer | sequencer.mode_register.gate | 1 | 0.084 |
+| clkbuf_1_1__f_sequencer.request_clock | sg13g2_buf_8 | buffer | sequencer.request_gate | 1 | 0.133 |
+| clkbuf_1_1__f_sequencer.stage_register.gate.gated | sg13g2_buf_8 | buffer | sequencer.stage_register.gate | 10 | 0.882 |
+| clkbuf_1_1__f_sequencer.window_register.gate.gated | sg13g2_buf_8 | buffer | sequencer.window_register.gate | 4 | 0.367 |
+| clkbuf_2_0__f_result_clock | sg13g2_buf_8 | buffer | result_gate | 1 | 0.115 |
+| clkbuf_2_1__f_result_clock | sg13g2_buf_8 | buffer | result_gate | 1 | 0.112 |
+| clkbuf_2_2__f_result_clock | sg13g2_buf_8 | buffer | result_gate | 1 | 0.114 |
+| clkbuf_2_3__f_result_clock | sg13g2_buf_8 | buffer | result_gate | 1 | 0.109 |
+| clkbuf_regs_0_ph0 | sg13g2_buf_8 | buffer | ph0 | 250 | 21.845 |
+| counter_chain.half_buffer.kit_buffer | sg13g2_buf_1 | divided clock buffer | counter_chain.half_buffer | 125 | 3.372 |
+| counter_chain.tenth_buffer.kit_buffer | sg13g2_buf_1 | divided clock buffer | counter_chain.tenth_buffer | 25 | 0.633 |
+| delaybuf_0_ph0 | sg13g2_buf_8 | buffer | event_gate | 14 | 1.226 |
+| delaybuf_10_ph0 | sg13g2_buf_8 | buffer | ph0 | 250 | 22.437 |
+| delaybuf_11_ph0 | sg13g2_buf_8 | buffer | ph0 | 250 | 22.450 |
+| delaybuf_12_ph0 | sg13g2_buf_8 | buffer | ph0 | 250 | 22.393 |
+| delaybuf_13_ph0 | sg13g2_buf_8 | buffer | ph0 | 250 | 22.583 |
+| delaybuf_14_ph0 | sg13g2_buf_8 | buffer | ph0 | 250 | 22.211 |
+| delaybuf_15_ph0 | sg13g2_buf_8 | buffer | ph0 | 250 | 22.478 |
+| delaybuf_1_ph0 | sg13g2_buf_8 | buffer | event_gate | 14 | 1.225 |
+| delaybuf_2_ph0 | sg13g2_buf_8 | buffer | event_gate | 14 | 1.158 |
+| delaybuf_3_ph0 | sg13g2_buf_8 | buffer | ph0 | 250 | 21.889 |
+| delaybuf_4_ph0 | sg13g2_buf_8 | buffer | ph0 | 250 | 22.058 |
+| delaybuf_5_ph0 | sg13g2_buf_8 | buffer | ph0 | 250 | 21.848 |
+| delaybuf_6_ph0 | sg13g2_buf_8 | buffer | ph0 | 250 | 21.846 |
+| delaybuf_7_ph0 | sg13g2_buf_8 | buffer | ph0 | 250 | 22.017 |
+| delaybuf_8_ph0 | sg13g2_buf_8 | buffer | ph0 | 250 | 21.983 |
+| delaybuf_9_ph0 | sg13g2_buf_8 | buffer | ph0 | 250 | 22.166 |
 
 ## Combinational logic
 
-The 1066 other cells (logic, data buffers and ties) change their outputs 23567 times over the frame and take 323.217 pJ.
+The 1036 other cells (logic, data buffers and ties) change their outputs 5143 times over the frame and take 64.499 pJ.
