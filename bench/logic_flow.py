@@ -35,7 +35,9 @@ WORST = {"setup": re.compile(rf"^worst slack max ({NUMBER})$"),
 UNANNOTATED = re.compile(r"^Found (\d+) unannotated drivers\.$")
 PARTIAL = re.compile(r"^Found (\d+) partially unannotated drivers\.$")
 FLOW_TIME_LINE = re.compile(rf"^(wall_s|user_s|system_s) = ({NUMBER})$")
-SECTIONS = ["check_setup", "setup", "hold", "annotation", "end"]
+SECTIONS = ["check_setup", "setup", "hold", "annotation", "electrical", "end"]
+ELECTRICAL_HEADER = re.compile(r"^(max (slew|capacitance|fanout)|Pin\s+Limit\s+\S+\s+Slack|-+)$")
+ELECTRICAL_VIOLATION = re.compile(rf"^\S+/\S+\s+{NUMBER}\s+{NUMBER}\s+{NUMBER} \(VIOLATED\)$")
 
 
 class FlowError(RuntimeError):
@@ -82,7 +84,8 @@ def parse_route(log_text, report_text):
 
 
 def parse_timing(text):
-    """Worst setup and hold slack in ns from one corner's OpenSTA session."""
+    """Worst setup and hold slack in ns, and the count of slew, capacitance
+    and fanout violations, from one corner's OpenSTA session."""
     sections = {}
     current = None
     for line in text.splitlines():
@@ -117,7 +120,19 @@ def parse_timing(text):
         slack[kind] = value
 
     check_annotation(sections["annotation"])
+    slack["electrical"] = count_electrical(sections["electrical"])
     return slack
+
+
+def count_electrical(lines):
+    """Pins over the Liberty's or the constraints' slew, capacitance or fanout limit."""
+    count = 0
+    for line in lines:
+        if ELECTRICAL_VIOLATION.match(line):
+            count += 1
+        elif not ELECTRICAL_HEADER.match(line):
+            raise FlowError(f"line of the electrical check not understood: {line!r}")
+    return count
 
 
 def check_annotation(lines):
@@ -217,10 +232,11 @@ puts "{MARK} hold"
 report_worst_slack -min -digits 4
 puts "{MARK} annotation"
 report_parasitic_annotation -report_unannotated
+puts "{MARK} electrical"
+report_check_types -max_slew -max_capacitance -max_fanout -violators
 puts "{MARK} end"
 report_checks -path_delay max -group_path_count 1 -fields {{slew cap}} -digits 3
 report_checks -path_delay min -group_path_count 1 -fields {{slew cap}} -digits 3
-report_check_types -max_slew -max_capacitance -max_fanout -violators
 """
 
 
@@ -260,9 +276,11 @@ def main():
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {result['setup'][0]:.4f}")
     print(f"hold_slack_ns = {result['hold'][0]:.4f}")
+    print(f"electrical_violations = {sum(slack['electrical'] for slack in corners.values())}")
     for corner, slack in corners.items():
         print(f"setup_slack_{corner}_ns = {slack['setup']:.4f}")
         print(f"hold_slack_{corner}_ns = {slack['hold']:.4f}")
+        print(f"electrical_violations_{corner} = {slack['electrical']}")
     print(f"flow_wall_s = {wall_s:.1f}")
     print(f"flow_cpu_s = {cpu_s:.1f}")
     print(f"source: OpenSTA on the routed netlist with the flow's extracted parasitics, one corner a session, "

@@ -30,10 +30,11 @@ export PRE_FLOORPLAN_TCL = $(PROJECT_ROOT)/flow/divider_nets.tcl
 # Clock tree
 # The kit's Liberty limits every net to a fanout of 8, clock nets included,
 # so leaves are clustered by 8 at most and the root is buffered every 100 um.
-# ph0 reaches only the halving register and the two clock gates, so the tree
-# is built from sg13g2_buf_1 and without the delay buffers that balance the
-# gated branches. With the defaults, each sg13g2_buf_8 on ph0 took about 9 uW,
-# and the balancing chain alone 117 uW, of a routed logic power of 276 uW.
+# Trees are built only behind the clock gates that drive more than 8 loads
+# (flow/pre_cts.tcl), from sg13g2_buf_1 and without the delay buffers that
+# balance the gated branches. With the defaults, each sg13g2_buf_8 on ph0 took
+# about 9 uW, and the balancing chain alone 117 uW, of a routed logic power of
+# 276 uW.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
@@ -45,6 +46,7 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
 # Repair runs in the hook after the tree, once the port budgets follow the
 # built clock.
 export SKIP_CTS_REPAIR_TIMING = 1
+export PRE_CTS_TCL = $(PROJECT_ROOT)/flow/pre_cts.tcl
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
 # Every hold buffer on a path from the halving register switches at 100 MHz,
 # so the margin is kept small.

@@ -56,8 +56,10 @@ def test_garbled_route_count_fails():
 
 def test_slack_known_answer():
     print("slow and fast sessions")
-    assert logic_flow.parse_timing(case("logic_flow_timing_slow.log")) == {"setup": 1.6972, "hold": 0.3155}
-    assert logic_flow.parse_timing(case("logic_flow_timing_fast.log")) == {"setup": 1.8783, "hold": 0.1007}
+    assert logic_flow.parse_timing(case("logic_flow_timing_slow.log")) == {"setup": 1.6985, "hold": 0.2207,
+                                                                        "electrical": 0}
+    assert logic_flow.parse_timing(case("logic_flow_timing_fast.log")) == {"setup": 1.8787, "hold": 0.0616,
+                                                                        "electrical": 0}
 
 
 def test_worst_is_picked_in_both_orders():
@@ -72,20 +74,20 @@ def test_worst_is_picked_in_both_orders():
 
 def test_negative_slack_is_kept():
     print("negative hold slack")
-    text = case("logic_flow_timing_fast.log").replace("worst slack min 0.1007", "worst slack min -0.0420")
+    text = case("logic_flow_timing_fast.log").replace("worst slack min 0.0616", "worst slack min -0.0420")
     assert logic_flow.parse_timing(text)["hold"] == -0.042
 
 
 def test_garbled_slack_fails():
     print("unreadable slack")
-    text = case("logic_flow_timing_slow.log").replace("worst slack max 1.6972", "worst slack max n/a")
+    text = case("logic_flow_timing_slow.log").replace("worst slack max 1.6985", "worst slack max n/a")
     with pytest.raises(logic_flow.FlowError, match="setup section"):
         logic_flow.parse_timing(text)
 
 
 def test_missing_section_fails():
     print("session without its hold section")
-    text = case("logic_flow_timing_slow.log").replace("logic_flow: hold\nworst slack min 0.3155\n", "")
+    text = case("logic_flow_timing_slow.log").replace("logic_flow: hold\nworst slack min 0.2207\n", "")
     with pytest.raises(logic_flow.FlowError, match="no hold section"):
         logic_flow.parse_timing(text)
 
@@ -105,7 +107,7 @@ def test_warning_while_reading_fails():
 
 def test_untimed_design_fails():
     print("slack of a design with no timed path")
-    text = case("logic_flow_timing_slow.log").replace("worst slack max 1.6972", "worst slack max 1e+30")
+    text = case("logic_flow_timing_slow.log").replace("worst slack max 1.6985", "worst slack max 1e+30")
     with pytest.raises(logic_flow.FlowError, match="no path"):
         logic_flow.parse_timing(text)
 
@@ -121,7 +123,7 @@ def test_unclean_check_setup_fails():
 def test_driver_without_parasitics_fails():
     print("a logic driver left out of the parasitics")
     text = case("logic_flow_timing_fast.log").replace(
-        "Found 8 unannotated drivers.\n clkload0/X\n", "Found 8 unannotated drivers.\n _1007_/Y\n")
+        "Found 4 unannotated drivers.\n clkload0/Y\n", "Found 4 unannotated drivers.\n _1007_/Y\n")
     with pytest.raises(logic_flow.FlowError, match="without parasitics"):
         logic_flow.parse_timing(text)
 
@@ -132,3 +134,22 @@ def test_flow_time():
         pytest.approx((138.02, 199.37))
     with pytest.raises(logic_flow.FlowError):
         logic_flow.parse_flow_time("wall_s = 138.02\n")
+
+
+def test_electrical_violations_are_counted():
+    print("five fanout violations under tightened limits")
+    assert logic_flow.parse_timing(case("logic_flow_timing_electrical.log"))["electrical"] == 5
+
+
+def test_garbled_electrical_line_fails():
+    print("unreadable line in the electrical check")
+    text = case("logic_flow_timing_electrical.log").replace("-4 (VIOLATED)", "-4 (VIOL", 1)
+    with pytest.raises(logic_flow.FlowError, match="electrical check not understood"):
+        logic_flow.parse_timing(text)
+
+
+def test_missing_electrical_section_fails():
+    print("session without the electrical check")
+    text = case("logic_flow_timing_slow.log").replace("logic_flow: electrical\n", "")
+    with pytest.raises(logic_flow.FlowError, match="no electrical section"):
+        logic_flow.parse_timing(text)

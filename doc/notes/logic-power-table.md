@@ -8,38 +8,38 @@ The figures are for one frame of 2500 ns on the routed netlist (build/flow/sever
 
 | Part | Cells | Energy a frame (pJ) | Power (uW) |
 |---|---:|---:|---:|
-| Registers on ph0 (direct) | 1 | 24.252 | 9.70 |
-| Registers on capture.fall_register.gate (gated) | 9 | 0.671 | 0.27 |
+| Registers on ph0 (direct) | 1 | 24.030 | 9.61 |
+| Registers on capture.fall_register.gate (gated) | 9 | 0.695 | 0.28 |
 | Registers on capture.previous_register.gate (gated) | 2 | 0.002 | 0.00 |
-| Registers on capture.rise_register.gate (gated) | 9 | 0.661 | 0.26 |
-| Registers on capture.state_register.gate (gated) | 6 | 1.883 | 0.75 |
+| Registers on capture.rise_register.gate (gated) | 9 | 0.685 | 0.27 |
+| Registers on capture.state_register.gate (gated) | 6 | 1.855 | 0.74 |
 | Registers on result_gate (gated) | 23 | 1.863 | 0.75 |
-| Registers on sequencer.line_register.gate (gated) | 2 | 0.737 | 0.29 |
-| Registers on sequencer.mode_register.gate (gated) | 2 | 0.173 | 0.07 |
+| Registers on sequencer.line_register.gate (gated) | 2 | 0.645 | 0.26 |
+| Registers on sequencer.mode_register.gate (gated) | 2 | 0.174 | 0.07 |
 | Registers on sequencer.request_gate (gated) | 10 | 0.612 | 0.24 |
-| Registers on sequencer.stage_register.gate (gated) | 4 | 4.072 | 1.63 |
-| Registers on sequencer.window_register.gate (gated) | 6 | 1.977 | 0.79 |
-| Registers on valid_register.gate (gated) | 1 | 0.298 | 0.12 |
-| Registers on window_gate (gated) | 2 | 12.538 | 5.02 |
-| Registers on counter_chain.half_buffer (divided) | 3 | 29.380 | 11.75 |
-| Registers on counter_chain.tenth_buffer (divided) | 5 | 10.548 | 4.22 |
-| Clock gate capture.fall_register.gate.kit_gate | 1 | 0.334 | 0.13 |
+| Registers on sequencer.stage_register.gate (gated) | 4 | 3.888 | 1.56 |
+| Registers on sequencer.window_register.gate (gated) | 6 | 1.862 | 0.74 |
+| Registers on valid_register.gate (gated) | 1 | 0.250 | 0.10 |
+| Registers on window_gate (gated) | 2 | 12.536 | 5.01 |
+| Registers on counter_chain.half_buffer (divided) | 3 | 29.925 | 11.97 |
+| Registers on counter_chain.tenth_buffer (divided) | 5 | 10.481 | 4.19 |
+| Clock gate capture.fall_register.gate.kit_gate | 1 | 0.332 | 0.13 |
 | Clock gate capture.previous_register.gate.kit_gate | 1 | 0.228 | 0.09 |
-| Clock gate capture.rise_register.gate.kit_gate | 1 | 0.330 | 0.13 |
-| Clock gate capture.state_register.gate.kit_gate | 1 | 0.525 | 0.21 |
-| Clock gate event_gate.kit_gate | 1 | 5.108 | 2.04 |
+| Clock gate capture.rise_register.gate.kit_gate | 1 | 0.329 | 0.13 |
+| Clock gate capture.state_register.gate.kit_gate | 1 | 0.637 | 0.25 |
+| Clock gate event_gate.kit_gate | 1 | 5.111 | 2.04 |
 | Clock gate result_gate.kit_gate | 1 | 0.339 | 0.14 |
-| Clock gate sequencer.line_register.gate.kit_gate | 1 | 0.774 | 0.31 |
-| Clock gate sequencer.mode_register.gate.kit_gate | 1 | 0.290 | 0.12 |
-| Clock gate sequencer.request_gate.kit_gate | 1 | 0.415 | 0.17 |
-| Clock gate sequencer.stage_register.gate.kit_gate | 1 | 1.143 | 0.46 |
-| Clock gate sequencer.window_register.gate.kit_gate | 1 | 0.924 | 0.37 |
-| Clock gate valid_register.gate.kit_gate | 1 | 0.546 | 0.22 |
-| Clock gate window_gate.kit_gate | 1 | 6.303 | 2.52 |
-| Clock buffers and inverters | 50 | 54.684 | 21.87 |
-| Combinational logic, data buffers and ties | 1054 | 85.938 | 34.38 |
-| Sum of the lines | 1202 | 247.549 | 99.02 |
-| Total from report_power | | 247.549 | 99.02 |
+| Clock gate sequencer.line_register.gate.kit_gate | 1 | 0.644 | 0.26 |
+| Clock gate sequencer.mode_register.gate.kit_gate | 1 | 0.298 | 0.12 |
+| Clock gate sequencer.request_gate.kit_gate | 1 | 0.326 | 0.13 |
+| Clock gate sequencer.stage_register.gate.kit_gate | 1 | 1.377 | 0.55 |
+| Clock gate sequencer.window_register.gate.kit_gate | 1 | 0.817 | 0.33 |
+| Clock gate valid_register.gate.kit_gate | 1 | 0.407 | 0.16 |
+| Clock gate window_gate.kit_gate | 1 | 6.837 | 2.73 |
+| Clock buffers and inverters | 20 | 9.525 | 3.81 |
+| Combinational logic, data buffers and ties | 1057 | 88.248 | 35.30 |
+| Sum of the lines | 1175 | 204.959 | 81.98 |
+| Total from report_power | | 204.959 | 81.98 |
 
 ## Registers
 
@@ -47,8 +47,8 @@ Clock edges count the active edges at the register's clock pin, output toggles c
 
 | Clock | Register | Edge | Clock edges | Output toggles | Energy a frame (pJ) |
 |---|---|---|---:|---:|---:|
-| ph0 (direct) | counter_chain.half | rising | 250 | 250 | 24.252 |
-| capture.fall_register.gate (gated) | capture.fall_register.value[0] | rising | 1 | 0 | 0.055 |
+| ph0 (direct) | counter_chain.half | rising | 250 | 250 | 24.030 |
+| capture.fall_register.gate (gated) | capture.fall_register.value[0] | rising | 1 | 0 | 0.078 |
 | capture.fall_register.gate (gated) | capture.fall_register.value[1] | rising | 1 | 0 | 0.055 |
 | capture.fall_register.gate (gated) | capture.fall_register.value[2] | rising | 1 | 0 | 0.055 |
 | capture.fall_register.gate (gated) | capture.fall_register.value[3] | rising | 1 | 1 | 0.133 |
@@ -56,10 +56,10 @@ Clock edges count the active edges at the register's clock pin, output toggles c
 | capture.fall_register.gate (gated) | capture.fall_register.value[5] | rising | 1 | 0 | 0.055 |
 | capture.fall_register.gate (gated) | capture.fall_register.value[6] | rising | 1 | 0 | 0.055 |
 | capture.fall_register.gate (gated) | capture.fall_register.value[7] | rising | 1 | 0 | 0.055 |
-| capture.fall_register.gate (gated) | capture.fall_register.value[8] | rising | 1 | 1 | 0.154 |
+| capture.fall_register.gate (gated) | capture.fall_register.value[8] | rising | 1 | 1 | 0.155 |
 | capture.previous_register.gate (gated) | capture.previous_register.value[0] | rising | 0 | 0 | 0.001 |
 | capture.previous_register.gate (gated) | capture.previous_register.value[1] | rising | 0 | 0 | 0.001 |
-| capture.rise_register.gate (gated) | capture.rise_register.value[0] | rising | 1 | 0 | 0.055 |
+| capture.rise_register.gate (gated) | capture.rise_register.value[0] | rising | 1 | 0 | 0.078 |
 | capture.rise_register.gate (gated) | capture.rise_register.value[1] | rising | 1 | 0 | 0.055 |
 | capture.rise_register.gate (gated) | capture.rise_register.value[2] | rising | 1 | 0 | 0.055 |
 | capture.rise_register.gate (gated) | capture.rise_register.value[3] | rising | 1 | 1 | 0.130 |
@@ -68,12 +68,12 @@ Clock edges count the active edges at the register's clock pin, output toggles c
 | capture.rise_register.gate (gated) | capture.rise_register.value[6] | rising | 1 | 0 | 0.055 |
 | capture.rise_register.gate (gated) | capture.rise_register.value[7] | rising | 1 | 0 | 0.055 |
 | capture.rise_register.gate (gated) | capture.rise_register.value[8] | rising | 1 | 1 | 0.148 |
-| capture.state_register.gate (gated) | capture.state_register.value[0] | rising | 4 | 1 | 0.298 |
+| capture.state_register.gate (gated) | capture.state_register.value[0] | rising | 4 | 1 | 0.299 |
 | capture.state_register.gate (gated) | capture.state_register.value[1] | rising | 4 | 1 | 0.296 |
-| capture.state_register.gate (gated) | capture.state_register.value[2] | rising | 4 | 2 | 0.333 |
-| capture.state_register.gate (gated) | capture.state_register.value[3] | rising | 4 | 1 | 0.307 |
-| capture.state_register.gate (gated) | capture.state_register.value[4] | rising | 4 | 2 | 0.317 |
-| capture.state_register.gate (gated) | capture.state_register.value[5] | rising | 4 | 2 | 0.331 |
+| capture.state_register.gate (gated) | capture.state_register.value[2] | rising | 4 | 2 | 0.306 |
+| capture.state_register.gate (gated) | capture.state_register.value[3] | rising | 4 | 1 | 0.308 |
+| capture.state_register.gate (gated) | capture.state_register.value[4] | rising | 4 | 2 | 0.316 |
+| capture.state_register.gate (gated) | capture.state_register.value[5] | rising | 4 | 2 | 0.330 |
 | result_gate (gated) | bubble | rising | 1 | 0 | 0.055 |
 | result_gate (gated) | coarse[0] | rising | 1 | 0 | 0.055 |
 | result_gate (gated) | coarse[1] | rising | 1 | 1 | 0.110 |
@@ -97,9 +97,9 @@ Clock edges count the active edges at the register's clock pin, output toggles c
 | result_gate (gated) | fine[1] | rising | 1 | 0 | 0.055 |
 | result_gate (gated) | fine[2] | rising | 1 | 1 | 0.111 |
 | result_gate (gated) | hit | rising | 1 | 1 | 0.112 |
-| sequencer.line_register.gate (gated) | sequencer.line_register.value[0] | rising | 3 | 2 | 0.403 |
-| sequencer.line_register.gate (gated) | sequencer.line_register.value[1] | rising | 3 | 2 | 0.334 |
-| sequencer.mode_register.gate (gated) | sequencer.mode_register.value[0] | rising | 1 | 1 | 0.118 |
+| sequencer.line_register.gate (gated) | sequencer.line_register.value[0] | rising | 3 | 2 | 0.357 |
+| sequencer.line_register.gate (gated) | sequencer.line_register.value[1] | rising | 3 | 2 | 0.288 |
+| sequencer.mode_register.gate (gated) | sequencer.mode_register.value[0] | rising | 1 | 1 | 0.119 |
 | sequencer.mode_register.gate (gated) | sequencer.mode_register.value[1] | rising | 1 | 0 | 0.055 |
 | sequencer.request_gate (gated) | sequencer.request | rising | 1 | 0 | 0.055 |
 | sequencer.request_gate (gated) | sequencer.trim[0] | rising | 1 | 0 | 0.066 |
@@ -111,27 +111,27 @@ Clock edges count the active edges at the register's clock pin, output toggles c
 | sequencer.request_gate (gated) | sequencer.trim[6] | rising | 1 | 0 | 0.066 |
 | sequencer.request_gate (gated) | sequencer.trim[7] | rising | 1 | 0 | 0.066 |
 | sequencer.request_gate (gated) | sequencer.trim[8] | rising | 1 | 0 | 0.066 |
-| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[0] | rising | 10 | 10 | 1.479 |
-| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[1] | rising | 10 | 4 | 1.002 |
-| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[2] | rising | 10 | 2 | 0.765 |
-| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[3] | rising | 10 | 2 | 0.826 |
+| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[0] | rising | 10 | 10 | 1.432 |
+| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[1] | rising | 10 | 4 | 0.932 |
+| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[2] | rising | 10 | 2 | 0.742 |
+| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[3] | rising | 10 | 2 | 0.781 |
 | sequencer.window_register.gate (gated) | sequencer.window_register.value[0] | rising | 4 | 0 | 0.215 |
 | sequencer.window_register.gate (gated) | sequencer.window_register.value[1] | rising | 4 | 0 | 0.215 |
-| sequencer.window_register.gate (gated) | sequencer.window_register.value[2] | rising | 4 | 2 | 0.373 |
-| sequencer.window_register.gate (gated) | sequencer.window_register.value[3] | rising | 4 | 2 | 0.399 |
-| sequencer.window_register.gate (gated) | sequencer.window_register.value[4] | rising | 4 | 2 | 0.389 |
-| sequencer.window_register.gate (gated) | sequencer.window_register.value[5] | rising | 4 | 2 | 0.384 |
-| valid_register.gate (gated) | valid_register.value | rising | 2 | 2 | 0.298 |
+| sequencer.window_register.gate (gated) | sequencer.window_register.value[2] | rising | 4 | 2 | 0.327 |
+| sequencer.window_register.gate (gated) | sequencer.window_register.value[3] | rising | 4 | 2 | 0.375 |
+| sequencer.window_register.gate (gated) | sequencer.window_register.value[4] | rising | 4 | 2 | 0.368 |
+| sequencer.window_register.gate (gated) | sequencer.window_register.value[5] | rising | 4 | 2 | 0.361 |
+| valid_register.gate (gated) | valid_register.value | rising | 2 | 2 | 0.250 |
 | window_gate (gated) | capture.fall_sample | falling | 107 | 1 | 6.268 |
-| window_gate (gated) | capture.rise_sample | rising | 107 | 1 | 6.270 |
-| counter_chain.half_buffer (divided) | counter_chain.pair[0] | rising | 125 | 50 | 10.565 |
-| counter_chain.half_buffer (divided) | counter_chain.pair[1] | rising | 125 | 50 | 9.891 |
-| counter_chain.half_buffer (divided) | counter_chain.pair[2] | rising | 125 | 50 | 8.924 |
-| counter_chain.tenth_buffer (divided) | counter_chain.tens[0] | rising | 25 | 24 | 2.737 |
-| counter_chain.tenth_buffer (divided) | counter_chain.tens[1] | rising | 25 | 12 | 2.437 |
-| counter_chain.tenth_buffer (divided) | counter_chain.tens[2] | rising | 25 | 6 | 1.966 |
-| counter_chain.tenth_buffer (divided) | counter_chain.tens[3] | rising | 25 | 4 | 1.757 |
-| counter_chain.tenth_buffer (divided) | counter_chain.tens[4] | rising | 25 | 2 | 1.651 |
+| window_gate (gated) | capture.rise_sample | rising | 107 | 1 | 6.268 |
+| counter_chain.half_buffer (divided) | counter_chain.pair[0] | rising | 125 | 50 | 10.877 |
+| counter_chain.half_buffer (divided) | counter_chain.pair[1] | rising | 125 | 50 | 10.239 |
+| counter_chain.half_buffer (divided) | counter_chain.pair[2] | rising | 125 | 50 | 8.809 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[0] | rising | 25 | 24 | 2.725 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[1] | rising | 25 | 12 | 2.421 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[2] | rising | 25 | 6 | 1.952 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[3] | rising | 25 | 4 | 1.741 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[4] | rising | 25 | 2 | 1.642 |
 
 ## Clock gates and clock buffers
 
@@ -139,70 +139,40 @@ Output edges count the rising edges that the cell passes on over the frame.
 
 | Instance | Cell | Role | Clock | Output edges | Energy a frame (pJ) |
 |---|---|---|---|---:|---:|
-| capture.fall_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.fall_register.gate | 1 | 0.334 |
+| capture.fall_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.fall_register.gate | 1 | 0.332 |
 | capture.previous_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.previous_register.gate | 0 | 0.228 |
-| capture.rise_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.rise_register.gate | 1 | 0.330 |
-| capture.state_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.state_register.gate | 4 | 0.525 |
-| event_gate.kit_gate | sg13g2_lgcp_1 | clock gate on ph0 | event_gate | 14 | 5.108 |
+| capture.rise_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.rise_register.gate | 1 | 0.329 |
+| capture.state_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.state_register.gate | 4 | 0.637 |
+| event_gate.kit_gate | sg13g2_lgcp_1 | clock gate on ph0 | event_gate | 14 | 5.111 |
 | result_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | result_gate | 1 | 0.339 |
-| sequencer.line_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.line_register.gate | 3 | 0.774 |
-| sequencer.mode_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.mode_register.gate | 1 | 0.290 |
-| sequencer.request_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.request_gate | 1 | 0.415 |
-| sequencer.stage_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.stage_register.gate | 10 | 1.143 |
-| sequencer.window_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.window_register.gate | 4 | 0.924 |
-| valid_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | valid_register.gate | 2 | 0.546 |
-| window_gate.kit_gate | sg13g2_lgcp_1 | clock gate on ph0 | window_gate | 107 | 6.303 |
-| _1931__342 | sg13g2_inv_1 | inverter | window_gate | 107 | 1.114 |
-| clkbuf_0_capture.event_clock | sg13g2_buf_1 | buffer | event_gate | 14 | 0.393 |
+| sequencer.line_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.line_register.gate | 3 | 0.644 |
+| sequencer.mode_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.mode_register.gate | 1 | 0.298 |
+| sequencer.request_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.request_gate | 1 | 0.326 |
+| sequencer.stage_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.stage_register.gate | 10 | 1.377 |
+| sequencer.window_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.window_register.gate | 4 | 0.817 |
+| valid_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | valid_register.gate | 2 | 0.407 |
+| window_gate.kit_gate | sg13g2_lgcp_1 | clock gate on ph0 | window_gate | 107 | 6.837 |
+| _1931__342 | sg13g2_inv_1 | inverter | window_gate | 107 | 0.908 |
+| clkbuf_0_capture.event_clock | sg13g2_buf_1 | buffer | event_gate | 14 | 0.390 |
 | clkbuf_0_capture.fall_register.gate.gated | sg13g2_buf_1 | buffer | capture.fall_register.gate | 1 | 0.029 |
-| clkbuf_0_capture.previous_register.gate.gated | sg13g2_buf_1 | buffer | capture.previous_register.gate | 0 | 0.000 |
-| clkbuf_0_capture.rise_register.gate.gated | sg13g2_buf_1 | buffer | capture.rise_register.gate | 1 | 0.028 |
-| clkbuf_0_capture.state_register.gate.gated | sg13g2_buf_1 | buffer | capture.state_register.gate | 4 | 0.114 |
-| clkbuf_0_capture.window_clock | sg13g2_buf_1 | buffer | window_gate | 107 | 2.649 |
-| clkbuf_0_clock | sg13g2_buf_1 | buffer | ph0 | 250 | 6.219 |
-| clkbuf_0_counter_chain.half_buffer.buffered | sg13g2_buf_1 | buffer | counter_chain.half_buffer | 125 | 3.554 |
-| clkbuf_0_counter_chain.tenth_buffer.buffered | sg13g2_buf_1 | buffer | counter_chain.tenth_buffer | 25 | 0.682 |
+| clkbuf_0_capture.rise_register.gate.gated | sg13g2_buf_1 | buffer | capture.rise_register.gate | 1 | 0.029 |
 | clkbuf_0_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.045 |
-| clkbuf_0_sequencer.line_register.gate.gated | sg13g2_buf_1 | buffer | sequencer.line_register.gate | 3 | 0.077 |
-| clkbuf_0_sequencer.mode_register.gate.gated | sg13g2_buf_1 | buffer | sequencer.mode_register.gate | 1 | 0.029 |
-| clkbuf_0_sequencer.request_clock | sg13g2_buf_1 | buffer | sequencer.request_gate | 1 | 0.034 |
-| clkbuf_0_sequencer.stage_register.gate.gated | sg13g2_buf_1 | buffer | sequencer.stage_register.gate | 10 | 0.287 |
-| clkbuf_0_sequencer.window_register.gate.gated | sg13g2_buf_1 | buffer | sequencer.window_register.gate | 4 | 0.114 |
-| clkbuf_1_0__f_capture.event_clock | sg13g2_buf_1 | buffer | event_gate | 14 | 1.452 |
+| clkbuf_0_sequencer.request_clock | sg13g2_buf_1 | buffer | sequencer.request_gate | 1 | 0.039 |
+| clkbuf_1_0__f_capture.event_clock | sg13g2_buf_1 | buffer | event_gate | 14 | 1.561 |
 | clkbuf_1_0__f_capture.fall_register.gate.gated | sg13g2_buf_1 | buffer | capture.fall_register.gate | 1 | 0.039 |
-| clkbuf_1_0__f_capture.previous_register.gate.gated | sg13g2_buf_1 | buffer | capture.previous_register.gate | 0 | 0.000 |
-| clkbuf_1_0__f_capture.rise_register.gate.gated | sg13g2_buf_1 | buffer | capture.rise_register.gate | 1 | 0.043 |
-| clkbuf_1_0__f_capture.state_register.gate.gated | sg13g2_buf_1 | buffer | capture.state_register.gate | 4 | 0.119 |
-| clkbuf_1_0__f_capture.window_clock | sg13g2_buf_1 | buffer | window_gate | 107 | 2.981 |
-| clkbuf_1_0__f_clock | sg13g2_buf_1 | buffer | ph0 | 250 | 10.956 |
-| clkbuf_1_0__f_counter_chain.half_buffer.buffered | sg13g2_buf_1 | buffer | counter_chain.half_buffer | 125 | 2.861 |
-| clkbuf_1_0__f_counter_chain.tenth_buffer.buffered | sg13g2_buf_1 | buffer | counter_chain.tenth_buffer | 25 | 0.742 |
-| clkbuf_1_0__f_sequencer.line_register.gate.gated | sg13g2_buf_1 | buffer | sequencer.line_register.gate | 3 | 0.057 |
-| clkbuf_1_0__f_sequencer.mode_register.gate.gated | sg13g2_buf_1 | buffer | sequencer.mode_register.gate | 1 | 0.018 |
-| clkbuf_1_0__f_sequencer.request_clock | sg13g2_buf_1 | buffer | sequencer.request_gate | 1 | 0.062 |
-| clkbuf_1_0__f_sequencer.stage_register.gate.gated | sg13g2_buf_1 | buffer | sequencer.stage_register.gate | 10 | 0.246 |
-| clkbuf_1_0__f_sequencer.window_register.gate.gated | sg13g2_buf_1 | buffer | sequencer.window_register.gate | 4 | 0.123 |
-| clkbuf_1_1__f_capture.event_clock | sg13g2_buf_1 | buffer | event_gate | 14 | 1.336 |
-| clkbuf_1_1__f_capture.fall_register.gate.gated | sg13g2_buf_1 | buffer | capture.fall_register.gate | 1 | 0.043 |
-| clkbuf_1_1__f_capture.previous_register.gate.gated | sg13g2_buf_1 | buffer | capture.previous_register.gate | 0 | 0.000 |
-| clkbuf_1_1__f_capture.rise_register.gate.gated | sg13g2_buf_1 | buffer | capture.rise_register.gate | 1 | 0.044 |
-| clkbuf_1_1__f_capture.state_register.gate.gated | sg13g2_buf_1 | buffer | capture.state_register.gate | 4 | 0.118 |
-| clkbuf_1_1__f_capture.window_clock | sg13g2_buf_1 | buffer | window_gate | 107 | 2.308 |
-| clkbuf_1_1__f_clock | sg13g2_buf_1 | buffer | ph0 | 250 | 8.912 |
-| clkbuf_1_1__f_counter_chain.half_buffer.buffered | sg13g2_buf_1 | buffer | counter_chain.half_buffer | 125 | 3.039 |
-| clkbuf_1_1__f_counter_chain.tenth_buffer.buffered | sg13g2_buf_1 | buffer | counter_chain.tenth_buffer | 25 | 0.685 |
-| clkbuf_1_1__f_sequencer.line_register.gate.gated | sg13g2_buf_1 | buffer | sequencer.line_register.gate | 3 | 0.057 |
-| clkbuf_1_1__f_sequencer.mode_register.gate.gated | sg13g2_buf_1 | buffer | sequencer.mode_register.gate | 1 | 0.018 |
-| clkbuf_1_1__f_sequencer.request_clock | sg13g2_buf_1 | buffer | sequencer.request_gate | 1 | 0.062 |
-| clkbuf_1_1__f_sequencer.stage_register.gate.gated | sg13g2_buf_1 | buffer | sequencer.stage_register.gate | 10 | 0.258 |
-| clkbuf_1_1__f_sequencer.window_register.gate.gated | sg13g2_buf_1 | buffer | sequencer.window_register.gate | 4 | 0.114 |
-| clkbuf_2_0__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.048 |
+| clkbuf_1_0__f_capture.rise_register.gate.gated | sg13g2_buf_1 | buffer | capture.rise_register.gate | 1 | 0.042 |
+| clkbuf_1_0__f_sequencer.request_clock | sg13g2_buf_1 | buffer | sequencer.request_gate | 1 | 0.066 |
+| clkbuf_1_1__f_capture.event_clock | sg13g2_buf_1 | buffer | event_gate | 14 | 1.368 |
+| clkbuf_1_1__f_capture.fall_register.gate.gated | sg13g2_buf_1 | buffer | capture.fall_register.gate | 1 | 0.042 |
+| clkbuf_1_1__f_capture.rise_register.gate.gated | sg13g2_buf_1 | buffer | capture.rise_register.gate | 1 | 0.045 |
+| clkbuf_1_1__f_sequencer.request_clock | sg13g2_buf_1 | buffer | sequencer.request_gate | 1 | 0.060 |
+| clkbuf_2_0__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.049 |
 | clkbuf_2_1__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.046 |
 | clkbuf_2_2__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.049 |
 | clkbuf_2_3__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.045 |
-| counter_chain.half_buffer.kit_buffer | sg13g2_buf_1 | divided clock buffer | counter_chain.half_buffer | 125 | 1.878 |
-| counter_chain.tenth_buffer.kit_buffer | sg13g2_buf_1 | divided clock buffer | counter_chain.tenth_buffer | 25 | 0.556 |
+| counter_chain.half_buffer.kit_buffer | sg13g2_buf_1 | divided clock buffer | counter_chain.half_buffer | 125 | 3.600 |
+| counter_chain.tenth_buffer.kit_buffer | sg13g2_buf_1 | divided clock buffer | counter_chain.tenth_buffer | 25 | 1.073 |
 
 ## Combinational logic
 
-The 1054 other cells (logic, data buffers and ties) change their outputs 5999 times over the frame and take 85.938 pJ.
+The 1057 other cells (logic, data buffers and ties) change their outputs 6160 times over the frame and take 88.248 pJ.
