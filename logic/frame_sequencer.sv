@@ -117,7 +117,13 @@ module frame_sequencer
     assign alarm_units = units_sum >= 5'd10 ? 4'(units_sum - 5'd10) : units_sum[3:0];
     assign alarm_tens  = tens_sum >= 6'd25 ? 5'(tens_sum - 6'd25) : tens_sum[4:0];
     assign alarm_code  = code_of(alarm_tens, alarm_units);
-    assign alarm       = counter == alarm_code;
+
+    // Compare the slow digits first
+    // The half digit switches on every edge, so it meets the match in one gate,
+    // and the logic behind the alarm switches only in the two slots of a match.
+    (* keep *) logic coarse_match;
+    assign coarse_match = counter.tens == alarm_code.tens && counter.pair == alarm_code.pair;
+    assign alarm = coarse_match && counter.half == alarm_code.half;
 
     // Step to the next stage
     // A stage whose slot coincides with an earlier one is skipped, and its

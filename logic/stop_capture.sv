@@ -33,7 +33,8 @@ module stop_capture
     logic  seen_rise_next, seen_fall_next;
     code_t rise_mark_next, fall_mark_next;
     logic  rise_previous_next, fall_previous_next;
-    logic  state_changes, rise_changes, fall_changes, previous_changes;
+    logic  state_changes, previous_changes;
+    logic  rise_load, fall_load, rise_clock, fall_clock;
 
     // Stop samplers
     // They run only while the window is open. The rising sample is used one
@@ -70,8 +71,8 @@ module stop_capture
         decide_next    = 1'b0;
         seen_rise_next = seen_rise;
         seen_fall_next = seen_fall;
-        rise_mark_next = rise_mark;
-        fall_mark_next = fall_mark;
+        rise_load      = 1'b0;
+        fall_load      = 1'b0;
 
         if (frame_start) begin
             pending_next   = 1'b0;
@@ -82,11 +83,11 @@ module stop_capture
         end else if (pending) begin
             if (rise_event && !seen_rise) begin
                 seen_rise_next = 1'b1;
-                rise_mark_next = counter;
+                rise_load      = 1'b1;
             end
             if (fall_event && !seen_fall) begin
                 seen_fall_next = 1'b1;
-                fall_mark_next = counter;
+                fall_load      = 1'b1;
             end
             waited_next = 1'b1;
             if (waited) begin
@@ -102,8 +103,8 @@ module stop_capture
             pending_next   = 1'b1;
             seen_rise_next = rise_event;
             seen_fall_next = fall_event;
-            if (rise_event) rise_mark_next = counter;
-            if (fall_event) fall_mark_next = counter;
+            rise_load      = rise_event;
+            fall_load      = fall_event;
         end
     end
 
@@ -132,13 +133,26 @@ module stop_capture
         .changes(previous_changes)
     );
 
-    gated_register #(.WIDTH($bits(code_t))) rise_register (
-        .clock(event_clock), .reset_n(reset_n), .next(rise_mark_next), .value(rise_mark), .changes(rise_changes));
+    // Load the marks on their events alone
+    // The counter switches on every edge, so it reaches the marks only through
+    // their hold multiplexers and never a clock gate's enable.
+    assign rise_mark_next = rise_load ? counter : rise_mark;
+    assign fall_mark_next = fall_load ? counter : fall_mark;
 
-    gated_register #(.WIDTH($bits(code_t))) fall_register (
-        .clock(event_clock), .reset_n(reset_n), .next(fall_mark_next), .value(fall_mark), .changes(fall_changes));
+    clock_gate rise_gate (.clock(event_clock), .enable(rise_load), .gated(rise_clock));
+    clock_gate fall_gate (.clock(event_clock), .enable(fall_load), .gated(fall_clock));
 
-    assign changes = state_changes | rise_changes | fall_changes | previous_changes;
+    always_ff @(posedge rise_clock or negedge reset_n) begin
+        if (!reset_n) rise_mark <= '0;
+        else          rise_mark <= rise_mark_next;
+    end
+
+    always_ff @(posedge fall_clock or negedge reset_n) begin
+        if (!reset_n) fall_mark <= '0;
+        else          fall_mark <= fall_mark_next;
+    end
+
+    assign changes = state_changes | rise_load | fall_load | previous_changes;
 
     // Stop the samplers once a normal-mode stop is taken
     assign sample_enable = sampling && !done_next;

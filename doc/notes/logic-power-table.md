@@ -8,38 +8,38 @@ The figures are for one frame of 2500 ns on the routed netlist (build/flow/sever
 
 | Part | Cells | Energy a frame (pJ) | Power (uW) |
 |---|---:|---:|---:|
-| Registers on ph0 (direct) | 1 | 24.030 | 9.61 |
-| Registers on capture.fall_register.gate (gated) | 9 | 0.695 | 0.28 |
+| Registers on ph0 (direct) | 1 | 30.397 | 12.16 |
+| Registers on capture.fall_gate (gated) | 9 | 0.645 | 0.26 |
 | Registers on capture.previous_register.gate (gated) | 2 | 0.002 | 0.00 |
-| Registers on capture.rise_register.gate (gated) | 9 | 0.685 | 0.27 |
-| Registers on capture.state_register.gate (gated) | 6 | 1.855 | 0.74 |
-| Registers on result_gate (gated) | 23 | 1.863 | 0.75 |
-| Registers on sequencer.line_register.gate (gated) | 2 | 0.645 | 0.26 |
-| Registers on sequencer.mode_register.gate (gated) | 2 | 0.174 | 0.07 |
+| Registers on capture.rise_gate (gated) | 9 | 0.640 | 0.26 |
+| Registers on capture.state_register.gate (gated) | 6 | 1.908 | 0.76 |
+| Registers on result_gate (gated) | 23 | 1.870 | 0.75 |
+| Registers on sequencer.line_register.gate (gated) | 2 | 0.590 | 0.24 |
+| Registers on sequencer.mode_register.gate (gated) | 2 | 0.170 | 0.07 |
 | Registers on sequencer.request_gate (gated) | 10 | 0.612 | 0.24 |
-| Registers on sequencer.stage_register.gate (gated) | 4 | 3.888 | 1.56 |
-| Registers on sequencer.window_register.gate (gated) | 6 | 1.862 | 0.74 |
-| Registers on valid_register.gate (gated) | 1 | 0.250 | 0.10 |
+| Registers on sequencer.stage_register.gate (gated) | 4 | 3.839 | 1.54 |
+| Registers on sequencer.window_register.gate (gated) | 6 | 1.832 | 0.73 |
+| Registers on valid_register.gate (gated) | 1 | 0.236 | 0.09 |
 | Registers on window_gate (gated) | 2 | 12.536 | 5.01 |
-| Registers on counter_chain.half_buffer (divided) | 3 | 29.925 | 11.97 |
-| Registers on counter_chain.tenth_buffer (divided) | 5 | 10.481 | 4.19 |
-| Clock gate capture.fall_register.gate.kit_gate | 1 | 0.332 | 0.13 |
+| Registers on counter_chain.half_buffer (divided) | 3 | 28.537 | 11.41 |
+| Registers on counter_chain.tenth_buffer (divided) | 5 | 10.431 | 4.17 |
+| Clock gate capture.fall_gate.kit_gate | 1 | 0.388 | 0.16 |
 | Clock gate capture.previous_register.gate.kit_gate | 1 | 0.228 | 0.09 |
-| Clock gate capture.rise_register.gate.kit_gate | 1 | 0.329 | 0.13 |
-| Clock gate capture.state_register.gate.kit_gate | 1 | 0.637 | 0.25 |
-| Clock gate event_gate.kit_gate | 1 | 5.111 | 2.04 |
-| Clock gate result_gate.kit_gate | 1 | 0.339 | 0.14 |
-| Clock gate sequencer.line_register.gate.kit_gate | 1 | 0.644 | 0.26 |
-| Clock gate sequencer.mode_register.gate.kit_gate | 1 | 0.298 | 0.12 |
-| Clock gate sequencer.request_gate.kit_gate | 1 | 0.326 | 0.13 |
-| Clock gate sequencer.stage_register.gate.kit_gate | 1 | 1.377 | 0.55 |
-| Clock gate sequencer.window_register.gate.kit_gate | 1 | 0.817 | 0.33 |
-| Clock gate valid_register.gate.kit_gate | 1 | 0.407 | 0.16 |
-| Clock gate window_gate.kit_gate | 1 | 6.837 | 2.73 |
-| Clock buffers and inverters | 20 | 9.525 | 3.81 |
-| Combinational logic, data buffers and ties | 1057 | 88.248 | 35.30 |
-| Sum of the lines | 1175 | 204.959 | 81.98 |
-| Total from report_power | | 204.959 | 81.98 |
+| Clock gate capture.rise_gate.kit_gate | 1 | 0.396 | 0.16 |
+| Clock gate capture.state_register.gate.kit_gate | 1 | 0.527 | 0.21 |
+| Clock gate event_gate.kit_gate | 1 | 5.013 | 2.01 |
+| Clock gate result_gate.kit_gate | 1 | 0.334 | 0.13 |
+| Clock gate sequencer.line_register.gate.kit_gate | 1 | 0.609 | 0.24 |
+| Clock gate sequencer.mode_register.gate.kit_gate | 1 | 0.292 | 0.12 |
+| Clock gate sequencer.request_gate.kit_gate | 1 | 0.335 | 0.13 |
+| Clock gate sequencer.stage_register.gate.kit_gate | 1 | 1.328 | 0.53 |
+| Clock gate sequencer.window_register.gate.kit_gate | 1 | 0.747 | 0.30 |
+| Clock gate valid_register.gate.kit_gate | 1 | 0.395 | 0.16 |
+| Clock gate window_gate.kit_gate | 1 | 6.812 | 2.72 |
+| Clock buffers and inverters | 20 | 9.259 | 3.70 |
+| Combinational logic, data buffers and ties | 1090 | 64.606 | 25.84 |
+| Sum of the lines | 1208 | 185.515 | 74.21 |
+| Total from report_power | | 185.515 | 74.21 |
 
 ## Registers
 
@@ -47,59 +47,59 @@ Clock edges count the active edges at the register's clock pin, output toggles c
 
 | Clock | Register | Edge | Clock edges | Output toggles | Energy a frame (pJ) |
 |---|---|---|---:|---:|---:|
-| ph0 (direct) | counter_chain.half | rising | 250 | 250 | 24.030 |
-| capture.fall_register.gate (gated) | capture.fall_register.value[0] | rising | 1 | 0 | 0.078 |
-| capture.fall_register.gate (gated) | capture.fall_register.value[1] | rising | 1 | 0 | 0.055 |
-| capture.fall_register.gate (gated) | capture.fall_register.value[2] | rising | 1 | 0 | 0.055 |
-| capture.fall_register.gate (gated) | capture.fall_register.value[3] | rising | 1 | 1 | 0.133 |
-| capture.fall_register.gate (gated) | capture.fall_register.value[4] | rising | 1 | 0 | 0.055 |
-| capture.fall_register.gate (gated) | capture.fall_register.value[5] | rising | 1 | 0 | 0.055 |
-| capture.fall_register.gate (gated) | capture.fall_register.value[6] | rising | 1 | 0 | 0.055 |
-| capture.fall_register.gate (gated) | capture.fall_register.value[7] | rising | 1 | 0 | 0.055 |
-| capture.fall_register.gate (gated) | capture.fall_register.value[8] | rising | 1 | 1 | 0.155 |
+| ph0 (direct) | counter_chain.half | rising | 250 | 250 | 30.397 |
+| capture.fall_gate (gated) | capture.fall_mark[0] | rising | 1 | 0 | 0.078 |
+| capture.fall_gate (gated) | capture.fall_mark[1] | rising | 1 | 0 | 0.055 |
+| capture.fall_gate (gated) | capture.fall_mark[2] | rising | 1 | 0 | 0.055 |
+| capture.fall_gate (gated) | capture.fall_mark[3] | rising | 1 | 1 | 0.122 |
+| capture.fall_gate (gated) | capture.fall_mark[4] | rising | 1 | 0 | 0.055 |
+| capture.fall_gate (gated) | capture.fall_mark[5] | rising | 1 | 0 | 0.055 |
+| capture.fall_gate (gated) | capture.fall_mark[6] | rising | 1 | 0 | 0.055 |
+| capture.fall_gate (gated) | capture.fall_mark[7] | rising | 1 | 0 | 0.055 |
+| capture.fall_gate (gated) | capture.fall_mark[8] | rising | 1 | 1 | 0.116 |
 | capture.previous_register.gate (gated) | capture.previous_register.value[0] | rising | 0 | 0 | 0.001 |
 | capture.previous_register.gate (gated) | capture.previous_register.value[1] | rising | 0 | 0 | 0.001 |
-| capture.rise_register.gate (gated) | capture.rise_register.value[0] | rising | 1 | 0 | 0.078 |
-| capture.rise_register.gate (gated) | capture.rise_register.value[1] | rising | 1 | 0 | 0.055 |
-| capture.rise_register.gate (gated) | capture.rise_register.value[2] | rising | 1 | 0 | 0.055 |
-| capture.rise_register.gate (gated) | capture.rise_register.value[3] | rising | 1 | 1 | 0.130 |
-| capture.rise_register.gate (gated) | capture.rise_register.value[4] | rising | 1 | 0 | 0.055 |
-| capture.rise_register.gate (gated) | capture.rise_register.value[5] | rising | 1 | 0 | 0.055 |
-| capture.rise_register.gate (gated) | capture.rise_register.value[6] | rising | 1 | 0 | 0.055 |
-| capture.rise_register.gate (gated) | capture.rise_register.value[7] | rising | 1 | 0 | 0.055 |
-| capture.rise_register.gate (gated) | capture.rise_register.value[8] | rising | 1 | 1 | 0.148 |
-| capture.state_register.gate (gated) | capture.state_register.value[0] | rising | 4 | 1 | 0.299 |
-| capture.state_register.gate (gated) | capture.state_register.value[1] | rising | 4 | 1 | 0.296 |
-| capture.state_register.gate (gated) | capture.state_register.value[2] | rising | 4 | 2 | 0.306 |
-| capture.state_register.gate (gated) | capture.state_register.value[3] | rising | 4 | 1 | 0.308 |
-| capture.state_register.gate (gated) | capture.state_register.value[4] | rising | 4 | 2 | 0.316 |
-| capture.state_register.gate (gated) | capture.state_register.value[5] | rising | 4 | 2 | 0.330 |
+| capture.rise_gate (gated) | capture.rise_mark[0] | rising | 1 | 0 | 0.078 |
+| capture.rise_gate (gated) | capture.rise_mark[1] | rising | 1 | 0 | 0.055 |
+| capture.rise_gate (gated) | capture.rise_mark[2] | rising | 1 | 0 | 0.055 |
+| capture.rise_gate (gated) | capture.rise_mark[3] | rising | 1 | 1 | 0.109 |
+| capture.rise_gate (gated) | capture.rise_mark[4] | rising | 1 | 0 | 0.055 |
+| capture.rise_gate (gated) | capture.rise_mark[5] | rising | 1 | 0 | 0.055 |
+| capture.rise_gate (gated) | capture.rise_mark[6] | rising | 1 | 0 | 0.055 |
+| capture.rise_gate (gated) | capture.rise_mark[7] | rising | 1 | 0 | 0.055 |
+| capture.rise_gate (gated) | capture.rise_mark[8] | rising | 1 | 1 | 0.125 |
+| capture.state_register.gate (gated) | capture.state_register.value[0] | rising | 4 | 1 | 0.303 |
+| capture.state_register.gate (gated) | capture.state_register.value[1] | rising | 4 | 1 | 0.301 |
+| capture.state_register.gate (gated) | capture.state_register.value[2] | rising | 4 | 2 | 0.303 |
+| capture.state_register.gate (gated) | capture.state_register.value[3] | rising | 4 | 1 | 0.307 |
+| capture.state_register.gate (gated) | capture.state_register.value[4] | rising | 4 | 2 | 0.324 |
+| capture.state_register.gate (gated) | capture.state_register.value[5] | rising | 4 | 2 | 0.371 |
 | result_gate (gated) | bubble | rising | 1 | 0 | 0.055 |
 | result_gate (gated) | coarse[0] | rising | 1 | 0 | 0.055 |
-| result_gate (gated) | coarse[1] | rising | 1 | 1 | 0.110 |
-| result_gate (gated) | coarse[2] | rising | 1 | 1 | 0.110 |
+| result_gate (gated) | coarse[1] | rising | 1 | 1 | 0.111 |
+| result_gate (gated) | coarse[2] | rising | 1 | 1 | 0.111 |
 | result_gate (gated) | coarse[3] | rising | 1 | 0 | 0.055 |
 | result_gate (gated) | coarse[4] | rising | 1 | 0 | 0.055 |
 | result_gate (gated) | coarse[5] | rising | 1 | 1 | 0.110 |
-| result_gate (gated) | coarse[6] | rising | 1 | 1 | 0.111 |
+| result_gate (gated) | coarse[6] | rising | 1 | 1 | 0.110 |
 | result_gate (gated) | coarse[7] | rising | 1 | 0 | 0.055 |
 | result_gate (gated) | code[0] | rising | 1 | 1 | 0.086 |
 | result_gate (gated) | code[1] | rising | 1 | 0 | 0.077 |
 | result_gate (gated) | code[2] | rising | 1 | 0 | 0.077 |
 | result_gate (gated) | code[3] | rising | 1 | 0 | 0.077 |
 | result_gate (gated) | code[4] | rising | 1 | 1 | 0.086 |
-| result_gate (gated) | code[5] | rising | 1 | 1 | 0.086 |
+| result_gate (gated) | code[5] | rising | 1 | 1 | 0.088 |
 | result_gate (gated) | code[6] | rising | 1 | 0 | 0.077 |
 | result_gate (gated) | code[7] | rising | 1 | 0 | 0.077 |
-| result_gate (gated) | code[8] | rising | 1 | 1 | 0.086 |
-| result_gate (gated) | code[9] | rising | 1 | 1 | 0.087 |
+| result_gate (gated) | code[8] | rising | 1 | 1 | 0.089 |
+| result_gate (gated) | code[9] | rising | 1 | 1 | 0.089 |
 | result_gate (gated) | fine[0] | rising | 1 | 0 | 0.055 |
 | result_gate (gated) | fine[1] | rising | 1 | 0 | 0.055 |
-| result_gate (gated) | fine[2] | rising | 1 | 1 | 0.111 |
-| result_gate (gated) | hit | rising | 1 | 1 | 0.112 |
-| sequencer.line_register.gate (gated) | sequencer.line_register.value[0] | rising | 3 | 2 | 0.357 |
-| sequencer.line_register.gate (gated) | sequencer.line_register.value[1] | rising | 3 | 2 | 0.288 |
-| sequencer.mode_register.gate (gated) | sequencer.mode_register.value[0] | rising | 1 | 1 | 0.119 |
+| result_gate (gated) | fine[2] | rising | 1 | 1 | 0.110 |
+| result_gate (gated) | hit | rising | 1 | 1 | 0.110 |
+| sequencer.line_register.gate (gated) | sequencer.line_register.value[0] | rising | 3 | 2 | 0.311 |
+| sequencer.line_register.gate (gated) | sequencer.line_register.value[1] | rising | 3 | 2 | 0.279 |
+| sequencer.mode_register.gate (gated) | sequencer.mode_register.value[0] | rising | 1 | 1 | 0.115 |
 | sequencer.mode_register.gate (gated) | sequencer.mode_register.value[1] | rising | 1 | 0 | 0.055 |
 | sequencer.request_gate (gated) | sequencer.request | rising | 1 | 0 | 0.055 |
 | sequencer.request_gate (gated) | sequencer.trim[0] | rising | 1 | 0 | 0.066 |
@@ -111,27 +111,27 @@ Clock edges count the active edges at the register's clock pin, output toggles c
 | sequencer.request_gate (gated) | sequencer.trim[6] | rising | 1 | 0 | 0.066 |
 | sequencer.request_gate (gated) | sequencer.trim[7] | rising | 1 | 0 | 0.066 |
 | sequencer.request_gate (gated) | sequencer.trim[8] | rising | 1 | 0 | 0.066 |
-| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[0] | rising | 10 | 10 | 1.432 |
-| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[1] | rising | 10 | 4 | 0.932 |
-| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[2] | rising | 10 | 2 | 0.742 |
-| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[3] | rising | 10 | 2 | 0.781 |
+| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[0] | rising | 10 | 10 | 1.383 |
+| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[1] | rising | 10 | 4 | 0.943 |
+| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[2] | rising | 10 | 2 | 0.746 |
+| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[3] | rising | 10 | 2 | 0.767 |
 | sequencer.window_register.gate (gated) | sequencer.window_register.value[0] | rising | 4 | 0 | 0.215 |
 | sequencer.window_register.gate (gated) | sequencer.window_register.value[1] | rising | 4 | 0 | 0.215 |
-| sequencer.window_register.gate (gated) | sequencer.window_register.value[2] | rising | 4 | 2 | 0.327 |
-| sequencer.window_register.gate (gated) | sequencer.window_register.value[3] | rising | 4 | 2 | 0.375 |
-| sequencer.window_register.gate (gated) | sequencer.window_register.value[4] | rising | 4 | 2 | 0.368 |
+| sequencer.window_register.gate (gated) | sequencer.window_register.value[2] | rising | 4 | 2 | 0.335 |
+| sequencer.window_register.gate (gated) | sequencer.window_register.value[3] | rising | 4 | 2 | 0.369 |
+| sequencer.window_register.gate (gated) | sequencer.window_register.value[4] | rising | 4 | 2 | 0.337 |
 | sequencer.window_register.gate (gated) | sequencer.window_register.value[5] | rising | 4 | 2 | 0.361 |
-| valid_register.gate (gated) | valid_register.value | rising | 2 | 2 | 0.250 |
+| valid_register.gate (gated) | valid_register.value | rising | 2 | 2 | 0.236 |
 | window_gate (gated) | capture.fall_sample | falling | 107 | 1 | 6.268 |
 | window_gate (gated) | capture.rise_sample | rising | 107 | 1 | 6.268 |
-| counter_chain.half_buffer (divided) | counter_chain.pair[0] | rising | 125 | 50 | 10.877 |
-| counter_chain.half_buffer (divided) | counter_chain.pair[1] | rising | 125 | 50 | 10.239 |
-| counter_chain.half_buffer (divided) | counter_chain.pair[2] | rising | 125 | 50 | 8.809 |
-| counter_chain.tenth_buffer (divided) | counter_chain.tens[0] | rising | 25 | 24 | 2.725 |
-| counter_chain.tenth_buffer (divided) | counter_chain.tens[1] | rising | 25 | 12 | 2.421 |
-| counter_chain.tenth_buffer (divided) | counter_chain.tens[2] | rising | 25 | 6 | 1.952 |
-| counter_chain.tenth_buffer (divided) | counter_chain.tens[3] | rising | 25 | 4 | 1.741 |
-| counter_chain.tenth_buffer (divided) | counter_chain.tens[4] | rising | 25 | 2 | 1.642 |
+| counter_chain.half_buffer (divided) | counter_chain.pair[0] | rising | 125 | 50 | 10.069 |
+| counter_chain.half_buffer (divided) | counter_chain.pair[1] | rising | 125 | 50 | 9.758 |
+| counter_chain.half_buffer (divided) | counter_chain.pair[2] | rising | 125 | 50 | 8.710 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[0] | rising | 25 | 24 | 2.888 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[1] | rising | 25 | 12 | 2.371 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[2] | rising | 25 | 6 | 1.843 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[3] | rising | 25 | 4 | 1.689 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[4] | rising | 25 | 2 | 1.639 |
 
 ## Clock gates and clock buffers
 
@@ -139,40 +139,40 @@ Output edges count the rising edges that the cell passes on over the frame.
 
 | Instance | Cell | Role | Clock | Output edges | Energy a frame (pJ) |
 |---|---|---|---|---:|---:|
-| capture.fall_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.fall_register.gate | 1 | 0.332 |
+| capture.fall_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.fall_gate | 1 | 0.388 |
 | capture.previous_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.previous_register.gate | 0 | 0.228 |
-| capture.rise_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.rise_register.gate | 1 | 0.329 |
-| capture.state_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.state_register.gate | 4 | 0.637 |
-| event_gate.kit_gate | sg13g2_lgcp_1 | clock gate on ph0 | event_gate | 14 | 5.111 |
-| result_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | result_gate | 1 | 0.339 |
-| sequencer.line_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.line_register.gate | 3 | 0.644 |
-| sequencer.mode_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.mode_register.gate | 1 | 0.298 |
-| sequencer.request_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.request_gate | 1 | 0.326 |
-| sequencer.stage_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.stage_register.gate | 10 | 1.377 |
-| sequencer.window_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.window_register.gate | 4 | 0.817 |
-| valid_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | valid_register.gate | 2 | 0.407 |
-| window_gate.kit_gate | sg13g2_lgcp_1 | clock gate on ph0 | window_gate | 107 | 6.837 |
-| _1931__342 | sg13g2_inv_1 | inverter | window_gate | 107 | 0.908 |
-| clkbuf_0_capture.event_clock | sg13g2_buf_1 | buffer | event_gate | 14 | 0.390 |
-| clkbuf_0_capture.fall_register.gate.gated | sg13g2_buf_1 | buffer | capture.fall_register.gate | 1 | 0.029 |
-| clkbuf_0_capture.rise_register.gate.gated | sg13g2_buf_1 | buffer | capture.rise_register.gate | 1 | 0.029 |
-| clkbuf_0_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.045 |
-| clkbuf_0_sequencer.request_clock | sg13g2_buf_1 | buffer | sequencer.request_gate | 1 | 0.039 |
-| clkbuf_1_0__f_capture.event_clock | sg13g2_buf_1 | buffer | event_gate | 14 | 1.561 |
-| clkbuf_1_0__f_capture.fall_register.gate.gated | sg13g2_buf_1 | buffer | capture.fall_register.gate | 1 | 0.039 |
-| clkbuf_1_0__f_capture.rise_register.gate.gated | sg13g2_buf_1 | buffer | capture.rise_register.gate | 1 | 0.042 |
-| clkbuf_1_0__f_sequencer.request_clock | sg13g2_buf_1 | buffer | sequencer.request_gate | 1 | 0.066 |
-| clkbuf_1_1__f_capture.event_clock | sg13g2_buf_1 | buffer | event_gate | 14 | 1.368 |
-| clkbuf_1_1__f_capture.fall_register.gate.gated | sg13g2_buf_1 | buffer | capture.fall_register.gate | 1 | 0.042 |
-| clkbuf_1_1__f_capture.rise_register.gate.gated | sg13g2_buf_1 | buffer | capture.rise_register.gate | 1 | 0.045 |
+| capture.rise_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.rise_gate | 1 | 0.396 |
+| capture.state_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.state_register.gate | 4 | 0.527 |
+| event_gate.kit_gate | sg13g2_lgcp_1 | clock gate on ph0 | event_gate | 14 | 5.013 |
+| result_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | result_gate | 1 | 0.334 |
+| sequencer.line_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.line_register.gate | 3 | 0.609 |
+| sequencer.mode_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.mode_register.gate | 1 | 0.292 |
+| sequencer.request_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.request_gate | 1 | 0.335 |
+| sequencer.stage_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.stage_register.gate | 10 | 1.328 |
+| sequencer.window_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.window_register.gate | 4 | 0.747 |
+| valid_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | valid_register.gate | 2 | 0.395 |
+| window_gate.kit_gate | sg13g2_lgcp_1 | clock gate on ph0 | window_gate | 107 | 6.812 |
+| _2024__339 | sg13g2_inv_1 | inverter | window_gate | 107 | 0.903 |
+| clkbuf_0_capture.event_clock | sg13g2_buf_1 | buffer | event_gate | 14 | 0.377 |
+| clkbuf_0_capture.fall_clock | sg13g2_buf_1 | buffer | capture.fall_gate | 1 | 0.031 |
+| clkbuf_0_capture.rise_clock | sg13g2_buf_1 | buffer | capture.rise_gate | 1 | 0.030 |
+| clkbuf_0_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.044 |
+| clkbuf_0_sequencer.request_clock | sg13g2_buf_1 | buffer | sequencer.request_gate | 1 | 0.033 |
+| clkbuf_1_0__f_capture.event_clock | sg13g2_buf_1 | buffer | event_gate | 14 | 1.326 |
+| clkbuf_1_0__f_capture.fall_clock | sg13g2_buf_1 | buffer | capture.fall_gate | 1 | 0.045 |
+| clkbuf_1_0__f_capture.rise_clock | sg13g2_buf_1 | buffer | capture.rise_gate | 1 | 0.042 |
+| clkbuf_1_0__f_sequencer.request_clock | sg13g2_buf_1 | buffer | sequencer.request_gate | 1 | 0.054 |
+| clkbuf_1_1__f_capture.event_clock | sg13g2_buf_1 | buffer | event_gate | 14 | 1.494 |
+| clkbuf_1_1__f_capture.fall_clock | sg13g2_buf_1 | buffer | capture.fall_gate | 1 | 0.039 |
+| clkbuf_1_1__f_capture.rise_clock | sg13g2_buf_1 | buffer | capture.rise_gate | 1 | 0.044 |
 | clkbuf_1_1__f_sequencer.request_clock | sg13g2_buf_1 | buffer | sequencer.request_gate | 1 | 0.060 |
-| clkbuf_2_0__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.049 |
-| clkbuf_2_1__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.046 |
-| clkbuf_2_2__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.049 |
-| clkbuf_2_3__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.045 |
-| counter_chain.half_buffer.kit_buffer | sg13g2_buf_1 | divided clock buffer | counter_chain.half_buffer | 125 | 3.600 |
-| counter_chain.tenth_buffer.kit_buffer | sg13g2_buf_1 | divided clock buffer | counter_chain.tenth_buffer | 25 | 1.073 |
+| clkbuf_2_0__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.053 |
+| clkbuf_2_1__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.048 |
+| clkbuf_2_2__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.047 |
+| clkbuf_2_3__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.047 |
+| counter_chain.half_buffer.kit_buffer | sg13g2_buf_1 | divided clock buffer | counter_chain.half_buffer | 125 | 3.450 |
+| counter_chain.tenth_buffer.kit_buffer | sg13g2_buf_1 | divided clock buffer | counter_chain.tenth_buffer | 25 | 1.090 |
 
 ## Combinational logic
 
-The 1057 other cells (logic, data buffers and ties) change their outputs 6160 times over the frame and take 88.248 pJ.
+The 1090 other cells (logic, data buffers and ties) change their outputs 4710 times over the frame and take 64.606 pJ.
