@@ -2,17 +2,18 @@
 
 ## Flow
 
-`make flow` runs `flow/run_flow.sh`, which calls the kit's stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) from synthesis to the filled, routed design on two threads, with `flow/config.mk` and `flow/constraint.sdc`. The work area is `build/flow/`, and the routed netlist, its parasitics and the flow's final constraints are copied to `build/flow/severn_ramp_logic.{v,spef,sdc}`, where the power replay reads them. The flow reruns only when a logic source or a file in `flow/` is newer than its results. It takes about three minutes of wall time.
+`make flow` runs `flow/run_flow.sh`, which calls the kit's stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) from synthesis to the filled, routed design on two threads, with `flow/config.mk` and `flow/constraint.sdc`. The work area is `build/flow/`, and the routed netlist, its parasitics and the flow's final constraints are copied to `build/flow/severn_ramp_logic.{v,spef,sdc}`, where the power replay reads them. The flow reruns only when a logic source or a file in `flow/` is newer than its results. It takes about two to three minutes of wall time.
 
-The logic_flow bench (`bench/logic_flow.py`) times the routed design in one OpenSTA session for each corner (slow: 1.08 V, 125 C; fast: 1.32 V, -40 C), with propagated clocks, a 5% derate early and late on cells and nets, and the flow's extracted parasitics. It prints the detailed router's final violation count and the worst setup and hold slack.
+The logic_flow bench (`bench/logic_flow.py`) times the routed design in one OpenSTA session for each corner (slow: 1.08 V, 125 C; fast: 1.32 V, -40 C), with propagated clocks, a 5% derate early and late on cells and nets, and the flow's extracted parasitics. It prints the detailed router's final violation count, the worst setup and hold slack, and the count of pins over a slew, capacitance or fanout limit (a project row, at most 0).
 
 ## Settings
 
 | Setting | Value | Reason |
 |---|---|---|
 | CORNERS | slow fast, the kit's Liberty | the flow repairs both corners that the bench times |
-| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | the constraints are read again with the built tree before repair |
-| CTS_ARGS | clusters of 8, sg13g2_buf_1 only, no latency balancing | the kit's fanout limit of 8 holds on clocks too, and ph0 reaches only three cells |
+| SKIP_CTS_REPAIR_TIMING | 1 | the constraints are read again with the built tree before repair |
+| CTS_ARGS, PRE_CTS_TCL | clusters of 8, sg13g2_buf_1 only, no latency balancing, trees only behind clock gates with more than 8 loads (`flow/pre_cts.tcl`) | the kit's fanout limit of 8 holds on clocks too, ph0 reaches only three cells and each divided clock three or five |
+| POST_CTS_TCL | `flow/post_cts.tcl`: the halving register's nets `dont_touch`, then the SDC again and repair | a hold buffer on those nets would switch at 100 MHz |
 | HOLD_SLACK_MARGIN | 0.05 ns | hold buffers on the halving register's fan-out switch on every edge |
 | CORE_UTILIZATION, PLACE_DENSITY | 65%, 0.75 | short clock and data wires |
 | MAKE_TRACKS, FASTROUTE_TCL | tracks at 0.48 um and 0.42 um, layer adjustment 0.3 | the platform's tracks miss the cells' grid |
@@ -24,6 +25,6 @@ The divided clocks are generated clocks on the kit buffers behind the divider re
 
 Timing-driven global placement stopped OpenROAD on an assertion in `sta::RequiredCmp::requiredsSave` while it rebuffered `counter.half`, a net that is both data and the source of a generated clock. `flow/divider_nets.tcl` marks the nets into the two divider buffers `dont_touch` before the floorplan, and the flow then ran through.
 
-With the flow's clock-tree defaults, the routed logic took 276 uW: the tree was built from sg13g2_buf_8 and sg13g2_buf_16, and 13 sg13g2_buf_8 delay buffers balanced the gated branches' latency against the halving register, each switching at 100 MHz. With sg13g2_buf_1 and no latency balancing it takes 99 uW, and the hold repair adds two delay cells instead.
+With the flow's clock-tree defaults, the routed logic took 276 uW: the tree was built from sg13g2_buf_8 and sg13g2_buf_16, and 13 sg13g2_buf_8 delay buffers balanced the gated branches' latency against the halving register, each switching at 100 MHz. With sg13g2_buf_1 and no latency balancing it took 99 uW, with trees only behind the larger clock gates and hold repair kept off the halving register's nets 82 uW, and with the marks loaded on their events alone (a change of the logic) 74 uW. `doc/notes/logic-power.md` gives the commits. `remove_buffers` given the nine tree buffers on the small nets removed 183 buffers in this version of OpenROAD and left five fanout violations, so the small nets are left out of the tree builder's list instead.
 
 Two flows must never run in the same work area at once. A flow that the bench started while `make flow` was still routing left a failed route and a garbled time record behind, and the bench then refused to read it. CI runs `make flow` before the sign-off, so the bench finds the results up to date.
