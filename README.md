@@ -14,17 +14,17 @@ severn-ramp is a 10-bit single-slope housekeeping ADC for a power-management chi
  └─▶ track, rst, en, tsel (through kit buffers)       code[9:0], coarse, fine, valid, hit, bubble ─▶
 ```
 
-The five analog blocks are hand-written SPICE subcircuits in `circuit/`, and `circuit/severn_ramp.sp` joins them. The comparator, the Schmitt trigger and the gated phase sampler are drawn in `layout/` from the PDK's PCells, and every bench simulates them from their extracted netlists (capacitance only). The sampler and the ramp are not drawn and are simulated from their schematics with estimated wire loads. The logic is SystemVerilog in `logic/` and runs inside every whole-converter transient through ngspice's d_cosim and Verilator.
+The five analog blocks are hand-written SPICE subcircuits in `circuit/`, and `circuit/severn_ramp.sp` joins them. The comparator, the Schmitt trigger and the gated phase sampler are drawn in `layout/` from the PDK's PCells, and every bench simulates them from their extracted netlists (capacitance only). The sampler and the ramp are not drawn and are simulated from their schematics with estimated wire loads. The logic is SystemVerilog in `logic/` and runs inside every whole-converter transient through ngspice's d_cosim and Verilator. It is placed and routed by the PDK's stock OpenROAD flow (`flow/`), and its power is measured by OpenSTA on the routed netlist with the activity of the conversion.
 
 ## Results
 
-Every figure below comes from `.ci/run` (that is, `make check` and `signoff run` on each configuration in `signoff/`) on commit b44430a, run on 2026-12-21 in a clean clone. The default trim is gain code 16 and offset code 459, which places code 0 at 0.1 V at tt (`VIN=0.10 signoff sim signoff/severn_ramp.toml adc_typ --corner tt`, the command behind `make typ`, read a stop 573.27 ns after the counting edge, 458.6 fine steps).
+Every figure below comes from `.ci/run` (that is, `make check` and `signoff run` on each configuration in `signoff/`) on commit 09df28b, run on 2026-12-21 in a clean clone. The default trim is gain code 16 and offset code 459, which places code 0 at 0.1 V at tt (`VIN=0.10 signoff sim signoff/severn_ramp.toml adc_typ --corner tt`, the command behind `make typ`, read a stop 573.27 ns after the counting edge, 458.6 fine steps).
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | convert_typ, code at 0.30 V less 819 | within 4 LSB | -1 LSB (code 818) | tt | extracted core | met |
 | convert_corners, each code against its stop time | within 1 LSB | 0 LSB at every corner, 16 of 16 tester edges hit | all four | extracted core | met |
-| power | 100 uW | 569 uW (analog 58.0 uW, logic 510.9 uW) | tt | extracted core | not met, no clock gating yet |
+| power | 100 uW | 132.15 uW (analog 58.06 uW on transistors, logic 74.10 uW by OpenSTA on the routed netlist) | tt | extracted core, routed logic | not met (`doc/notes/logic-power.md`) |
 | delay_spread | 1.25 ns | 0.65 ns (0.26 ns to 0.65 ns) | ff_hot | extracted | met |
 | comp_noise, estimate from .noise | 100 uV | 95.1 uV (60.5 uV to 95.1 uV) | ss_hot | extracted | met |
 | sampler_ktc | 50 uV | 47.9 uV | ff_hot | sampler schematic, comparator extracted | met |
@@ -33,10 +33,13 @@ Every figure below comes from `.ci/run` (that is, `make check` and `signoff run`
 | fine_bubbles, 20 mismatch samples | 0 | 0 | ss_cold, ss_hot | extracted | met |
 | fine_transition, 20 mismatch samples | 0.3 fine LSB | 0.033 fine LSB | ss_cold, sample 17 | extracted | met |
 | gain_error, trim found at 1.2 V and 27 C | 0.5% | -0.360% (-0.360% to +0.321%, all 27 runs to the end) | tt, 27 C, 1.32 V | extracted core | met |
-| logic_bench | 0 failures | 0 failures in 1289 conversions | RTL | | met |
-| logic_reset | 0 unknown outputs | 0 | RTL, Icarus | | met |
+| logic_bench | 0 failures | 0 failures in 1674 conversions, and 4 listed misses in a frame of tester edges four periods apart, closer than the procedure allows | RTL | | met |
+| logic_reset | 0 unknown outputs | 0 unknown bits in the outputs, the divided and gated clocks and the gated registers | RTL, Icarus | | met |
+| logic_route | 0 violations | 0 | | routed logic | met |
+| logic_setup, 5% derate | 0 ns | 1.693 ns (1.877 ns at fast) | slow | routed logic | met |
+| logic_hold, 5% derate | 0 ns | 0.048 ns (0.185 ns at slow) | fast | routed logic | met |
+| logic_electrical (project row), slew, capacitance and fanout | 0 violations | 0 | slow and fast | routed logic | met |
 | dnl, inl, missing_codes, sndr, model_agreement | | not built yet | | | open |
-| logic_route, logic_setup, logic_hold | | not built yet | | | open |
 
 The drawn blocks each have a configuration of their own, signed off alone at the four corners on their extracted netlists. Each passes DRC in the PDK's KLayout deck with no error and matches its schematic in LVS (Magic and Netgen).
 
@@ -54,15 +57,15 @@ The drawn blocks each have a configuration of their own, signed off alone at the
 
 The pictures are generated from the GDS by `make pictures` (`layout/plot.py`). `doc/notes/extracted-rows.md` compares the four extracted rows with their schematic figures, and each block's note in `doc/notes/` gives its floorplan and matching. The comparator's extracted fingers are merged back into multi-finger devices before simulation (`doc/notes/comparator-extracted-fingers.md`).
 
-Two planted faults were caught: the sampler switch drawn at half width (`tests/faults/sampler_narrow_switch.patch`) by sampler_settle, and a missing via on the source of the Schmitt trigger's feedback NMOS (`tests/faults/schmitt_feedback_via.patch`) by LVS. The CI run took 14 min 36 s of wall time and 102 CPU-minutes on 8 cores. The longest runs were adc_corners (390 s to 440 s a corner, two decks side by side), adc_typ (283 s) and fine_code (44 s to 57 s for each of 40 samples). Later CI runs gave the same figures: on c794993, after only the documents and the reasons in `signoff/pending` had changed, in 16 min 32 s and 122 CPU-minutes, and on 78f6a37, after the drawing helpers took over the block scripts' extra layers with the drawn shapes unchanged, in 15 min 6 s and 112 CPU-minutes.
+Three planted faults were caught: the sampler switch drawn at half width (`tests/faults/sampler_narrow_switch.patch`) by sampler_settle (0.606 LSB at ss_cold), a missing via on the source of the Schmitt trigger's feedback NMOS (`tests/faults/schmitt_feedback_via.patch`) by LVS, and the halving register of the logic left without its reset (`tests/faults/logic_divider_reset.patch`) by logic_reset (2400 unknown bits). The CI run took 17 min 20 s of wall time and 114 CPU-minutes on 8 cores. The longest runs were adc_corners (430 s to 491 s a corner, two decks side by side), adc_typ (292 s) and the OpenROAD flow (134 s, before the sign-off runs).
 
-The comparator takes the held input and the ramp through source followers into a folded second stage (`doc/notes/comparator-arrangement-trial.md` gives the trial behind the choice). Its delay at the nominal slope reaches 100.3 ns at ss_hot on the extracted netlist, 0.3 ns over the plan's budget, while every code still matches its stop time there. The design target of 80 uV for comp_noise at 125 C is not reached, although the limit is met. The analog blocks take 58.0 uW at tt, 3 uW over the 55 uW analog line of the plan, and the logic has 63 registers that all run on the free-running 100 MHz clock in this first cut. The open items and their reasons are in `signoff/pending`, and each design failure met so far has a note in `doc/notes/`.
+The comparator takes the held input and the ramp through source followers into a folded second stage (`doc/notes/comparator-arrangement-trial.md` gives the trial behind the choice). Its delay at the nominal slope reaches 100.3 ns at ss_hot on the extracted netlist, 0.3 ns over the plan's budget, while every code still matches its stop time there. The design target of 80 uV for comp_noise at 125 C is not reached, although the limit is met. The analog blocks take 58.0 uW at tt, 3 uW over the 55 uW analog line of the plan. The logic has 85 registers and 13 clock gates. Only a halving register and two clock gates see every edge of ph0, the frame timing runs on clocks divided by 2 and 10, and every other register is clocked only in a slot where it changes (`doc/notes/logic-power.md`, with a generated table of every register in `doc/notes/logic-power-table.md`). Even so the logic takes 74 uW routed, because a register clocked at 100 MHz costs about twice what the plan assumed, and the power row is not met. The open items and their reasons are in `signoff/pending`, and each design failure met so far has a note in `doc/notes/`.
 
 The recorded runs outside CI are in `doc/runs/`: `make corners` (0.30 V reads 819 at tt, and each corner's code equals the code of its stop time), `make mc` (20 mismatch samples at tt read 813 to 828, each equal to the code of its stop time), `make range` (0 V, 0.099 V and 0.351 V read 0, 0 and 1023) and `make crossings` (every row held at the seven crossings of process, supply, temperature and passives). They were made on the schematics before the core was drawn, with offset code 455, and have not been run again on the extracted core.
 
 ## Using it
 
-You need the machine's tools on PATH (ngspice 45, Verilator, Yosys with read_slang, Icarus Verilog, OpenSTA, KLayout, Magic and Netgen) and the IHP SG13G2 PDK under `PDK_ROOT`. Install the Python packages with `python3 -m pip install -r requirements.txt`.
+You need the machine's tools on PATH (ngspice 45, Verilator, Yosys with read_slang, Icarus Verilog, OpenSTA, OpenROAD, KLayout, Magic and Netgen), the OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`) and the IHP SG13G2 PDK under `PDK_ROOT`. Install the Python packages with `python3 -m pip install -r requirements.txt`.
 
 To convert one input at typical, run:
 
@@ -70,7 +73,7 @@ To convert one input at typical, run:
 make typ VIN=0.30
 ```
 
-It builds the co-simulation library and the synthesised netlist of the logic, runs the whole converter on transistors with the logic co-simulated, and prints the coarse count, the fine code, the output code and the power. A conversion takes about five to seven minutes of one core. The drawn blocks are simulated from their extracted netlists, so draw them first with `make layout`.
+It builds the co-simulation library of the logic, places and routes the logic with `make flow` when its sources have changed (two to three minutes), runs the whole converter on transistors with the logic co-simulated, and prints the coarse count, the fine code, the output code and the power. The logic's power comes from a replay of the same frame on the routed netlist. A conversion takes about five to seven minutes of one core. The drawn blocks are simulated from their extracted netlists, so draw them first with `make layout`.
 
 To run the tests and the sign-off, run:
 
@@ -88,8 +91,14 @@ make check
 | `make layout` | draws the comparator, the Schmitt trigger and the phase sampler into `build/gds/`, and merges the comparator's extracted fingers |
 | `make core` | draws the three blocks, runs `signoff run` on their configurations (DRC, LVS, extraction and their rows), and prints comp_delay and fine_code at tt on the extracted netlists beside the schematics |
 | `make pictures` | writes the layout pictures in `doc/` |
+| `make flow` | places and routes the logic with the stock OpenROAD flow into `build/flow/` |
+| `make logic-bench`, `make logic-reset` | the logic's self-checking testbench (Verilator) and its reset test (Icarus) |
 | `make check` | `signoff run` on every configuration in `signoff/`, then the project's tests |
 | `make model`, `make tester`, `make datasheet` | not built yet, and they say so |
+
+### Using the logic
+
+The offset trim is sampled once a frame, at the start of slot 248, so a new value applies from the next whole frame, and it must be at least 8. In test mode the tester's edges must be at least five periods of ph0 (50 ns) apart: an edge late in its slot is decided five edges after it, and a closer edge would by then have replaced its fine code. The test request is sampled at slot 248 too and takes effect at the next frame's start.
 
 ## Sign-off
 
@@ -101,7 +110,8 @@ The project needs the command `signoff`, which is installed on the design machin
 |---|---|
 | `circuit/` | one subcircuit a file, and the analog top |
 | `layout/` | the drawing scripts of the comparator, the Schmitt trigger and the phase sampler, their shared helpers, the finger merge of the comparator's netlist and the picture script |
-| `logic/` | the SystemVerilog logic, its co-simulation wrapper and its activity testbench |
+| `logic/` | the SystemVerilog logic, its co-simulation wrapper, its testbenches and its activity testbench |
+| `flow/` | the OpenROAD flow's configuration, constraints and hooks, and the script that runs it |
 | `bench/` | ngspice decks, the shared logic include, the scripts of command benches, and the crossing configuration |
 | `signoff/` | the converter's configuration, the locked limits, the drawn blocks' configurations and their corners, and the open items |
 | `doc/` | the design review, the design notes and recorded runs |

@@ -36,7 +36,7 @@ Each figure is for the frame above, from `bench/logic_power.py` or, for the firs
 | Marks loaded on their events alone, slow-digit match kept as a cut point (91c641a) | synthesised, timed | 55.1 uW |
 | same | routed, as f1f3b25 | 74.2 uW |
 
-With the routed figure of 5ea094f, adc_typ read 157.07 uW at 0.30 V (analog 58.06 uW, logic 99.01 uW, code 818).
+With the routed figure of 5ea094f, adc_typ read 157.07 uW at 0.30 V (analog 58.06 uW, logic 99.01 uW, code 818). In the CI run of 09df28b, on the logic of 91c641a, it read 132.15 uW (analog 58.06 uW, logic 74.10 uW, code 818).
 
 Each gated cut was also tried with a clock gate for every bit of the divide-by-5, a Gray-coded divide-by-25 with one gate a bit, and one gate a bit for the stage and the window flags (synthesised, no delays). That took 55.2 uW against 52.1 uW, and 52.7 uW with the divide-by-5 back on one clock, because a gate clocked at 50 MHz that opens in two steps of five costs about as much as the register it spares. The Gray tens alone saved 0.5 uW and was not kept.
 
