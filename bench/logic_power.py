@@ -492,6 +492,35 @@ def window_vcd(source, target, start_ns, length_ns, scope_names):
         writer.write(f"#{end}\n")
 
 
+def read_vcd_header(reader):
+    """The declarations of an open VCD, read up to $enddefinitions.
+
+    Returns the header's text and a map from (scope, variable) to the
+    variable's identifier, width and highest and lowest bit index.
+    """
+    variables = {}
+    scope = []
+    header = ""
+    for line in reader:
+        header += line
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "$scope":
+            scope.append(fields[2])
+        elif fields[0] == "$upscope":
+            scope.pop()
+        elif fields[0] == "$var":
+            width = int(fields[2])
+            bounds = re.fullmatch(r"\[(\d+)(?::(\d+))?\]", fields[5]) if len(fields) > 6 else None
+            high = int(bounds.group(1)) if bounds else width - 1
+            low = int(bounds.group(2)) if bounds and bounds.group(2) else (high if bounds else 0)
+            variables[(tuple(scope), fields[4])] = (fields[3], width, high, low)
+        elif fields[0] == "$enddefinitions":
+            return header, variables
+    raise PowerError("the VCD ends inside its declarations")
+
+
 def read_vcd_counts(path, pins):
     """Rising edges and transitions of chosen pins over a whole VCD.
 
@@ -499,22 +528,12 @@ def read_vcd_counts(path, pins):
     testbench's device.
     """
     identifiers = {}
-    scope = []
     with open(path) as reader:
-        for line in reader:
-            fields = line.split()
-            if not fields:
-                continue
-            if fields[0] == "$scope":
-                scope.append(fields[2])
-            elif fields[0] == "$upscope":
-                scope.pop()
-            elif fields[0] == "$var" and len(scope) == 3 and scope[:2] == ["power_tb", "dut"]:
-                key = (scope[2], fields[4])
-                if key in pins:
-                    identifiers.setdefault(fields[3], []).append(key)
-            elif fields[0] == "$enddefinitions":
-                break
+        _header, variables = read_vcd_header(reader)
+        for (scope, variable), (identifier, _width, _high, _low) in variables.items():
+            key = (scope[2], variable) if len(scope) == 3 and scope[:2] == ("power_tb", "dut") else None
+            if key in pins:
+                identifiers.setdefault(identifier, []).append(key)
         missing = set(pins) - {key for keys in identifiers.values() for key in keys}
         if missing:
             raise PowerError(f"the VCD lacks {len(missing)} pins, for example {sorted(missing)[0]}")

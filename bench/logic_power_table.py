@@ -119,27 +119,8 @@ def sample_vcd(path, signals, times_ns):
     signals maps a key to (scope, variable, bit or None). Returns the key
     mapped to a string of 0, 1 and x, one character a time.
     """
-    variables = {}
-    scope = []
     with open(path) as reader:
-        header = ""
-        for line in reader:
-            header += line
-            fields = line.split()
-            if not fields:
-                continue
-            if fields[0] == "$scope":
-                scope.append(fields[2])
-            elif fields[0] == "$upscope":
-                scope.pop()
-            elif fields[0] == "$var":
-                width = int(fields[2])
-                bounds = re.fullmatch(r"\[(\d+)(?::(\d+))?\]", fields[5]) if len(fields) > 6 else None
-                high = int(bounds.group(1)) if bounds else width - 1
-                low = int(bounds.group(2)) if bounds and bounds.group(2) else (high if bounds else 0)
-                variables[(tuple(scope), fields[4])] = (fields[3], width, high, low)
-            elif fields[0] == "$enddefinitions":
-                break
+        header, variables = power.read_vcd_header(reader)
         tick = power.vcd_tick_seconds(header)
 
         wanted = {}
