@@ -363,7 +363,8 @@ each.
      - en stays high through slot D + 130 and falls with the disarming of
        the capture at D + 131.
      - ``logic_bench``: single tester edges at every fine step of counts
-       128 to 130. The bench failed four of them with the old timing.
+       128 to 130. Run on a copy with the old timing, the bench failed four
+       of them.
    * - L2
      - minor
      - With D = 0 the falling window opens at slot 1, so a stop in slot 0
