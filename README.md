@@ -98,7 +98,7 @@ make check
 
 ### Using the logic
 
-The offset trim is sampled once a frame, at the start of slot 248, so a new value applies from the next whole frame, and it must be at least 8. In test mode the tester's edges must be at least five periods of ph0 (50 ns) apart: an edge late in its slot is decided five edges after it, and a closer edge would by then have replaced its fine code. The test request is sampled at slot 248 too and takes effect at the next frame's start.
+The offset trim is sampled once a frame, at the start of slot 248, so a new value applies from the next whole frame, and it must be at least 8. In test mode the tester's edges must be at least five periods of ph0 (50 ns) apart: an edge late in its slot is decided five edges after it, and a closer edge would by then have replaced its fine code. The test request is sampled at slot 248 too and takes effect at the next frame's start. Read the code, coarse, fine, hit and bubble outputs on a clock edge after valid has risen, not on valid's own edge (`doc/notes/logic-valid-strobe.md`).
 
 ## Sign-off
 

@@ -2,7 +2,7 @@
 
 ## What was seen
 
-After the logic was rebuilt behind clock gates, the logic testbench passed in Verilator but failed 1359 of 1289 checks in Icarus on the same sources: every code read was the previous conversion's. The testbench read `code` in the same simulation step in which `valid` rose.
+After the logic was rebuilt behind clock gates, the logic testbench passed in Verilator but reported 1359 failed checks over 1289 conversions in Icarus on the same sources: every code read was the previous conversion's. The testbench read `code` in the same simulation step in which `valid` rose.
 
 ## Cause
 
