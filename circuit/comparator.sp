@@ -1,6 +1,6 @@
 * Ramp comparator
 
-.subckt comparator vdd vss hold ramp ibias out
+.subckt comparator vdd vss hold ramp ibias sleep out
 
 * bias diode, 2 uA from the ramp block
 * 0.5 uA a 2u x 12u finger, the unit of every pmos mirror below
@@ -37,13 +37,38 @@ xmcd cbias cbias vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xm1 fa fh tail vss sg13_lv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 xm2 fb fr tail vss sg13_lv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 
+* sleep line
+* The output stage wakes about 150 ns after the folding stage, once lb stands above la, so
+* that its pair cannot split the tail towards the pull-up while both loads start from vss.
+xmi1p sleepb sleep vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmi1n sleepb sleep vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmi2p sleepd sleepb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmi2n sleepd sleepb vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcdelay sleepd vss cap_cmim w=8u l=8u
+xmn1p norp sleep vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmn2p awake sleepd norp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmn1n awake sleep vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmn2n awake sleepd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmi3p sleepo awake vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmi3n sleepo awake vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * folding sources, 8 uA each
 * 1 uA above the nominal tail, so the cascode on the side that takes the whole tail stays on.
 * The tail mirror runs 7.6 uA at ff_hot; at 7.5 uA the hold-side drain fell to the tail node
 * there with a 0.35 V input and the ramp in reset. Long for a low gm: they are the largest
 * noise source after the followers.
-xmph fa ibias vdd vdd sg13_lv_pmos w=32u l=12u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
-xmpr fb ibias vdd vdd sg13_lv_pmos w=32u l=12u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+xmph nfa ibias pfa vdd sg13_lv_pmos w=32u l=12u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+xmpr nfb ibias pfb vdd sg13_lv_pmos w=32u l=12u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+
+* folding source sleep switches
+* Each folding source is cut at its source and its drain, so that its channel keeps its charge
+* while asleep. Cut at the drain alone, the channel filled to Vds = 0 and drew 0.9 pC from ibias
+* at each wake, a 48 mV dip that the 2 uA diode takes a microsecond to restore. The source
+* switches are wide, because their drop comes off the folding current.
+xmqsa pfa sleep vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=5.44p ad=6.08p ps=42.72u pd=38.08u
+xmqsb pfb sleep vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=5.44p ad=6.08p ps=42.72u pd=38.08u
+xmqda fa sleep nfa vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u
+xmqdb fb sleep nfb vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u
 
 * folding cascodes
 xmqa la pcas fa vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
@@ -71,11 +96,19 @@ xmda la la vss vss sg13_lv_nmos w=1u l=8u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.7
 xmdb lb lb vss vss sg13_lv_nmos w=1u l=8u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 
 * output stage tail, 1 uA
-xmot otail ibias vdd vdd sg13_lv_pmos w=4u l=12u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmot not ibias pot vdd sg13_lv_pmos w=4u l=12u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmqso pot sleepo vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmqdo otail sleepo not vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output pair on the load diodes
 xm5a na la otail otail sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xm5b nb lb otail otail sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* output mirror bleeds, about 11 nA each
+* They hold na and nb on a defined level when their side is off. Without them nb kept the
+* charge of the last wake or decision for microseconds, and the next delay moved by 1.2 ns.
+xmbna na ibias vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmbnb nb ibias vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * output mirrors
 * The pair drains are mirrored to both rails, so out swings rail to rail although la and lb
@@ -85,10 +118,51 @@ xm6b nb nb vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 xm7a out na vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm7b pg nb vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm8a pg pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm8b out pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm8b pup pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* output sleep switches
+* The pull-up is cut and out is held low, the level of a ramp below hold.
+xmqup out sleepo pup vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmqlo out sleepo vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * output integration cap, 42 fF
 * Sets the delay between 82 ns and 95 ns over the corners, which narrows the noise band.
 xcout out vss cap_cmim w=5.3u l=5.3u
+
+* wire estimates
+* Each net carries the coupling that the extraction of the block drawn without its sleep
+* switches gave it, summed to ground. The switch nodes and the sleep lines are guesses.
+xcpibias ibias vss cparasitic c=375f
+xcpnbias nbias vss cparasitic c=64f
+xcpcbias cbias vss cparasitic c=30f
+xcppcas pcas vss cparasitic c=41f
+xcpkbias kbias vss cparasitic c=72f
+xcphold hold vss cparasitic c=14f
+xcpramp ramp vss cparasitic c=15f
+xcpfh fh vss cparasitic c=100f
+xcpfr fr vss cparasitic c=100f
+xcptail tail vss cparasitic c=72f
+xcptailx tailx vss cparasitic c=18f
+xcpfa fa vss cparasitic c=97f
+xcpfb fb vss cparasitic c=97f
+xcpla la vss cparasitic c=22f
+xcplb lb vss cparasitic c=22f
+xcpotail otail vss cparasitic c=10f
+xcpna na vss cparasitic c=7f
+xcpnb nb vss cparasitic c=7f
+xcppg pg vss cparasitic c=6f
+xcpout out vss cparasitic c=6f
+xcppfa pfa vss cparasitic c=3f
+xcppfb pfb vss cparasitic c=3f
+xcpnfa nfa vss cparasitic c=3f
+xcpnfb nfb vss cparasitic c=3f
+xcppot pot vss cparasitic c=2f
+xcpnot not vss cparasitic c=2f
+xcppup pup vss cparasitic c=2f
+xcpsleep sleep vss cparasitic c=20f
+xcpsleepb sleepb vss cparasitic c=2f
+xcpsleepd sleepd vss cparasitic c=2f
+xcpawake awake vss cparasitic c=2f
+xcpsleepo sleepo vss cparasitic c=10f
 
 .ends comparator
