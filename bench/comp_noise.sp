@@ -4,10 +4,23 @@ Comparator input-referred noise at the trip point
 .param vmid={vdd/2}
 .param slope=195.3e3
 
+* frame timing of the delay instance
+* It sleeps 20 ns into the run, as after the decision of a previous frame. Its ramp leaves
+* vss at slot 1 and it wakes at the start of slot D - 25, as in a frame.
+.param slot=10n edge=50p dslot=57 wake_lead=25 tenter=20n
+.param tramp=0.1u twake={tramp+(dslot-wake_lead-1)*slot}
+
 * supply and bias
 vdd vdd 0 {vdd}
 ibn ibn 0 2u
 ibd ibd 0 2u
+
+* sleep pins through kit buffers
+* The noise instance stays awake at its operating point.
+vsleepn sleepnp 0 pwl(0 0 1 0)
+xbsleepn sleepn sleepnp vdd 0 sg13g2_buf_1
+vsleepd sleepdp 0 pwl(0 0 {tenter} 0 {tenter+edge} {vdd} {twake} {vdd} {twake+edge} 0)
+xbsleepd sleepd sleepdp vdd 0 sg13g2_buf_1
 
 * held input
 * An ideal source stands for the held input because the sampled kT/C noise is the sampler's own row.
@@ -21,13 +34,12 @@ rservo cmpn servo 1g
 cservo servo 0 1m
 eservo rampn sig vol='vhold - (v(servo) - vmid)'
 
-xcmpn vdd 0 hold rampn ibn cmpn comparator
+xcmpn vdd 0 hold rampn ibn sleepn cmpn comparator
 xsmtn vdd 0 cmpn 0 0 stopn schmitt
 
 * delay instance on a nominal ramp
-* The ramp starts 80 mV below the held level, where the comparator is already settled low.
-vramp rampd 0 pwl(0 {vhold-0.08} 1u {vhold-0.08+1u*slope})
-xcmpd vdd 0 hold rampd ibd cmpd comparator
+vramp rampd 0 pwl(0 0 {tramp} 0 {tramp+2u} {2u*slope})
+xcmpd vdd 0 hold rampd ibd sleepd cmpd comparator
 xsmtd vdd 0 cmpd 0 0 stopd schmitt
 
 * phase sampler loads, gates closed
@@ -49,7 +61,7 @@ set heldlevel = $&vheld
 set midlevel = $&vmid
 
 * measure the delay at the nominal slope
-tran 0.2n 0.6u
+tran 0.2n 1.4u
 meas tran tcross when v(rampd)=$heldlevel rise=1
 meas tran tstop when v(stopd)=$midlevel rise=1
 let td = tstop - tcross

@@ -4,10 +4,23 @@ Comparator alone: input-referred noise at the trip point
 .param vmid={vdd/2}
 .param slope=195.3e3
 
+* frame timing of the delay instance
+* It sleeps 20 ns into the run, as after the decision of a previous frame. Its ramp leaves
+* vss at slot 1 and it wakes at the start of slot D - 25, as in a frame.
+.param slot=10n edge=50p dslot=57 wake_lead=25 tenter=20n
+.param tramp=0.1u twake={tramp+(dslot-wake_lead-1)*slot}
+
 * supply and bias
 vdd vdd 0 {vdd}
 ibn ibn 0 2u
 ibd ibd 0 2u
+
+* sleep pins through kit buffers
+* The noise instance stays awake at its operating point.
+vsleepn sleepnp 0 pwl(0 0 1 0)
+xbsleepn sleepn sleepnp vdd 0 sg13g2_buf_1
+vsleepd sleepdp 0 pwl(0 0 {tenter} 0 {tenter+edge} {vdd} {twake} {vdd} {twake+edge} 0)
+xbsleepd sleepd sleepdp vdd 0 sg13g2_buf_1
 
 * held input
 vhold hold 0 {vhold}
@@ -19,12 +32,11 @@ vsig sig 0 dc 0 ac 1
 rservo outn servo 1g
 cservo servo 0 1m
 eservo rampn sig vol='vhold - (v(servo) - vmid)'
-xcmpn vdd 0 hold rampn ibn outn comparator
+xcmpn vdd 0 hold rampn ibn sleepn outn comparator
 
 * delay instance on a nominal ramp
-* The ramp starts 80 mV below the held level, where the output has settled low.
-vramp rampd 0 pwl(0 {vhold-0.08} 1u {vhold-0.08+1u*slope})
-xcmpd vdd 0 hold rampd ibd outd comparator
+vramp rampd 0 pwl(0 0 {tramp} 0 {tramp+2u} {2u*slope})
+xcmpd vdd 0 hold rampd ibd sleepd outd comparator
 
 * Schmitt trigger inputs
 * A 3.3u x 3.3u MIM (16 fF) stands for the trigger input, which reads 15 fF to 17 fF at tt.
@@ -46,7 +58,7 @@ set heldlevel = $&vheld
 set midlevel = $&vmid
 
 * measure the delay from the ramp crossing to out at vdd/2
-tran 0.2n 1u
+tran 0.2n 1.6u
 meas tran tcross when v(rampd)=$heldlevel rise=1
 meas tran tout when v(outd)=$midlevel rise=1
 let td = tout - tcross

@@ -30,6 +30,18 @@ TRACK_END = 600e-9
 RAMP_START = 610e-9
 WINDOW = (FULL_CODE + DEFAULT_OFFSET + 1) * CODE_PERIOD + 10e-9
 
+# comparator sleep, slots of ph0 from the ramp start
+# The comparator starts awake and sleeps 20 ns into the frame, as after a previous decision,
+# because its switches hold no charge of their own before it has been awake. It wakes at the
+# start of slot D - 25. The low input goes back to sleep three
+# slots after its latest stop over the trim range, and the high input sleeps at the window's
+# end, where the frame ends.
+SLOT = 10e-9
+SLEEP_ENTRY = 20e-9
+WAKE_LEAD = 25
+WAKE = RAMP_START + (DEFAULT_OFFSET // 8 - WAKE_LEAD - 1) * SLOT
+LOW_SLEEP = 880e-9
+
 SPICE_FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                            r"no such (vector|command)|unable to open", re.I | re.M)
 
@@ -122,8 +134,12 @@ def search(measure, log=print):
     return best, spans
 
 
-def parse_run(text):
-    """Stop time after the ramp start from one ngspice log (None: no stop in the window)."""
+def parse_run(text, sleep_after=None):
+    """Stop time after the ramp start from one ngspice log (None: no stop in the window).
+
+    sleep_after is the time after the ramp start when the comparator goes back to sleep.
+    A frame that gives it must stop before then.
+    """
     failure = SPICE_FAILURE.search(EXPECTED_FAILURE.sub("", text))
     if failure:
         raise TrimError(f"ngspice failed: {failure.group(0).strip()}")
@@ -134,11 +150,13 @@ def parse_run(text):
     # a stop already high at the ramp start reads as zero
     if level > supply / 2:
         return 0.0
-    if stop < 0:
-        return None
-    if stop < RAMP_START:
+    if stop >= 0 and stop < RAMP_START:
         raise TrimError(f"stop at {stop:.4g} s, before the ramp start")
-    return stop - RAMP_START
+    found = stop - RAMP_START if stop >= 0 else None
+    if sleep_after is not None and (found is None or found >= sleep_after):
+        raise TrimError(f"no stop before the comparator went back to sleep {sleep_after * 1e9:.0f} ns "
+                        "after the ramp start")
+    return found
 
 
 def _figure(text, name):
@@ -157,6 +175,11 @@ def _figure(text, name):
 def deck(header, netlist, code, level, override):
     """One frame at one input and one trim code."""
     bits = "\n".join(f"vtrim{bit} trim{bit} 0 {{{(code >> bit) & 1}*vdd}}" for bit in range(5))
+    sleep = f"pwl(0 0 {SLEEP_ENTRY} 0 {SLEEP_ENTRY + 50e-12} {{vdd}} {WAKE} {{vdd}} {WAKE + 50e-12} 0"
+    if level == LOW_INPUT:
+        back = RAMP_START + LOW_SLEEP
+        sleep += f" {back} 0 {back + 50e-12} {{vdd}}"
+    sleep += ")"
     corner = f".temp {TRIM_TEMP}\n.param vdd={TRIM_VDD}\n" if override else ""
     return f"""gain trim frame, code {code}, input {level} V
 .include {header}
@@ -181,13 +204,17 @@ xbtin tin tinsrc vdd 0 sg13g2_buf_1
 vtsel tselsrc 0 0
 xbtsel tsel tselsrc vdd 0 sg13g2_buf_1
 
+* comparator sleep through a kit buffer
+vsleep sleepsrc 0 {sleep}
+xbsleep sleep sleepsrc vdd 0 sg13g2_buf_1
+
 * reference current
 iref iref 0 2u
 
 * chain under test
 xsampler vdd 0 vin hold track sampler
 xramp vdd 0 iref ibias trim4 trim3 trim2 trim1 trim0 rst ramp ramp
-xcomparator vdd 0 hold ramp ibias cmp comparator
+xcomparator vdd 0 hold ramp ibias sleep cmp comparator
 xschmitt vdd 0 cmp tin tsel stop schmitt
 
 * four latch clocks as the stop load
@@ -234,7 +261,7 @@ def run_frame(folder, header, netlist, code, level, override):
     if done.returncode != 0:
         raise TrimError(f"ngspice exited with {done.returncode} on {path.name}")
     try:
-        return parse_run(text)
+        return parse_run(text, LOW_SLEEP if level == LOW_INPUT else None)
     except TrimError as error:
         raise TrimError(f"{path.name}: {error}") from None
 

@@ -16,9 +16,13 @@ vrst rstsrc 0 {vdd}
 xbrst rst rstsrc vdd 0 sg13g2_buf_1
 xramp vdd 0 iref ibias 0 0 0 0 0 rst vramp ramp
 
+* comparator asleep, as while the sampler tracks
+vsleep sleepsrc 0 pwl(0 {vdd} 1 {vdd})
+xbsleep sleep sleepsrc vdd 0 sg13g2_buf_1
+
 * sampler loaded by the comparator input
 xdut vdd 0 vin vhold track sampler
-xcmp vdd 0 vhold vramp ibias cmpout comparator
+xcmp vdd 0 vhold vramp ibias sleep cmpout comparator
 xbcmp cmpload cmpout vdd 0 sg13g2_buf_1
 
 .control

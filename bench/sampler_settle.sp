@@ -11,6 +11,12 @@ Sampler settling in the shortest tracking time
 .param r3={f2+thold} f3={r3+tshort}
 .param r4={f3+thold} f4={r4+tlong}
 
+* comparator sleep
+* It sleeps 20 ns into the run and wakes at the start of slot D - 25 of each hold and sleeps three slots after the latest
+* 0.1 V stop over the corners, or at slot D + 131 for a 0.35 V hold.
+.param dslot=57 wake_lead=25
+.param wake={(dslot-wake_lead)*slot} low={(dslot+11)*slot} high={(dslot+131)*slot}
+
 vdd vdd 0 {vdd}
 
 * input through 10 kOhm
@@ -30,8 +36,13 @@ vrst rstin 0 pwl(0 {vdd} {t0+slot} {vdd} {t0+slot+edge} 0
 + {r2} 0 {r2+edge} {vdd} {f2+slot} {vdd} {f2+slot+edge} 0
 + {r3} 0 {r3+edge} {vdd} {f3+slot} {vdd} {f3+slot+edge} 0
 + {r4} 0 {r4+edge} {vdd} {f4+slot} {vdd} {f4+slot+edge} 0)
+vsleep sleepin 0 pwl(0 0 20n 0 {20e-9+edge} {vdd} {t0+wake} {vdd} {t0+wake+edge} 0 {t0+low} 0 {t0+low+edge} {vdd}
++ {f1+wake} {vdd} {f1+wake+edge} 0 {f1+high} 0 {f1+high+edge} {vdd}
++ {f2+wake} {vdd} {f2+wake+edge} 0 {f2+high} 0 {f2+high+edge} {vdd}
++ {f3+wake} {vdd} {f3+wake+edge} 0 {f3+low} 0 {f3+low+edge} {vdd})
 xbtrack track trackin vdd 0 sg13g2_buf_1
 xbrst rst rstin vdd 0 sg13g2_buf_2
+xbsleep sleep sleepin vdd 0 sg13g2_buf_1
 xcptrack track 0 cparasitic c=5f
 xcprst rst 0 cparasitic c=5f
 
@@ -40,11 +51,11 @@ iref iref 0 2u
 vtrimhigh trimhigh 0 {vdd}
 
 * sampler with its load in the converter
-* The ramp runs during the hold, so the comparator crosses and resets as in a
-* conversion before each tracking phase.
+* The ramp runs during the hold, so the comparator wakes, crosses, sleeps and resets as in
+* a conversion before each tracking phase.
 xdut vdd 0 vin vhold track sampler
 xramp vdd 0 iref ibias trimhigh 0 0 0 0 rst vramp ramp
-xcomparator vdd 0 vhold vramp ibias cmp comparator
+xcomparator vdd 0 vhold vramp ibias sleep cmp comparator
 xschmitt vdd 0 cmp 0 0 stop schmitt
 
 .control

@@ -13,7 +13,9 @@ xdut vdd 0 vin vhold track sampler
 iref iref 0 2u
 vrst rst 0 {vdd}
 xramp vdd 0 iref ibias 0 0 0 0 0 rst vramp ramp
-xcmp vdd 0 vhold vramp ibias cmpout comparator
+vsleep sleepsrc 0 pwl(0 {vdd} 1 {vdd})
+xbsleep sleep sleepsrc vdd 0 sg13g2_buf_1
+xcmp vdd 0 vhold vramp ibias sleep cmpout comparator
 
 .control
 set num_threads=1
@@ -23,15 +25,23 @@ let worst = 0
 let highest = 0
 
 * Hold at three levels of the range with the input at the held level
-* The current that the source takes from vhold is the leakage into it.
-foreach level 0.1 0.225 0.35
-  alter vin dc=$level
-  alter vforce dc=$level
-  op
-  let leakage = i(vforce)*1e12
-  echo "leakage into vhold at $level V: $&leakage pA"
-  if abs(leakage) > worst
-    let worst = abs(leakage)
+* The current that the source takes from vhold is the leakage into it. The comparator sleeps
+* for part of the hold and decides awake, so both states are read.
+op
+let supply = v(vdd)
+set supplylevel = $&supply
+foreach state 0 1
+  let sleeplevel = $state * $supplylevel
+  alter @vsleep[pwl] = [ 0 $&sleeplevel 1 $&sleeplevel ]
+  foreach level 0.1 0.225 0.35
+    alter vin dc=$level
+    alter vforce dc=$level
+    op
+    let leakage = i(vforce)*1e12
+    echo "leakage into vhold at $level V, comparator sleep $state: $&leakage pA"
+    if abs(leakage) > worst
+      let worst = abs(leakage)
+    end
   end
 end
 echo leakage_pa = $&worst
@@ -49,9 +59,8 @@ op
 let leakage = i(vforce)*1e12
 echo "leakage into vhold at 0.35 V with the input at 0.1 V: $&leakage pA"
 
-* Track with 1 mV across the switch at the same levels
-let supply = v(vdd)
-alter vtrack dc=$&supply
+* Track with 1 mV across the switch at the same levels, comparator asleep
+alter vtrack dc=$supplylevel
 foreach level 0.1 0.225 0.35
   alter vin dc=$level
   let above = $level + 0.001

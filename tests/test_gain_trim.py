@@ -138,6 +138,19 @@ def test_parse_run_without_stop():
     assert gain_trim.parse_run(case("nostop")) is None
 
 
+def test_parse_run_stop_before_sleep():
+    print("log with a stop 649 ns after the ramp start, sleep at 880 ns and at 600 ns")
+    assert gain_trim.parse_run(case("stop"), 0.88e-6) == pytest.approx(1.258901e-6 - gain_trim.RAMP_START, abs=1e-15)
+    with pytest.raises(gain_trim.TrimError):
+        gain_trim.parse_run(case("stop"), 0.6e-6)
+
+
+def test_parse_run_no_stop_before_sleep():
+    print("log without a stop where the comparator sleeps again")
+    with pytest.raises(gain_trim.TrimError):
+        gain_trim.parse_run(case("nostop"), 0.88e-6)
+
+
 def test_parse_run_stop_high_at_start():
     print("log with the stop already high")
     assert gain_trim.parse_run(case("high_at_start")) == 0.0
@@ -165,6 +178,11 @@ def test_deck_trim_bits():
     assert "vtrim1 trim1 0 {1*vdd}" in text
     assert "vtrim0 trim0 0 {1*vdd}" in text
     assert ".temp 27" in text and ".param vdd=1.2" in text
+    assert "xcomparator vdd 0 hold ramp ibias sleep cmp comparator" in text
+    wake = gain_trim.RAMP_START + 31 * 10e-9
+    assert f"{{vdd}} {wake} {{vdd}} {wake + 50e-12} 0" in text
+    assert f"{gain_trim.RAMP_START + 880e-9} 0" in text
+    assert f"{gain_trim.RAMP_START + 880e-9} 0" not in gain_trim.deck(Path("h"), Path("c"), 19, 0.325, True)
     assert ".temp" not in gain_trim.deck(Path("h"), Path("c"), 19, 0.125, False)
 
 
