@@ -37,20 +37,17 @@ xmcd cbias cbias vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xm1 fa fh tail vss sg13_lv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 xm2 fb fr tail vss sg13_lv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 
-* sleep line
-* The output stage wakes about 150 ns after the folding stage, once lb stands above la, so
+* output stage wake delay
+* The output stage wakes about 100 ns after the folding stage, once lb stands above la, so
 * that its pair cannot split the tail towards the pull-up while both loads start from vss.
-xmi1p sleepb sleep vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmi1n sleepb sleep vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmi2p sleepd sleepb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmi2n sleepd sleepb vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcdelay sleepd vss cap_cmim w=8u l=8u
-xmn1p norp sleep vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmn2p awake sleepd norp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmn1n awake sleep vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmn2n awake sleepd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmi3p sleepo awake vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmi3n sleepo awake vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* ready charges through rhigh into cap_cmim, so the delay follows the ramp capacitor's
+* corner, and it is reset at once when sleep rises.
+xmrp rtop sleep vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrdelay rtop ready vss rhigh w=0.5e-6 l=224e-6
+xcdelay ready vss cap_cmim w=11.5u l=11.5u
+xmrn ready sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmi3p sleepo ready vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmi3n sleepo ready vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * folding sources, 8 uA each
 * 1 uA above the nominal tail, so the cascode on the side that takes the whole tail stays on.
@@ -121,8 +118,10 @@ xm8a pg pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 xm8b pup pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * output sleep switches
-* The pull-up is cut and out is held low, the level of a ramp below hold.
+* The pull-up is cut and out is held low, the level of a ramp below hold. The cut drain is
+* held at vss too, so that the leakage of xm8b cannot charge it and dump it onto out at the wake.
 xmqup out sleepo pup vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmqur pup sleepo vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmqlo out sleepo vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * output integration cap, 42 fF
@@ -160,9 +159,8 @@ xcppot pot vss cparasitic c=2f
 xcpnot not vss cparasitic c=2f
 xcppup pup vss cparasitic c=2f
 xcpsleep sleep vss cparasitic c=20f
-xcpsleepb sleepb vss cparasitic c=2f
-xcpsleepd sleepd vss cparasitic c=2f
-xcpawake awake vss cparasitic c=2f
+xcprtop rtop vss cparasitic c=2f
+xcpready ready vss cparasitic c=3f
 xcpsleepo sleepo vss cparasitic c=10f
 
 .ends comparator
