@@ -59,7 +59,7 @@ The pictures are generated from the GDS by `make pictures` (`layout/plot.py`). `
 
 Three planted faults were caught: the sampler switch drawn at half width (`tests/faults/sampler_narrow_switch.patch`) by sampler_settle (0.606 LSB at ss_cold), a missing via on the source of the Schmitt trigger's feedback NMOS (`tests/faults/schmitt_feedback_via.patch`) by LVS, and the halving register of the logic left without its reset (`tests/faults/logic_divider_reset.patch`) by logic_reset (2400 unknown bits). The CI run took 17 min 20 s of wall time and 114 CPU-minutes on 8 cores. The longest runs were adc_corners (430 s to 491 s a corner, two decks side by side), adc_typ (292 s) and the OpenROAD flow (134 s, before the sign-off runs). A second CI run, on 73543ef after the power scripts shared their VCD reader, gave the same verdicts and figures in 27 min 18 s and 153 CPU-minutes; its adc_corners decks took 831 s to 902 s a corner against 430 s to 491 s on the same decks in the first run, so the machine ran slower, for a reason not established.
 
-The comparator takes the held input and the ramp through source followers into a folded second stage (`doc/notes/comparator-arrangement-trial.md` gives the trial behind the choice). Its second stage and output stage now sleep outside the part of the frame where it decides, which halves its current (`doc/notes/comparator-sleep.md`). The sleep exists on the schematic alone: the drawn comparator, the analog top and the whole-converter benches do not carry the sleep pin yet, and woken at slot D - 25 the comparator misses delay_spread, gain_error and its own sleep rows, so the figures of the tables above predate it. Its delay at the nominal slope reaches 100.3 ns at ss_hot on the extracted netlist, 0.3 ns over the plan's budget, while every code still matches its stop time there. The design target of 80 uV for comp_noise at 125 C is not reached, although the limit is met. The analog blocks take 58.0 uW at tt, 3 uW over the 55 uW analog line of the plan. The logic has 85 registers and 13 clock gates. Only a halving register and two clock gates see every edge of ph0, the frame timing runs on clocks divided by 2 and 10, and every other register is clocked only in a slot where it changes (`doc/notes/logic-power.md`, with a generated table of every register in `doc/notes/logic-power-table.md`). Even so the logic takes 74 uW routed, because a register clocked at 100 MHz costs about twice what the plan assumed, and the power row is not met. The open items and their reasons are in `signoff/pending`, and each design failure met so far has a note in `doc/notes/`.
+The comparator takes the held input and the ramp through source followers into a folded second stage (`doc/notes/comparator-arrangement-trial.md` gives the trial behind the choice). Its second stage and output stage now sleep outside the part of the frame where it decides, which halves its current (see the design note Comparator sleep). The sleep exists on the schematic alone: the drawn comparator, the analog top and the whole-converter benches do not carry the sleep pin yet, and woken at slot D - 25 the comparator misses delay_spread, gain_error and its own sleep rows, so the figures of the tables above predate it. Its delay at the nominal slope reaches 100.3 ns at ss_hot on the extracted netlist, 0.3 ns over the plan's budget, while every code still matches its stop time there. The design target of 80 uV for comp_noise at 125 C is not reached, although the limit is met. The analog blocks take 58.0 uW at tt, 3 uW over the 55 uW analog line of the plan. The logic has 85 registers and 13 clock gates. Only a halving register and two clock gates see every edge of ph0, the frame timing runs on clocks divided by 2 and 10, and every other register is clocked only in a slot where it changes (`doc/notes/logic-power.md`, with a generated table of every register in `doc/notes/logic-power-table.md`). Even so the logic takes 74 uW routed, because a register clocked at 100 MHz costs about twice what the plan assumed, and the power row is not met. The open items and their reasons are in `signoff/pending`, and each design failure met so far has a note in `doc/notes/`.
 
 The recorded runs outside CI are in `doc/runs/`: `make corners` (0.30 V reads 819 at tt, and each corner's code equals the code of its stop time), `make mc` (20 mismatch samples at tt read 813 to 828, each equal to the code of its stop time), `make range` (0 V, 0.099 V and 0.351 V read 0, 0 and 1023) and `make crossings` (every row held at the seven crossings of process, supply, temperature and passives). They were made on the schematics before the core was drawn, with offset code 455, and have not been run again on the extracted core.
 

@@ -13,9 +13,9 @@ The comparator has a sleep input. While sleep is high the folded second stage an
 
 ## Design
 
-Each folding source (32u x 12u) and the output tail (4u x 12u) is cut at both its source and its drain, so that its channel floats with the charge it had while it conducted. Cutting the drains alone made the channels fill to Vds = 0 and draw 0.9 pC from ibias at every wake, which the 2 uA diode took a microsecond to replace (comparator-sleep-ibias-kick.md). The tail, the sinks and the folding cascodes are not switched. They lose their current with the folding sources, and their drains fall to vss.
+Each folding source (32u x 12u) and the output tail (4u x 12u) is cut at both its source and its drain, so that its channel floats with the charge it had while it conducted. Cutting the drains alone made the channels fill to Vds = 0 and draw 0.9 pC from ibias at every wake, which the 2 uA diode took a microsecond to replace (see Wake-up dip of ibias). The tail, the sinks and the folding cascodes are not switched. They lose their current with the folding sources, and their drains fall to vss.
 
-The output stage wakes about 110 ns after the folding stage at tt, because la and lb both start from vss and the output pair would otherwise split its tail towards the pull-up (comparator-sleep-output-rise.md). Its delay is an RC of rhigh and cap_cmim, so it follows the corner of the ramp capacitor. The comparator must have been awake once before its first sleep, because floating channels that never conducted hold no useful charge (comparator-sleep-cold-start.md). Two bleeds of about 11 nA into na and nb hold the off side of the output stage on a defined level, which the wake would otherwise leave charged for microseconds (comparator-sleep-output-memory.md).
+The output stage wakes about 110 ns after the folding stage at tt, because la and lb both start from vss and the output pair would otherwise split its tail towards the pull-up (see Out rose while the comparator woke). Its delay is an RC of rhigh and cap_cmim, so it follows the corner of the ramp capacitor. The comparator must have been awake once before its first sleep, because floating channels that never conducted hold no useful charge (see Delay after the first wake). Two bleeds of about 11 nA into na and nb hold the off side of the output stage on a defined level, which the wake would otherwise leave charged for microseconds (see Output stage remembered the wake for microseconds).
 
 | Device | Size | Gate | Reason |
 |---|---|---|---|
@@ -67,7 +67,7 @@ The table gives the delay at 0.1 V after waking less the settled delay, and dela
 | ss_hot | +9.77 | -0.56 | -0.08 | -9.11 | -1.57 | 0.52 | -0.82 |
 | ff_hot | +8.17 | -1.93 | -0.98 | -7.03 | -0.54 | 0.81 | -4.62 |
 
-Woken at D - 60, the comparator disturbs the hold node while it is being sampled: the held level then moves by 0.17 mV to 0.50 mV between the ramp start and the decision, the shift difference reaches -0.33 mV at ff_hot (limit 0.2 mV), and ibias at ff_hot, asleep for longer, still sits 11.3 mV low at the crossing. Woken 117 slots ahead, the comparator meets delay_spread at every corner (0.26 ns to 0.81 ns, against 0.21 ns to 0.78 ns on the schematic of 6653849 without the sleep and without wire loads), and the held-level shift difference stays under 0.08 mV. The 0.1 ns of sleep_wake_delay is met only at ss_hot. In the scratch testbench of the attempts below, version 6, which differs from the design only in its output stage's release, stayed near -0.15 ns at tt from 100 to 150 slots ahead, so no wake slot inside the frame brings tt, ss_cold or ff_hot within 0.1 ns. The logic should wake the comparator 117 slots ahead of en, when tracking starts, which keeps delay_spread, gain_error (see below) and the 0 V case (a lead of 870 ns to 960 ns) and leaves the comparator asleep from its decision to the end of the window. That saves 18 uA for about 1.3 us of the frame at 0.1 V and about 0.25 us at 0.30 V, against the plan's saving from slot D - 25.
+Woken at D - 60, the comparator disturbs the hold node while it is being sampled: the held level then moves by 0.17 mV to 0.50 mV between the ramp start and the decision, the shift difference reaches -0.33 mV at ff_hot (limit 0.2 mV), and ibias at ff_hot, asleep for longer, still sits 11.3 mV low at the crossing. Woken 117 slots ahead, the comparator meets delay_spread at every corner (0.26 ns to 0.81 ns, against 0.21 ns to 0.78 ns on the schematic of 6653849 without the sleep and without wire loads), and the held-level shift difference stays under 0.08 mV. The 0.1 ns of sleep_wake_delay is met only at ss_hot. In the scratch testbench of the attempts below, version 6, which differs from the design only in its output stage's release, stayed near -0.15 ns at tt from 100 to 150 slots ahead, so no wake slot inside the frame brings tt, ss_cold or ff_hot within 0.1 ns. The logic should wake the comparator 117 slots ahead of en, when tracking starts, which keeps delay_spread, gain_error (see below) and the 0 V case (a lead of 870 ns to 960 ns) and leaves the comparator asleep from its decision to the end of the window. That saves 18 uA for about 1.3 us of the frame at 0.1 V and about 0.25 us at 0.30 V, against the saving from slot D - 25 that the Power section of the severn-ramp architecture assumes.
 
 Every bench carries the wake slot as wake_lead (WAKE_LEAD in bench/gain_trim.py), 25 slots today as in the logic, and it must follow the logic's WAKE_LEAD. comp_delay and the gain_trim frame track for 400 ns and 600 ns before the ramp starts, so a lead beyond about 60 slots also needs their runs moved later, as the copies above were.
 
