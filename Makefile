@@ -90,7 +90,7 @@ build/flow/severn_ramp_logic.spef: $(FLOW_INPUTS)
 # Logic testbenches
 build/logic/bench/Vsevern_ramp_logic_tb: logic/severn_ramp_logic_tb.sv $(LOGIC_SOURCES)
 	@echo "logic-bench: verilating the testbench"
-	rm -rf build/logic/bench
+	rm -rf build/logic/bench && mkdir -p build/logic
 	verilator $(LOGIC_BENCH_FLAGS) --top-module severn_ramp_logic_tb -Mdir build/logic/bench $^ \
 		> build/logic/bench.log 2>&1 || { tail -30 build/logic/bench.log; exit 1; }
 
@@ -105,23 +105,23 @@ logic-reset: logic/severn_ramp_logic_reset_tb.sv $(LOGIC_SOURCES)
 	vvp -n build/logic/reset_test
 
 # Whole converter
-typ: logic flow
+typ: logic layout flow
 	@echo "typ: converting $(VIN) V at tt, 1.2 V, 27 C"
 	VIN=$(VIN) signoff sim $(CONFIG) adc_typ --corner tt
 
-corners: logic flow
+corners: logic layout flow
 	@echo "corners: converting $(VIN) V at tt, ss_cold, ss_hot and ff_hot"
 	$(PYTHON) bench/record_runs.py corners --vin $(VIN)
 
-mc: logic flow
+mc: logic layout flow
 	@echo "mc: converting $(VIN) V at tt over 20 mismatch samples"
 	$(PYTHON) bench/record_runs.py mc --vin $(VIN)
 
-range: logic flow
+range: logic layout flow
 	@echo "range: converting 0 V, 0.099 V and 0.351 V at tt"
 	$(PYTHON) bench/record_runs.py range
 
-crossings:
+crossings: layout
 	@echo "crossings: the block benches at the crossings of supply, temperature, process and passives"
 	$(PYTHON) bench/crossing_runs.py
 

@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Block  # noqa: E402
+from draw import Block, grid  # noqa: E402
 
 # routing pitch and clearances (um)
 TRACK_W = 0.3
@@ -18,9 +18,6 @@ GATE_Y = -0.55
 TIE_PITCH = 8.0
 SINK_HALF_WIDTH = 52.0
 SLOW = ("out", "na", "nb", "pg", "la", "lb", "otail")
-
-def grid(v):
-    return round(v / 0.005) * 0.005
 
 
 class Unit:

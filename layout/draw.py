@@ -1,4 +1,7 @@
 """Drawing helpers for the core layout"""
+import math
+from contextlib import contextmanager
+
 import pya
 
 # kit layers (sg13g2.map)
@@ -17,10 +20,30 @@ VIA_ENC = 0.05           # metal around a cut, on every side (covers V*.c1 end e
 CONT_SIZE = 0.16
 POLY_ENC_CONT = 0.07     # GatPoly around a contact
 M1_ENC_CONT = 0.06       # Metal1 around a contact, on every side
+GRID = 0.005             # manufacturing grid
+# minimum metal areas (um2), M1.d and Mn.d
+AREA_MIN = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144, "Metal4": 0.144, "Metal5": 0.144}
 
 
 def um(x):
     return int(round(x * 1000))
+
+
+def grid(v):
+    """Nearest point of the manufacturing grid."""
+    return round(v / GRID) * GRID
+
+
+def grid_up(v):
+    """Next point of the manufacturing grid at or above v."""
+    return math.ceil(v / GRID - 1e-9) * GRID
+
+
+def landing_half_length(metal):
+    """Half length of a via landing of the cut's width plus enclosures that meets the metal's
+    minimum area. Metal2 and up keep 0.26 um, the length that the drawn blocks were checked with."""
+    width = VIA_SIZE + 2 * VIA_ENC
+    return max(grid_up(AREA_MIN[metal] / width / 2), 0.0 if metal == "Metal1" else 0.26)
 
 
 class Dev:
@@ -61,8 +84,18 @@ class Block:
     def layer(self, name):
         return self.ly.layer(*LAYER[name])
 
+    @contextmanager
+    def into(self, cell):
+        """Draw into cell instead of the top cell until the block is left."""
+        saved, self.top = self.top, cell
+        try:
+            yield cell
+        finally:
+            self.top = saved
+
     def pcell(self, kind, x, y, rot=0, mirror=False, **params):
-        """Place one PCell with its origin at (x, y) um; parameters as the kit's strings."""
+        """Place one PCell with its origin at (x, y) um, on the grid; parameters as the kit's strings."""
+        x, y = grid(x), grid(y)
         key = (kind, tuple(sorted(params.items())))
         if key not in self._pcells:
             cell = self.ly.create_cell(kind, "SG13_dev", {k: str(v) for k, v in params.items()})
@@ -106,6 +139,24 @@ class Block:
             for m in (METALS[k], METALS[k + 1]):
                 self.box(m, x - wx / 2 - VIA_ENC, y - wy / 2 - VIA_ENC,
                          x + wx / 2 + VIA_ENC, y + wy / 2 + VIA_ENC)
+
+    def landing(self, metal, x, y, horizontal):
+        """Metal pad under or over a single via cut, long enough for the metal's minimum area."""
+        half = VIA_SIZE / 2 + VIA_ENC
+        long = max(half, landing_half_length(metal))
+        if horizontal:
+            self.box(metal, x - long, y - half, x + long, y + half)
+        else:
+            self.box(metal, x - half, y - long, x + half, y + long)
+
+    def stack(self, x, y, lo, hi, horizontal=("Metal3",)):
+        """Single-cut via stack from metal lo to metal hi centred on (x, y), each metal on its landing."""
+        i, j = METALS.index(lo), METALS.index(hi)
+        h = VIA_SIZE / 2
+        for k in range(i, j):
+            self.box(VIAS[METALS[k]], x - h, y - h, x + h, y + h)
+        for k in range(i, j + 1):
+            self.landing(METALS[k], x, y, METALS[k] in horizontal)
 
     def polycon(self, x, y):
         """Contact from GatPoly to Metal1 centred on (x, y)."""

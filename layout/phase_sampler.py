@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pya
-from draw import Block, METALS, VIAS, VIA_SIZE, VIA_ENC, um
+from draw import Block, VIA_SIZE, VIA_ENC, um
 
 # rows, rails and tracks (um)
 VSS_RAIL = (0.0, 0.6)
@@ -72,47 +72,20 @@ class Cell:
         self.cell = cell
         self.spans = {}
 
-    def __enter__(self):
-        self.saved = self.block.top
-        self.block.top = self.cell
-        return self
-
-    def __exit__(self, *exc):
-        self.block.top = self.saved
-
     def reach(self, metal, net, x, y):
         self.spans.setdefault((metal, net, y), []).append(x)
 
     def draw_tracks(self):
-        for (metal, net, y), xs in self.spans.items():
-            if max(xs) > min(xs):
-                self.block.hwire(metal, min(xs), max(xs), y, TRACK_WIDTH[metal])
-
-
-def landing(b, metal, x, y, horizontal):
-    """Via landing with at least the minimum area of the upper metals (0.144 um2)."""
-    half = VIA_SIZE / 2 + VIA_ENC
-    long = half if metal == "Metal1" else 0.26
-    if horizontal:
-        b.box(metal, x - long, y - half, x + long, y + half)
-    else:
-        b.box(metal, x - half, y - long, x + half, y + long)
+        with self.block.into(self.cell):
+            for (metal, net, y), xs in self.spans.items():
+                if max(xs) > min(xs):
+                    self.block.hwire(metal, min(xs), max(xs), y, TRACK_WIDTH[metal])
 
 
 def strip_landing(b, x, y):
     """Metal1 under a via on a short strip, tall enough for the minimum area (0.09 um2)."""
     half = VIA_SIZE / 2 + VIA_ENC
     b.box("Metal1", x - half, y - 0.18, x + half, y + 0.18)
-
-
-def stack(b, x, y, lo, hi, horizontal=("Metal3",)):
-    """Single-cut via stack from metal lo to metal hi centred on (x, y)."""
-    i, j = METALS.index(lo), METALS.index(hi)
-    h = VIA_SIZE / 2
-    for k in range(i, j):
-        b.box(VIAS[METALS[k]], x - h, y - h, x + h, y + h)
-    for k in range(i, j + 1):
-        landing(b, METALS[k], x, y, METALS[k] in horizontal)
 
 
 def place_column(b, x, pmos, nmos):
@@ -176,11 +149,11 @@ def draw_row(cell, columns, gate_track, drain_track, junction):
                 b.vwire("Metal2", x, s["y"], top)
                 b.via(x, y, "Metal2", "Metal3")
             else:
-                stack(b, x, s["y"], "Metal1", "Metal4", horizontal=())
+                b.stack(x, s["y"], "Metal1", "Metal4", horizontal=())
                 strip_landing(b, x, s["y"])
                 b.vwire("Metal4", x, s["y"], y)
                 b.via(x, y, "Metal3", "Metal4")
-            landing(b, "Metal3", x, y, True)
+            b.landing("Metal3", x, y, True)
             cell.reach("Metal3", net, x, y)
 
     # series nodes joined across neighbouring strips
@@ -212,7 +185,7 @@ def strip_of(placed, col, kind, net):
 
 def draw_slice(block):
     cell = Cell(block, block.ly.create_cell("phase_slice"))
-    with cell:
+    with block.into(cell.cell):
         b = block
         placed = draw_row(cell, SLICE_COLUMNS, SLICE_GATE_TRACK, SLICE_DRAIN_TRACK,
                           SLICE_JUNCTION)
@@ -220,7 +193,7 @@ def draw_slice(block):
         # port stacks up to Metal5 in their own slots
         for net, x in SLICE_SLOT.items():
             y = TRACK[SLICE_GATE_TRACK[net]]
-            stack(b, x, y, "Metal1", "Metal5")
+            b.stack(x, y, "Metal1", "Metal5")
             cell.reach("Metal1", net, x, y)
 
         # q leaves on Metal5 straight above its PMOS drain
@@ -249,7 +222,7 @@ def draw_buffer(block, cell):
         feed = STRIP[STRIP_TRACK[(net, "feed")]]
         b.via(s["x"], s["y"], "Metal4", "Metal5")
         b.vwire("Metal5", s["x"], s["y"], feed)
-        stack(b, s["x"], feed, "Metal4", "Metal5", STRIP_LANDING)
+        b.stack(s["x"], feed, "Metal4", "Metal5", STRIP_LANDING)
         risers[net] = s["x"]
     return risers
 
@@ -275,7 +248,7 @@ def main():
     for x in origins:
         sx = x + SLICE_SLOT["en"]
         b.vwire("Metal5", sx, TRACK[SLICE_GATE_TRACK["en"]], y)
-        stack(b, sx, y, "Metal4", "Metal5", STRIP_LANDING)
+        b.stack(sx, y, "Metal4", "Metal5", STRIP_LANDING)
     b.hwire("Metal4", 0.0, origins[-1] + SLICE_SLOT["en"], y)
     b.pin("en", "Metal4", 0.0, y - 0.1, 0.4, y + 0.1)
 
@@ -288,19 +261,19 @@ def main():
         feed = STRIP[STRIP_TRACK[(net, "feed")]]
         for x in taps:
             b.vwire("Metal5", x, TRACK[SLICE_GATE_TRACK[net]], branch)
-            stack(b, x, branch, "Metal4", "Metal5", STRIP_LANDING)
+            b.stack(x, branch, "Metal4", "Metal5", STRIP_LANDING)
         b.hwire("Metal4", taps[0], taps[1], branch)
         b.hwire("Metal4", taps[2], taps[3], branch)
         joints = [(taps[0] + taps[1]) / 2, (taps[2] + taps[3]) / 2]
         for x in joints:
             b.vwire("Metal5", x, branch, trunk)
-            stack(b, x, branch, "Metal4", "Metal5", STRIP_LANDING)
-            stack(b, x, trunk, "Metal4", "Metal5", STRIP_LANDING)
+            b.stack(x, branch, "Metal4", "Metal5", STRIP_LANDING)
+            b.stack(x, trunk, "Metal4", "Metal5", STRIP_LANDING)
         b.hwire("Metal4", joints[0], joints[1], trunk)
         root = (joints[0] + joints[1]) / 2
         b.vwire("Metal5", root, trunk, feed)
-        stack(b, root, trunk, "Metal4", "Metal5", STRIP_LANDING)
-        stack(b, root, feed, "Metal4", "Metal5", STRIP_LANDING)
+        b.stack(root, trunk, "Metal4", "Metal5", STRIP_LANDING)
+        b.stack(root, feed, "Metal4", "Metal5", STRIP_LANDING)
         b.hwire("Metal4", risers[net], root, feed)
 
     # phases in and codes out on Metal5 at the top edge
