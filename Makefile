@@ -74,6 +74,13 @@ build/logic/severn_ramp_logic.netlist.v: $(LOGIC_SOURCES)
 		stat -liberty $(TYPICAL_LIBERTY); \
 		write_verilog -noattr $@"
 
+# Typical Liberty without the default power groups that state-dependent groups cover
+.PHONY: liberty
+
+liberty:
+	@echo "liberty: copying the typical Liberty for the power measurement"
+	$(PYTHON) bench/liberty_copy.py
+
 # Logic through the kit's OpenROAD flow
 FLOW_HOME ?= /opt/orfs/flow
 FLOW_THREADS ?= 2

@@ -19,3 +19,7 @@ Every file here was written for the project's own tests.
 | `logic_flow_timing_electrical.log` | the slow session with the electrical check of an OpenSTA run on the same routed logic under a fanout limit of 4 set for the test, five of its violation lines kept |
 | `logic_power_report.txt`, `logic_power_garbled.txt`, `logic_power_unannotated.txt` | OpenSTA power reports in its format, with every pin annotated, with an unreadable total, and with three pins left without activity |
 | `logic_power_netlist.v`, `logic_power_opensta.sdf` | a small routed-style netlist and an SDF in OpenSTA's format, written for the power replay's tests |
+| `liberty_both_kinds.lib` | a register clock pin with two state-dependent internal_power groups and a default one, with braces inside a comment and a string and values continued over lines |
+| `liberty_default_only.lib` | an inverter whose pins carry only default internal_power groups |
+| `liberty_two_related.lib` | an output pin with power groups related to two input pins and two power pins, where only the groups of A on VDD include a state-dependent one |
+| `liberty_garbled.lib` | a Liberty file with a group left unclosed |
