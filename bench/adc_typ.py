@@ -34,7 +34,7 @@ def main():
     edge = events.counting_edge(table["clock"][0], table["ramp_start"][0])
     stop_ns = (result["stop_s"] - edge) * 1e9
 
-    logic_uw, logic_source = logic_power.frame_power(stop_ns, OFFSET, os.path.join(workdir, "logic_power"))
+    logic_uw, logic_kit_uw, logic_source = logic_power.frame_power(stop_ns, OFFSET, os.path.join(workdir, "logic_power"))
     ideal = events.ideal_code(vin)
 
     print(f"vin_v = {vin:.4f}")
@@ -47,6 +47,7 @@ def main():
     print(f"code_error_lsb = {result['code'] - ideal}")
     print(f"analog_power_uw = {analog_uw:.2f}")
     print(f"logic_power_uw = {logic_uw:.2f}")
+    print(f"logic_power_kit_liberty_uw = {logic_kit_uw:.2f}")
     print(f"power_uw = {analog_uw + logic_uw:.2f}")
     print(f"source: transistors for the analog blocks, co-simulated RTL, {logic_source}")
 

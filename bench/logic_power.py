@@ -12,11 +12,12 @@ ROOT = os.path.dirname(BENCH)
 sys.path.insert(0, BENCH)
 
 import converter_events as events  # noqa: E402
+import liberty_copy  # noqa: E402
 
 TOP = "severn_ramp_logic"
 TESTBENCH = os.path.join(ROOT, "logic", "power_tb.sv")
 SYNTHESISED_NETLIST = os.path.join(ROOT, "build", "logic", "severn_ramp_logic.netlist.v")
-TYPICAL_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
+TYPICAL_LIBERTY = liberty_copy.TYPICAL_LIBERTY
 CLOCK_TREE_ALLOWANCE = 0.30
 CLOCK_PERIOD_NS = 10.0
 FRAME_NS = 2500.0
@@ -289,8 +290,20 @@ def run(command, workdir, log_name, timeout=600):
     return result.stdout + result.stderr
 
 
-def sta_design_lines(netlist, spef):
-    lines = [f"read_liberty {os.path.join(stdcell_folder(), 'lib', TYPICAL_LIBERTY)}",
+def kit_liberty():
+    return os.path.join(stdcell_folder(), "lib", TYPICAL_LIBERTY)
+
+
+def corrected_liberty():
+    """The typical Liberty without the default power groups that OpenSTA would add to the state-dependent ones."""
+    try:
+        return liberty_copy.corrected_liberty(kit_liberty())
+    except liberty_copy.LibertyError as error:
+        raise PowerError(f"no corrected Liberty: {error}") from error
+
+
+def sta_design_lines(netlist, spef, liberty):
+    lines = [f"read_liberty {liberty}",
              f"read_verilog {netlist}",
              f"link_design {TOP}"]
     if spef:
@@ -386,7 +399,7 @@ def write_sdf(netlist, spef, workdir):
     """Cell and wire delays at typical from OpenSTA, for the simulation."""
     script = os.path.join(workdir, "write_sdf.tcl")
     with open(script, "w") as handle:
-        handle.write("\n".join(sta_design_lines(netlist, spef)) + "\n")
+        handle.write("\n".join(sta_design_lines(netlist, spef, kit_liberty())) + "\n")
         handle.write("set_input_transition 0.1 [all_inputs]\n")
         handle.write("write_sdf -include_typ -no_timestamp -no_version opensta.sdf\n")
     run(["sta", "-no_init", "-exit", script], workdir, "write_sdf.log")
@@ -628,16 +641,19 @@ def check_unannotated(report):
 # Measurement
 
 class Measurement:
-    """Power of one netlist over one frame, with what the table needs."""
+    """Power of one netlist over one frame, with what the table needs.
 
-    def __init__(self, kind, netlist, spef, workdir, total_w, instance_w, annotated, result, vcd, start_ns):
+    total_w and instance_w come from the corrected Liberty, kit_total_w and
+    kit_instance_w from the kit's own.
+    """
+
+    def __init__(self, kind, netlist, spef, workdir, corrected, kit, result, vcd, start_ns):
         self.kind = kind
         self.netlist = netlist
         self.spef = spef
         self.workdir = workdir
-        self.total_w = total_w
-        self.instance_w = instance_w
-        self.annotated = annotated
+        self.liberty, self.total_w, self.instance_w, self.annotated = corrected
+        self.kit_liberty, self.kit_total_w, self.kit_instance_w, _annotated = kit
         self.result = result
         self.vcd = vcd
         self.start_ns = start_ns
@@ -645,6 +661,33 @@ class Measurement:
     @property
     def power_uw(self):
         return self.total_w * 1e6
+
+    @property
+    def kit_power_uw(self):
+        return self.kit_total_w * 1e6
+
+
+def read_power(model, spef, workdir, liberty, name):
+    """report_power of the frame with one Liberty: the Liberty, total, instance powers and annotated pins."""
+    script = os.path.join(workdir, f"{name}.tcl")
+    with open(script, "w") as handle:
+        handle.write("\n".join(sta_design_lines(model.path, spef, liberty)) + "\n")
+        handle.write(f"create_clock -name ph0 -period {CLOCK_PERIOD_NS:g} [get_ports clock]\n")
+        handle.write("read_vcd -scope power_tb/dut frame.vcd\n")
+        handle.write("report_activity_annotation -report_unannotated\n")
+        handle.write("report_power -digits 6\n")
+        handle.write("report_power -instances [get_cells *] -digits 6\n")
+    report = run(["sta", "-no_init", "-exit", script], workdir, f"{name}.log")
+
+    annotated = check_unannotated(report)
+    total = parse_total_power(report)
+    instances = parse_instance_power(report)
+    absent = set(model.instances) - set(instances)
+    if absent:
+        raise PowerError(f"report_power left out {len(absent)} instances, for example {sorted(absent)[0]}")
+    if not math.isclose(sum(value[3] for value in instances.values()), total, rel_tol=2e-3):
+        raise PowerError("the instance powers do not add up to the total")
+    return liberty, total, instances, annotated
 
 
 def measure(kind, stop_ns, offset, workdir):
@@ -695,45 +738,40 @@ def measure(kind, stop_ns, offset, workdir):
     window_vcd(os.path.join(workdir, "simulation.vcd"), vcd, start, FRAME_NS,
                {alias: name for name, alias in renamed.items()})
 
-    # Read the activity into OpenSTA
-    script = os.path.join(workdir, "power.tcl")
-    with open(script, "w") as handle:
-        handle.write("\n".join(sta_design_lines(netlist, spef)) + "\n")
-        handle.write(f"create_clock -name ph0 -period {CLOCK_PERIOD_NS:g} [get_ports clock]\n")
-        handle.write("read_vcd -scope power_tb/dut frame.vcd\n")
-        handle.write("report_activity_annotation -report_unannotated\n")
-        handle.write("report_power -digits 6\n")
-        handle.write("report_power -instances [get_cells *] -digits 6\n")
-    report = run(["sta", "-no_init", "-exit", script], workdir, "power.log")
+    # Read the activity into OpenSTA with either Liberty
+    corrected = read_power(model, spef, workdir, corrected_liberty(), "power")
+    kit = read_power(model, spef, workdir, kit_liberty(), "power_kit_liberty")
+    print(f"logic power: {kind} netlist {corrected[1] * 1e6:.2f} uW with the corrected Liberty, "
+          f"{kit[1] * 1e6:.2f} uW with the kit's, {corrected[3]} pins annotated", flush=True)
+    return Measurement(kind, model, spef, workdir, corrected, kit, result, vcd, start)
 
-    annotated = check_unannotated(report)
-    total = parse_total_power(report)
-    instances = parse_instance_power(report)
-    absent = set(model.instances) - set(instances)
-    if absent:
-        raise PowerError(f"report_power left out {len(absent)} instances, for example {sorted(absent)[0]}")
-    if not math.isclose(sum(value[3] for value in instances.values()), total, rel_tol=2e-3):
-        raise PowerError("the instance powers do not add up to the total")
-    print(f"logic power: {kind} netlist {total * 1e6:.2f} uW, {annotated} pins annotated", flush=True)
-    return Measurement(kind, model, spef, workdir, total, instances, annotated, result, vcd, start)
+
+def liberty_sentence(measured):
+    return (f"read with {os.path.relpath(measured.liberty, ROOT)} (beside it {os.path.basename(measured.kit_liberty)} "
+            f"of the kit)")
 
 
 def power_figure(synthesised, routed):
-    """The logic figure for the converter's power row, and a sentence on where it comes from."""
+    """The logic figure for the converter's power row, the kit Liberty's figure, and where they come from."""
     if routed is not None:
-        return routed.power_uw, (f"logic power from OpenSTA on the routed netlist with its parasitics "
-                                 f"({os.path.relpath(routed.netlist.path, ROOT)}), no allowance")
+        return routed.power_uw, routed.kit_power_uw, (
+            f"logic power from OpenSTA on the routed netlist with its parasitics "
+            f"({os.path.relpath(routed.netlist.path, ROOT)}), no allowance, {liberty_sentence(routed)}")
     netlist, _spef = routed_paths()
-    return (synthesised.power_uw * (1 + CLOCK_TREE_ALLOWANCE),
-            f"logic power from OpenSTA on the synthesised netlist with a {CLOCK_TREE_ALLOWANCE:.0%} clock-tree "
-            f"allowance, because there is no routed netlist at {os.path.relpath(netlist, ROOT)}")
+    scale = 1 + CLOCK_TREE_ALLOWANCE
+    return synthesised.power_uw * scale, synthesised.kit_power_uw * scale, (
+        f"logic power from OpenSTA on the synthesised netlist with a {CLOCK_TREE_ALLOWANCE:.0%} clock-tree "
+        f"allowance, because there is no routed netlist at {os.path.relpath(netlist, ROOT)}, "
+        f"{liberty_sentence(synthesised)}")
 
 
 def frame_power(stop_ns, offset, workdir):
     """Power of the logic over one frame for the converter's power row.
 
-    The routed netlist gives the figure whenever the flow has written it. Only
-    without it does the synthesised netlist stand in, and the source says so.
+    Returns the figure with the corrected Liberty, the figure with the kit's
+    Liberty and the source. The routed netlist gives the figures whenever the
+    flow has written it. Only without it does the synthesised netlist stand
+    in, and the source says so.
     """
     netlist, _spef = routed_paths()
     if os.path.exists(netlist):
@@ -747,7 +785,7 @@ def check_inputs():
         if not any(os.access(os.path.join(folder, tool), os.X_OK)
                    for folder in os.environ.get("PATH", "").split(os.pathsep)):
             raise PowerError(f"{tool} is not installed")
-    stdcell_folder()
+    corrected_liberty()
     netlist, spef = routed_paths()
     if os.path.exists(netlist):
         check_fresh(netlist, "routed netlist", "run make flow")
@@ -770,12 +808,15 @@ def main():
     if arguments.netlist in ("both", "synthesised"):
         synthesised = measure("synthesised", arguments.stop_ns, arguments.offset, arguments.workdir)
         print(f"synthesised_power_uw = {synthesised.power_uw:.2f}")
+        print(f"synthesised_power_kit_liberty_uw = {synthesised.kit_power_uw:.2f}")
     if arguments.netlist == "routed" or (arguments.netlist == "both" and os.path.exists(routed_paths()[0])):
         routed = measure("routed", arguments.stop_ns, arguments.offset, arguments.workdir)
         print(f"routed_power_uw = {routed.power_uw:.2f}")
+        print(f"routed_power_kit_liberty_uw = {routed.kit_power_uw:.2f}")
     if arguments.netlist == "both":
-        power_uw, source = power_figure(synthesised, routed)
+        power_uw, kit_uw, source = power_figure(synthesised, routed)
         print(f"logic_power_uw = {power_uw:.2f}")
+        print(f"logic_power_kit_liberty_uw = {kit_uw:.2f}")
         print(f"source: {source}")
 
 

@@ -252,6 +252,9 @@ def build_table(measured, names, removed, stop_ns, offset, command):
     def energy_pj(instance):
         return measured.instance_w[instance][3] * frame_s * 1e12
 
+    def kit_energy_pj(instance):
+        return measured.kit_instance_w[instance][3] * frame_s * 1e12
+
     registers = [name for name in netlist.instances if netlist.kind(name) in ("register", "latch")]
     gates = sorted(name for name in netlist.instances if netlist.kind(name) == "clock_gate")
     network = power.clock_network(netlist)
@@ -275,7 +278,7 @@ def build_table(measured, names, removed, stop_ns, offset, command):
         rows.append({"clock": clock, "kind": kind, "register": names[instance][0], "instance": instance,
                      "edge": "falling" if inverted else "rising",
                      "edges": counts[(instance, "CLK")][0], "toggles": counts[(instance, output)][1],
-                     "energy": energy_pj(instance)})
+                     "energy": energy_pj(instance), "kit_energy": kit_energy_pj(instance)})
     order = {"direct": 0, "gated": 1, "divided": 2}
     rows.sort(key=lambda row: (order[row["kind"]], row["clock"], natural_key(row["register"])))
 
@@ -296,7 +299,7 @@ def build_table(measured, names, removed, stop_ns, offset, command):
         output = output_pins(netlist, instance)[0]
         network_rows.append({"instance": instance, "cell": netlist.instances[instance][0], "role": role,
                              "clock": carries, "edges": counts[(instance, output)][0],
-                             "energy": energy_pj(instance)})
+                             "energy": energy_pj(instance), "kit_energy": kit_energy_pj(instance)})
 
     lines = []
     path = os.path.relpath(netlist.path, power.ROOT)
@@ -312,33 +315,49 @@ def build_table(measured, names, removed, stop_ns, offset, command):
         f"The figures are for one frame of {power.FRAME_NS:.0f} ns on {described}. The frame is the one that "
         f"adc_typ converts at 0.30 V, with the stop {stop_ns:.3f} ns after the ramp edge and offset {offset}, "
         f"and it converted to code {measured.result['code']}. The replay uses the cell delays at typical, so the "
-        f"glitches of the combinational logic are counted. Energies come from OpenSTA (report_power) with the "
-        f"typical Liberty ({power.TYPICAL_LIBERTY}) and carry no clock-tree allowance.",
+        f"glitches of the combinational logic are counted. Energies come from OpenSTA (report_power) and carry "
+        f"no clock-tree allowance. They are read with a copy of the typical Liberty ({power.TYPICAL_LIBERTY}) "
+        f"from which `bench/liberty_copy.py` leaves out every default internal_power group that state-dependent "
+        f"groups of the same pin cover, because OpenSTA adds such a group to them. The kit Liberty's own "
+        f"energies are given beside them.",
         "",
         "## Summary",
         "",
-        "| Part | Cells | Energy a frame (pJ) | Power (uW) |",
-        "|---|---:|---:|---:|",
+        "| Part | Cells | Energy a frame (pJ) | Power (uW) | Kit Liberty (pJ) | Kit Liberty (uW) |",
+        "|---|---:|---:|---:|---:|---:|",
     ]
+    def uw(energy):
+        return energy * 1e-12 / frame_s * 1e6
+
     summary = []
     for clock in dict.fromkeys(row["clock"] for row in rows):
         group = [row for row in rows if row["clock"] == clock]
         summary.append((f"Registers on {clock} ({group[0]['kind']})", len(group),
-                        sum(row["energy"] for row in group)))
+                        sum(row["energy"] for row in group), sum(row["kit_energy"] for row in group)))
     for row in network_rows:
         if row["role"].startswith("clock gate"):
-            summary.append((f"Clock gate {row['instance']}", 1, row["energy"]))
+            summary.append((f"Clock gate {row['instance']}", 1, row["energy"], row["kit_energy"]))
     clock_buffers = [row for row in network_rows if not row["role"].startswith("clock gate")]
-    summary.append(("Clock buffers and inverters", len(clock_buffers), sum(row["energy"] for row in clock_buffers)))
-    summary.append(("Combinational logic, data buffers and ties", len(others), sum(energy_pj(name) for name in others)))
+    summary.append(("Clock buffers and inverters", len(clock_buffers), sum(row["energy"] for row in clock_buffers),
+                    sum(row["kit_energy"] for row in clock_buffers)))
+    summary.append(("Combinational logic, data buffers and ties", len(others), sum(energy_pj(name) for name in others),
+                    sum(kit_energy_pj(name) for name in others)))
     if physical:
-        summary.append(("Antenna diodes and fillers", len(physical), sum(energy_pj(name) for name in physical)))
-    for part, cells, energy in summary:
-        lines.append(f"| {part} | {cells} | {energy:.3f} | {energy * 1e-12 / frame_s * 1e6:.2f} |")
-    total = sum(energy for _part, _cells, energy in summary)
+        summary.append(("Antenna diodes and fillers", len(physical), sum(energy_pj(name) for name in physical),
+                        sum(kit_energy_pj(name) for name in physical)))
+    for part, cells, energy, kit_energy in summary:
+        lines.append(f"| {part} | {cells} | {energy:.3f} | {uw(energy):.2f} | {kit_energy:.3f} | {uw(kit_energy):.2f} |")
+    total = sum(line[2] for line in summary)
+    kit_total = sum(line[3] for line in summary)
     measured_pj = measured.total_w * frame_s * 1e12
-    lines.append(f"| Sum of the lines | {len(netlist.instances)} | {total:.3f} | {total * 1e-12 / frame_s * 1e6:.2f} |")
-    lines.append(f"| Total from report_power | | {measured_pj:.3f} | {measured.power_uw:.2f} |")
+    kit_measured_pj = measured.kit_total_w * frame_s * 1e12
+    if abs(kit_total - kit_measured_pj) > 2e-3 * kit_measured_pj:
+        raise PowerError(f"the lines add up to {kit_total:.3f} pJ with the kit Liberty, report_power gives "
+                         f"{kit_measured_pj:.3f} pJ")
+    lines.append(f"| Sum of the lines | {len(netlist.instances)} | {total:.3f} | {uw(total):.2f} | {kit_total:.3f} | "
+                 f"{uw(kit_total):.2f} |")
+    lines.append(f"| Total from report_power | | {measured_pj:.3f} | {measured.power_uw:.2f} | "
+                 f"{kit_measured_pj:.3f} | {measured.kit_power_uw:.2f} |")
 
     lines += [
         "",
@@ -347,12 +366,12 @@ def build_table(measured, names, removed, stop_ns, offset, command):
         "Clock edges count the active edges at the register's clock pin, output toggles count every change "
         "of its output, both over the frame.",
         "",
-        "| Clock | Register | Edge | Clock edges | Output toggles | Energy a frame (pJ) |",
-        "|---|---|---|---:|---:|---:|",
+        "| Clock | Register | Edge | Clock edges | Output toggles | Energy a frame (pJ) | Kit Liberty (pJ) |",
+        "|---|---|---|---:|---:|---:|---:|",
     ]
     for row in rows:
         lines.append(f"| {row['clock']} ({row['kind']}) | {row['register']} | {row['edge']} | {row['edges']} | "
-                     f"{row['toggles']} | {row['energy']:.3f} |")
+                     f"{row['toggles']} | {row['energy']:.3f} | {row['kit_energy']:.3f} |")
     if removed:
         lines += ["", f"Synthesis removed these RTL registers: {', '.join(removed)}."]
 
@@ -362,12 +381,12 @@ def build_table(measured, names, removed, stop_ns, offset, command):
         "",
         "Output edges count the rising edges that the cell passes on over the frame.",
         "",
-        "| Instance | Cell | Role | Clock | Output edges | Energy a frame (pJ) |",
-        "|---|---|---|---|---:|---:|",
+        "| Instance | Cell | Role | Clock | Output edges | Energy a frame (pJ) | Kit Liberty (pJ) |",
+        "|---|---|---|---|---:|---:|---:|",
     ]
     for row in network_rows:
         lines.append(f"| {row['instance']} | {row['cell']} | {row['role']} | {row['clock']} | {row['edges']} | "
-                     f"{row['energy']:.3f} |")
+                     f"{row['energy']:.3f} | {row['kit_energy']:.3f} |")
 
     toggles = sum(counts[(name, pin)][1] for name in others for pin in output_pins(netlist, name))
     lines += [
@@ -375,7 +394,8 @@ def build_table(measured, names, removed, stop_ns, offset, command):
         "## Combinational logic",
         "",
         f"The {len(others)} other cells (logic, data buffers and ties) change their outputs {toggles} times "
-        f"over the frame and take {sum(energy_pj(name) for name in others):.3f} pJ.",
+        f"over the frame and take {sum(energy_pj(name) for name in others):.3f} pJ "
+        f"({sum(kit_energy_pj(name) for name in others):.3f} pJ with the kit Liberty).",
         "",
     ]
     return "\n".join(lines), rows, total, measured_pj
@@ -416,7 +436,8 @@ def main():
         raise PowerError(f"the lines add up to {total:.3f} pJ, report_power gives {measured_pj:.3f} pJ")
     with open(arguments.output, "w") as handle:
         handle.write(text)
-    print(f"logic power table: {len(rows)} registers, {measured.power_uw:.2f} uW, "
+    print(f"logic power table: {len(rows)} registers, {measured.power_uw:.2f} uW "
+          f"({measured.kit_power_uw:.2f} uW with the kit Liberty), "
           f"written to {os.path.relpath(arguments.output, power.ROOT)}")
 
 

@@ -291,21 +291,55 @@ def test_netlist_older_than_the_rtl_fails(tmp_path):
         power.check_fresh(str(netlist), "routed netlist", "run make flow")
 
 
+CORRECTED = os.path.join(power.ROOT, "build", "liberty", "sg13g2_stdcell_typ_1p20V_25C_state_power.lib")
+KIT = "/kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
 class Measured:
-    def __init__(self, power_uw, path):
+    def __init__(self, power_uw, kit_power_uw, path):
         self.power_uw = power_uw
+        self.kit_power_uw = kit_power_uw
+        self.liberty = CORRECTED
+        self.kit_liberty = KIT
         self.netlist = type("Netlist", (), {"path": path})
 
 
 def test_figure_names_its_netlist_and_allowance(monkeypatch):
     monkeypatch.setenv("LOGIC_ROUTED_NETLIST", "build/flow/severn_ramp_logic.v")
     routed_path = os.path.join(power.ROOT, "build", "flow", "severn_ramp_logic.v")
-    figure, source = power.power_figure(Measured(80.0, power.SYNTHESISED_NETLIST), Measured(90.0, routed_path))
-    assert figure == 90.0
+    figure, kit_figure, source = power.power_figure(Measured(80.0, 100.0, power.SYNTHESISED_NETLIST),
+                                                    Measured(60.0, 75.0, routed_path))
+    assert (figure, kit_figure) == (60.0, 75.0)
     assert "routed netlist" in source and "no allowance" in source
-    figure, source = power.power_figure(Measured(80.0, power.SYNTHESISED_NETLIST), None)
-    assert figure == pytest.approx(104.0)
+    figure, kit_figure, source = power.power_figure(Measured(80.0, 100.0, power.SYNTHESISED_NETLIST), None)
+    assert figure == pytest.approx(104.0) and kit_figure == pytest.approx(130.0)
     assert "synthesised netlist" in source and "30%" in source and "build/flow/severn_ramp_logic.v" in source
+
+
+def test_source_names_both_liberties():
+    routed_path = os.path.join(power.ROOT, "build", "flow", "severn_ramp_logic.v")
+    _figure, _kit_figure, source = power.power_figure(None, Measured(60.0, 75.0, routed_path))
+    assert "read with build/liberty/sg13g2_stdcell_typ_1p20V_25C_state_power.lib" in source
+    assert "sg13g2_stdcell_typ_1p20V_25C.lib of the kit" in source
+
+
+def test_corrected_liberty_is_made_when_missing(tmp_path, monkeypatch):
+    kit = tmp_path / "kit.lib"
+    kit.write_text(open(os.path.join(CASES, "liberty_both_kinds.lib")).read())
+    monkeypatch.setattr(power, "kit_liberty", lambda: str(kit))
+    monkeypatch.setattr(power.liberty_copy, "COPY_FOLDER", str(tmp_path / "copies"))
+    path = power.corrected_liberty()
+    assert path == str(tmp_path / "copies" / "kit_state_power.lib")
+    assert "1 default internal_power groups left out" in open(path).readline()
+
+
+def test_unreadable_kit_liberty_fails(tmp_path, monkeypatch):
+    kit = tmp_path / "kit.lib"
+    kit.write_text(open(os.path.join(CASES, "liberty_garbled.lib")).read())
+    monkeypatch.setattr(power, "kit_liberty", lambda: str(kit))
+    monkeypatch.setattr(power.liberty_copy, "COPY_FOLDER", str(tmp_path / "copies"))
+    with pytest.raises(power.PowerError, match="no corrected Liberty.*never closed"):
+        power.corrected_liberty()
 
 
 # Register names
