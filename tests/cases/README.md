@@ -23,3 +23,5 @@ Every file here was written for the project's own tests.
 | `liberty_default_only.lib` | an inverter whose pins carry only default internal_power groups |
 | `liberty_two_related.lib` | an output pin with power groups related to two input pins and two power pins, where only the groups of A on VDD include a state-dependent one |
 | `liberty_garbled.lib` | a Liberty file with a group left unclosed |
+| `cell_energy_ngspice.log` | the measure and echo lines of the ngspice log of a cell_energy run at tt |
+| `cell_energy_opensta.txt` | the OpenSTA log of the same cell_energy run with the corrected Liberty: activity annotation and instance powers |
