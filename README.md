@@ -73,7 +73,7 @@ To convert one input at typical, run:
 make typ VIN=0.30
 ```
 
-It builds the co-simulation library of the logic, places and routes the logic with `make flow` when its sources have changed (two to three minutes), runs the whole converter on transistors with the logic co-simulated, and prints the coarse count, the fine code, the output code and the power. The logic's power comes from a replay of the same frame on the routed netlist. A conversion takes about five to seven minutes of one core. The drawn blocks are simulated from their extracted netlists, so draw them first with `make layout`.
+It builds the co-simulation library of the logic, places and routes the logic with `make flow` when its sources have changed (two to three minutes), runs the whole converter on transistors with the logic co-simulated, and prints the coarse count, the fine code, the output code and the power. The logic's power comes from a replay of the same frame on the routed netlist, read by OpenSTA with a copy of the kit's typical Liberty that leaves out the default power groups OpenSTA would otherwise add to the state-dependent ones (`doc/notes/logic-energy-liberty.md`), and the kit Liberty's own figure is printed beside it. A conversion takes about five to seven minutes of one core. The drawn blocks are simulated from their extracted netlists, so draw them first with `make layout`.
 
 To run the tests and the sign-off, run:
 
@@ -92,6 +92,7 @@ make check
 | `make core` | draws the three blocks, runs `signoff run` on their configurations (DRC, LVS, extraction and their rows), and prints comp_delay and fine_code at tt on the extracted netlists beside the schematics |
 | `make pictures` | writes the layout pictures in `doc/` |
 | `make flow` | places and routes the logic with the stock OpenROAD flow into `build/flow/` |
+| `make liberty` | writes the copy of the typical Liberty that the logic's power is read with into `build/liberty/` (the power scripts write it themselves when it is missing or stale) |
 | `make logic-bench`, `make logic-reset` | the logic's self-checking testbench (Verilator) and its reset test (Icarus) |
 | `make check` | `signoff run` on every configuration in `signoff/`, then the project's tests |
 | `make model`, `make tester`, `make datasheet` | not built yet, and they say so |
