@@ -13,7 +13,7 @@ export TMPDIR := /tmp
 
 LOGIC_BENCH_FLAGS := --binary --timing -Wno-fatal -Wno-lint
 
-.PHONY: all layout pictures logic logic-bench logic-reset typ corners mc range crossings check test signoff core model tester datasheet clean
+.PHONY: all layout pictures logic logic-bench logic-reset typ corners mc range power settle crossings check test signoff core model tester datasheet clean
 
 all: logic
 
@@ -127,6 +127,14 @@ mc: logic layout flow
 range: logic layout flow
 	@echo "range: converting 0 V, 0.099 V and 0.351 V at tt"
 	$(PYTHON) bench/record_runs.py range
+
+power: logic layout flow
+	@echo "power: converting 0.10 V, 0.30 V, 0.35 V and 0.40 V at tt with each block's share"
+	$(PYTHON) bench/record_runs.py power
+
+settle: logic layout flow
+	@echo "settle: converting $(VIN) V at tt over three frames"
+	$(PYTHON) bench/record_runs.py settle --vin $(VIN)
 
 crossings: layout
 	@echo "crossings: the block benches at the crossings of supply, temperature, process and passives"

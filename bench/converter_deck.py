@@ -12,6 +12,11 @@ GMIN_STEP = re.compile(r"(dynamic|true) gmin stepping failed", re.IGNORECASE)
 OP_FOUND = re.compile(r"(source|gmin) stepping completed", re.IGNORECASE)
 
 
+# Supply groups of the analog top, by instance name
+SHARES = (("sampler", "xsampler"), ("ramp", "xramp"), ("comparator", "xcomparator"),
+          ("schmitt", "xschmitt"), ("phase_sampler", "xphases"), ("control_buffers", "xb"))
+
+
 class DeckError(RuntimeError):
     pass
 
@@ -33,12 +38,60 @@ def expand(path, seen=()):
     return "\n".join(lines) + "\n"
 
 
-def write_deck(source, folder, header, netlist, parameters=None):
+def split_supplies(text, top="severn_ramp", supply="vdd"):
+    """Deck text with each block of the analog top on its own zero-volt source from the top's supply.
+
+    The sources are named vshare_GROUP inside the top, so the bench can read each group's
+    current. Every instance of the top that reaches the supply must belong to a group.
+    """
+    lines = text.splitlines()
+    starts = [i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{top}\b", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise DeckError(f"the deck holds {len(starts)} definitions of {top}")
+    start = starts[0]
+    ends = [i for i in range(start + 1, len(lines)) if re.match(r"\.ends\b", lines[i], re.IGNORECASE)]
+    if not ends:
+        raise DeckError(f"{top} has no .ends")
+    end = ends[0]
+
+    # Join continued lines, so that every instance is one card
+    cards, card = [], None
+    for line in lines[start + 1:end]:
+        if line.startswith("+") and card is not None:
+            card += " " + line[1:].strip()
+            continue
+        if card is not None:
+            cards.append(card)
+        card = line
+    if card is not None:
+        cards.append(card)
+
+    # Move each instance onto its group's supply node
+    used = []
+    for index, card in enumerate(cards):
+        fields = card.split()
+        if not fields or not fields[0].lower().startswith("x") or supply not in fields[1:]:
+            continue
+        group = next((name for name, prefix in SHARES if fields[0].lower().startswith(prefix)), None)
+        if group is None:
+            raise DeckError(f"{fields[0]} of {top} reaches {supply} but belongs to no supply group")
+        cards[index] = " ".join([fields[0]] + [f"{supply}_{group}" if node == supply else node
+                                               for node in fields[1:]])
+        if group not in used:
+            used.append(group)
+    sources = [f"vshare_{group} {supply} {supply}_{group} 0" for group in used]
+    return "\n".join(lines[:start + 1] + cards + sources + lines[end:]) + "\n"
+
+
+def write_deck(source, folder, header, netlist, parameters=None, shares=False):
     """Assemble a run's deck in its folder: title, corner header, cells, then the bench.
 
-    parameters replaces the value of each named .param line, which must occur once.
+    parameters replaces the value of each named .param line, which must occur once. shares puts
+    each block of the analog top on its own supply source (split_supplies).
     """
     body = expand(source)
+    if shares:
+        body = split_supplies(body)
     title, rest = body.split("\n", 1)
     for name, value in (parameters or {}).items():
         rest, count = re.subn(rf"^\.param {name}=.*$", f".param {name}={value}", rest, flags=re.MULTILINE)

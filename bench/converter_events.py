@@ -16,8 +16,10 @@ class EventError(ValueError):
 
 def read_events(path):
     """Read the table that a converter deck echoes, one event a line."""
-    events = {"clock": [], "ramp_start": [], "stop": [], "result": [], "analog_power_uw": []}
-    widths = {"clock": 1, "ramp_start": 1, "stop": 1, "result": 6, "analog_power_uw": 1}
+    events = {"clock": [], "ramp_start": [], "stop": [], "no_stop": [], "result": [], "analog_power_uw": [],
+              "share_uw": []}
+    widths = {"clock": 1, "ramp_start": 1, "stop": 1, "no_stop": 1, "result": 6, "analog_power_uw": 1,
+              "share_uw": 2}
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -31,15 +33,21 @@ def read_events(path):
         kind = fields[0]
         if kind not in events or len(fields) != widths[kind] + 1:
             raise EventError(f"line {number} not understood: {line!r}")
+
+        # A block's share carries its name before the figure
+        label = fields.pop(1) if kind == "share_uw" else None
         try:
             values = [float(field) for field in fields[1:]]
         except ValueError as error:
             raise EventError(f"line {number} not understood: {line!r}") from error
         if not all(math.isfinite(value) for value in values):
             raise EventError(f"line {number} holds a number that is not finite: {line!r}")
-        events[kind].append(values if kind == "result" else values[0])
+        if label is not None:
+            events[kind].append((label, values[0]))
+        else:
+            events[kind].append(values if kind == "result" else values[0])
 
-    for kind in ("clock", "ramp_start", "stop", "result"):
+    for kind in ("clock", "ramp_start", "result"):
         if not events[kind]:
             raise EventError(f"no {kind} event in the table")
 
@@ -73,21 +81,29 @@ def code_of_stop(stop_s, edge_s, offset):
 
 
 def match_results(events, offset):
-    """Pair every result with its stop and ramp start; return (code, expected) rows."""
+    """Pair every result with its stop and ramp start; return (code, expected) rows.
+
+    A frame listed as no_stop (by its ramp start) had no stop before its result, so it
+    must read full scale, and its row has no stop time.
+    """
     rows = []
     clock = events["clock"][0]
     for strobe, code, coarse, fine, hit, bubble in events["result"]:
-        stops = [time for time in events["stop"] if time < strobe]
-        if not stops:
-            raise EventError(f"result at {strobe:.4e} s has no stop before it")
-        stop = stops[-1]
         starts = [time for time in events["ramp_start"] if time < strobe]
         if not starts:
             raise EventError(f"result at {strobe:.4e} s has no ramp start before it")
         edge = counting_edge(clock, starts[-1])
-
-        # A stop already high when the ramp starts must read 0
-        expected = code_of_stop(stop, edge, offset) if stop > starts[-1] else 0
+        stops = [time for time in events["stop"] if time < strobe]
+        if starts[-1] in events.get("no_stop", []):
+            if stops and stops[-1] > starts[-1]:
+                raise EventError(f"the frame from {starts[-1]:.4e} s is listed without a stop but has one")
+            stop, expected = None, FULL_SCALE
+        elif not stops:
+            raise EventError(f"result at {strobe:.4e} s has no stop before it")
+        else:
+            # A stop already high when the ramp starts must read 0
+            stop = stops[-1]
+            expected = code_of_stop(stop, edge, offset) if stop > starts[-1] else 0
         rows.append({
             "stop_s": stop,
             "code": round(code),

@@ -1,4 +1,4 @@
-"""Recorded whole-converter runs behind make corners, mc and range"""
+"""Recorded whole-converter runs behind make corners, mc, range, power and settle"""
 
 import argparse
 import concurrent.futures
@@ -12,6 +12,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/severn_ramp.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 RANGE_INPUTS = ((0.0, 0), (0.099, 0), (0.351, 1023))
+POWER_INPUTS = (0.10, 0.30, 0.35, 0.40)
+SHARES = ("sampler", "ramp", "comparator", "schmitt", "phase_sampler", "control_buffers")
+SETTLE_FRAMES = 3
+SETTLE_LIMIT_NS = 0.1
 CELLS = ("sampler", "ramp", "comparator", "schmitt", "phase_sampler")
 FIGURES = ("code", "coarse", "fine", "stop_code", "code_error_lsb", "analog_power_uw", "logic_power_uw", "power_uw")
 
@@ -30,15 +34,20 @@ def parse_figures(text):
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise RunError(f"adc_typ printed no {', '.join(missing)}")
+    figures["earlier_stops_ns"] = [float(value) for value in
+                                   re.findall(r"^frame \d+: code \d+, stop (-?[0-9.]+) ns", text, re.MULTILINE)]
     return figures
 
 
-def signoff_run(label, corner, vin):
+def signoff_run(label, corner, vin, frames=None):
     """One adc_typ run through signoff sim; returns its figures or its failure."""
     out = os.path.join("build", "runs", label)
     command = ["signoff", "sim", CONFIG, "adc_typ", "--corner", corner, "--out", out, "-j", "1"]
-    print(f"{label}: {' '.join(command)} with VIN={vin}", flush=True)
-    result = subprocess.run(command, cwd=ROOT, env=dict(os.environ, VIN=str(vin)), capture_output=True, text=True)
+    environment = dict(os.environ, VIN=str(vin))
+    if frames:
+        environment["FRAMES"] = str(frames)
+    print(f"{label}: {' '.join(command)} with VIN={vin}" + (f" and FRAMES={frames}" if frames else ""), flush=True)
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
     log = os.path.join(ROOT, out, "spec", "adc_typ", corner, "command.log")
     try:
         with open(log) as handle:
@@ -104,13 +113,40 @@ def table(rows, first_column):
     return "\n".join(lines)
 
 
+def power_table(rows):
+    lines = ["| Input | Code | Analog (uW) | " + " | ".join(f"{name.replace('_', ' ').capitalize()} (uW)" for name in SHARES)
+             + " | Logic (uW) | Logic, kit Liberty (uW) | Total (uW) |",
+             "|---" * (len(SHARES) + 6) + "|"]
+    for label, figures in rows:
+        if "failure" in figures:
+            lines.append(f"| {label} | failed: {figures['failure']} |" + " |" * (len(SHARES) + 4))
+            continue
+        shares = " | ".join(f"{figures.get(f'{name}_power_uw', float('nan')):.2f}" for name in SHARES)
+        lines.append(f"| {label} | {figures['code']:.0f} | {figures['analog_power_uw']:.2f} | {shares} | "
+                     f"{figures['logic_power_uw']:.2f} | {figures.get('logic_power_kit_liberty_uw', float('nan')):.2f} | "
+                     f"{figures['power_uw']:.2f} |")
+    return "\n".join(lines)
+
+
+def commit():
+    """Commit of the working tree, marked when it holds changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "a tree outside git"
+    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
+
+
 def record(name, text):
     path = os.path.join(ROOT, "doc", "runs", f"{name}.md")
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as handle:
         handle.write(f"# {name.capitalize()} run\n\n")
         command = " ".join(["python3", "bench/record_runs.py", *sys.argv[1:]])
-        handle.write(f"Made by `{command}` on {datetime.date.today().isoformat()}, "
+        handle.write(f"Made by `{command}` on {datetime.date.today().isoformat()} at {commit()}, "
                      "with the transistor-level analog blocks and the co-simulated logic. "
                      "This file is written by bench/record_runs.py.\n\n")
         handle.write(text + "\n")
@@ -119,7 +155,7 @@ def record(name, text):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=("corners", "mc", "range"))
+    parser.add_argument("what", choices=("corners", "mc", "range", "power", "settle"))
     parser.add_argument("--vin", type=float, default=0.30)
     parser.add_argument("--jobs", type=int, default=4)
     arguments = parser.parse_args()
@@ -135,6 +171,32 @@ def main():
             rows = [(f"seed {seed}", run.result()) for seed, run in runs.items()]
             text = f"Input {arguments.vin} V at tt, 1.2 V, 27 C, with device mismatch.\n\n" + table(rows, "Sample")
             record("mc", text)
+        elif arguments.what == "power":
+            runs = {vin: pool.submit(signoff_run, f"power_{vin}", "tt", vin) for vin in POWER_INPUTS}
+            rows = [(f"{vin:.2f} V", run.result()) for vin, run in runs.items()]
+            text = ("Power at tt, 1.2 V, 27 C over the second frame after reset, the analog blocks on their own "
+                    "supply sources and the logic from OpenSTA on the routed netlist with the corrected Liberty "
+                    "(the kit Liberty's figure beside it).\n\n" + power_table(rows))
+            record("power", text)
+        elif arguments.what == "settle":
+            figures = signoff_run("settle", "tt", arguments.vin, SETTLE_FRAMES)
+            rows = [(f"{SETTLE_FRAMES} frames", figures)]
+            if "failure" in figures:
+                text = f"The run failed: {figures['failure']}"
+            else:
+                stops = figures["earlier_stops_ns"] + [figures["stop_ns"]]
+                if len(stops) != SETTLE_FRAMES:
+                    raise RunError(f"adc_typ gave {len(stops)} stop times for {SETTLE_FRAMES} frames")
+                step = stops[-1] - stops[-2]
+                lines = ["| Frame | Stop after its counting edge (ns) |", "|---|---|"]
+                lines += [f"| {number} | {stop:.3f} |" for number, stop in enumerate(stops, 1)]
+                verdict = "within" if abs(step) <= SETTLE_LIMIT_NS else "outside"
+                text = (f"Input {arguments.vin} V at tt, {SETTLE_FRAMES} frames after reset. adc_typ judges frame 2; "
+                        f"frame 3 less frame 2 is {step:+.3f} ns, {verdict} {SETTLE_LIMIT_NS} ns.\n\n"
+                        + "\n".join(lines))
+                if abs(step) > SETTLE_LIMIT_NS:
+                    rows = [(rows[0][0], {"failure": f"frames 2 and 3 differ by {step:+.3f} ns"})]
+            record("settle", text)
         else:
             runs = {vin: pool.submit(signoff_run, f"range_{vin}", "tt", vin) for vin, _ in RANGE_INPUTS}
             rows = [(f"{vin} V (must read {want})", run.result()) for (vin, want), run in zip(RANGE_INPUTS, runs.values())]

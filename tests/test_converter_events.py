@@ -109,3 +109,34 @@ def test_result_without_a_ramp_start_fails(tmp_path):
     text = "clock 5.1e-09\nramp_start 3.0e-06\nstop 2.9e-07\nresult 2.4e-06 0 200 7 0 0\n"
     with pytest.raises(events.EventError):
         events.match_results(events.read_events(write(tmp_path, text)), 442)
+
+
+def test_frame_without_a_stop_expects_full_scale(tmp_path):
+    print("the second frame of the case has no stop and reads 1023")
+    text = open(os.path.join(CASES, "converter_events_two_frames.txt")).read()
+    text = text.replace("stop 4.769400e-06", "no_stop 3.205350e-06").replace(" 819 102 3 1 0", " 1023 0 0 0 0")
+    rows = events.match_results(events.read_events(write(tmp_path, text)), 432)
+    assert rows[1]["stop_s"] is None and rows[1]["expected"] == 1023
+    assert rows[0]["expected"] == 204
+
+
+def test_frame_listed_without_a_stop_that_has_one_fails(tmp_path):
+    print("a frame listed as no_stop whose stop is in the table")
+    text = open(os.path.join(CASES, "converter_events_two_frames.txt")).read() + "no_stop 3.205350e-06\n"
+    with pytest.raises(events.EventError, match="listed without a stop"):
+        events.match_results(events.read_events(write(tmp_path, text)), 432)
+
+
+def test_block_shares_are_read_by_name(tmp_path):
+    print("two block shares after the power figure")
+    text = open(os.path.join(CASES, "converter_events_two_frames.txt")).read()
+    table = events.read_events(write(tmp_path, text + "share_uw comparator 21.5\nshare_uw ramp 6.25\n"))
+    assert table["share_uw"] == [("comparator", 21.5), ("ramp", 6.25)]
+
+
+def test_garbled_share_fails(tmp_path):
+    print("a share without its figure, and one with a name where the figure goes")
+    text = open(os.path.join(CASES, "converter_events_two_frames.txt")).read()
+    for line in ("share_uw comparator\n", "share_uw comparator ramp\n"):
+        with pytest.raises(events.EventError, match="not understood"):
+            events.read_events(write(tmp_path, text + line))
