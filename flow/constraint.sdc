@@ -7,8 +7,9 @@ create_clock -name ph0 -period 10 [get_ports clock]
 
 # The divided clocks start at the kit buffers behind the divider registers,
 # because the tree builder crashes on a clock defined on a register's output.
-# The tenth clock is high for one half-clock period in five.
-create_generated_clock -name half_clock -source [get_ports clock] -divide_by 2 \
+# The halving register toggles on the falling edge of ph0, and the tenth clock
+# is high for one half-clock period in five.
+create_generated_clock -name half_clock -source [get_ports clock] -edges {2 4 6} \
     [get_pins counter_chain.half_buffer.kit_buffer/X]
 create_generated_clock -name tenth_clock -source [get_pins counter_chain.half_buffer.kit_buffer/X] \
     -master_clock half_clock -edges {1 3 11} [get_pins counter_chain.tenth_buffer.kit_buffer/X]
