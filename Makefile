@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/severn_ramp.toml
 VIN ?= 0.30
-LOGIC_SOURCES := logic/slot_code.sv logic/clock_gate.sv logic/clock_buffer.sv logic/gated_register.sv logic/slot_counter.sv logic/fine_encoder.sv logic/frame_sequencer.sv logic/stop_capture.sv logic/severn_ramp_logic.sv
+LOGIC_SOURCES := logic/slot_code.sv logic/clock_gate.sv logic/clock_buffer.sv logic/slot_counter.sv logic/fine_encoder.sv logic/frame_sequencer.sv logic/stop_capture.sv logic/severn_ramp_logic.sv
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 TYPICAL_LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 

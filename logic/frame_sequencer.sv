@@ -8,11 +8,14 @@ module frame_sequencer
     input  code_t      counter,
     input  logic [8:0] offset,
     input  logic       test_request,
+    input  logic       decide,
     output logic [8:0] trim,
     output logic       track,
     output logic       ramp_reset,
     output logic       enable,
     output logic       tester_select,
+    output logic       sleep,
+    output logic       valid,
     output logic       frame_ok,
     output logic       sampling,
     output logic       fall_armed,
@@ -20,15 +23,28 @@ module frame_sequencer
     output logic       fall_first,
     output logic       rise_first,
     output logic       alarm,
-    output logic [3:0] stage,
-    output logic       changes
+    output logic       frame_start,
+    output logic       result_due,
+    output logic       result_end
 );
 
+    // Slots from the comparator's wake-up to the slot where the count starts
+    // The analog wake-up time is still being measured, so this may change.
+    localparam int WAKE_LEAD = 25;
+
+    localparam logic [3:0] START = 4'd0, RELEASE = 4'd1, WAKE = 4'd2, SAMPLERS_ON = 4'd3, ARM = 4'd4,
+                           SAMPLERS_OFF = 4'd5, DISARM = 4'd6, TRACK = 4'd7, RESULT = 4'd8,
+                           RESULT_END = 4'd9, REQUEST = 4'd10;
+
+    localparam logic [7:0] WAKE_STEP = 8'(249 - WAKE_LEAD);
+
     logic       request_due, request_clock, request;
+    logic       stage_clock, line_load, line_clock, sleep_load, sleep_clock;
+    logic       tens_match, coarse_match, match_high, match_low_n, high_miss, low_miss;
+    logic [2:0] pair_seen;
     logic [5:0] delay;
     logic [2:0] delay_tens;
     logic [3:0] delay_units;
-    logic       test_next;
     logic       use_delay;
     logic [4:0] step_tens;
     logic [3:0] step_units;
@@ -37,11 +53,21 @@ module frame_sequencer
     logic [4:0] alarm_tens;
     logic [3:0] alarm_units;
     code_t      alarm_code;
-    logic [3:0] stage_next;
+    logic [3:0] stage, stage_next;
     logic [1:0] line_next, line;
     logic [5:0] window_next, window;
     logic [1:0] mode_next, mode;
-    logic       stage_changes, line_changes, window_changes, mode_changes;
+    logic       test_next;
+    logic       sleep_next;
+    logic       valid_next;
+
+    // Return whether a frame with this delay lets the comparator sleep
+    // The wake slot D - WAKE_LEAD must come after the ramp's release at slot
+    // 1, because the sequencer places one event in a slot. For D of
+    // WAKE_LEAD + 1 or less the comparator stays awake through the frame.
+    function automatic logic sleeps(logic [5:0] frame_delay);
+        return frame_delay >= 6'(WAKE_LEAD + 2);
+    endfunction
 
     // Sample the test request and the offset trim
     // The tester drives the request without regard to ph0, and the trim may
@@ -49,7 +75,7 @@ module frame_sequencer
     // registers whose clock gate opens on the alarm alone, so neither reaches
     // a gate's enable, the request has 20 ns to resolve before the frame's
     // start takes it, and a new trim takes effect with a whole frame.
-    assign request_due = alarm && stage == 4'd9;
+    assign request_due = alarm && stage == REQUEST;
 
     clock_gate request_gate (.clock(event_clock), .enable(request_due), .gated(request_clock));
 
@@ -74,40 +100,41 @@ module frame_sequencer
     // Place the next event
     // Each stage's event changes the control lines at the start of slot X.
     // The alarm fires in slot X - 1 (modulo 250), from the counter's own
-    // code, so only a nine-bit equality sees every edge of ph0.
+    // code, so only a nine-bit equality sees the counter.
     //
-    //   stage  normal    test
-    //   0      0         0        track low, test select taken
-    //   1      1         1        ramp released
-    //   2      D - 1     2        samplers started (normal)
-    //   3      D         3        en high, capture armed (normal)
-    //   4      D + 130   D        samplers stopped (normal), en high (test)
-    //   5      D + 131   D + 131  en low, capture disarmed (normal)
-    //   6      D + 133   D + 133  track and ramp reset high
-    //   7      D + 136   241      valid and result (normal)
-    //   8      D + 137   242      valid low (normal)
-    //   9      248       248      test request sampled
+    //   stage          normal    test
+    //   START          0         0        track low, test select taken
+    //   RELEASE        1         1        ramp released
+    //   WAKE           D - 25             comparator woken (normal, D > 26)
+    //   SAMPLERS_ON    D - 1     2        samplers started (normal)
+    //   ARM            D         3        en high, capture armed (normal)
+    //   SAMPLERS_OFF   D + 130   D        samplers stopped (normal), en high (test)
+    //   DISARM         D + 131   D + 131  en low, capture disarmed, comparator asleep
+    //   TRACK          D + 133   D + 133  track and ramp reset high
+    //   RESULT         D + 136   241      valid and result (normal)
+    //   RESULT_END     D + 137   242      valid low (normal)
+    //   REQUEST        248       248      test request sampled, sleep set for the next frame
     always_comb begin
         use_delay  = 1'b1;
         step_tens  = 5'd0;
         step_units = 4'd0;
         unique case ({tester_select, stage})
-            5'h00, 5'h10: begin use_delay = 1'b0; step_tens = 5'd24; step_units = 4'd9; end
-            5'h01, 5'h11: begin use_delay = 1'b0; end
-            5'h02:        begin step_tens = 5'd24; step_units = 4'd8; end
-            5'h03:        begin step_tens = 5'd24; step_units = 4'd9; end
-            5'h04:        begin step_tens = 5'd12; step_units = 4'd9; end
-            5'h05:        begin step_tens = 5'd13; end
-            5'h06, 5'h16: begin step_tens = 5'd13; step_units = 4'd2; end
-            5'h07:        begin step_tens = 5'd13; step_units = 4'd5; end
-            5'h08:        begin step_tens = 5'd13; step_units = 4'd6; end
-            5'h12:        begin use_delay = 1'b0; step_units = 4'd1; end
-            5'h13:        begin use_delay = 1'b0; step_units = 4'd2; end
-            5'h14:        begin step_tens = 5'd24; step_units = 4'd9; end
-            5'h15:        begin step_tens = 5'd13; end
-            5'h17:        begin use_delay = 1'b0; step_tens = 5'd24; end
-            5'h09, 5'h19: begin use_delay = 1'b0; step_tens = 5'd24; step_units = 4'd7; end
-            default:      begin use_delay = 1'b0; step_tens = 5'd24; step_units = 4'd1; end
+            {1'b0, START}, {1'b1, START}:     begin use_delay = 1'b0; step_tens = 5'd24; step_units = 4'd9; end
+            {1'b0, RELEASE}, {1'b1, RELEASE}: begin use_delay = 1'b0; end
+            {1'b0, WAKE}:                     begin step_tens = 5'(WAKE_STEP / 10); step_units = 4'(WAKE_STEP % 10); end
+            {1'b0, SAMPLERS_ON}:              begin step_tens = 5'd24; step_units = 4'd8; end
+            {1'b0, ARM}:                      begin step_tens = 5'd24; step_units = 4'd9; end
+            {1'b0, SAMPLERS_OFF}:             begin step_tens = 5'd12; step_units = 4'd9; end
+            {1'b0, DISARM}, {1'b1, DISARM}:   begin step_tens = 5'd13; end
+            {1'b0, TRACK}, {1'b1, TRACK}:     begin step_tens = 5'd13; step_units = 4'd2; end
+            {1'b0, RESULT}:                   begin step_tens = 5'd13; step_units = 4'd5; end
+            {1'b0, RESULT_END}:               begin step_tens = 5'd13; step_units = 4'd6; end
+            {1'b1, SAMPLERS_ON}:              begin use_delay = 1'b0; step_units = 4'd1; end
+            {1'b1, ARM}:                      begin use_delay = 1'b0; step_units = 4'd2; end
+            {1'b1, SAMPLERS_OFF}:             begin step_tens = 5'd24; step_units = 4'd9; end
+            {1'b1, RESULT}:                   begin use_delay = 1'b0; step_tens = 5'd24; end
+            {1'b1, RESULT_END}:               begin use_delay = 1'b0; step_tens = 5'd24; step_units = 4'd1; end
+            default:                          begin use_delay = 1'b0; step_tens = 5'd24; step_units = 4'd7; end
         endcase
     end
 
@@ -119,34 +146,51 @@ module frame_sequencer
     assign alarm_code  = code_of(alarm_tens, alarm_units);
 
     // Compare the slow digits first
-    // The half digit switches on every edge, so it meets the match in one gate,
-    // and the logic behind the alarm switches only in the two slots of a match.
-    (* keep *) logic coarse_match;
-    assign coarse_match = counter.tens == alarm_code.tens && counter.pair == alarm_code.pair;
-    assign alarm = coarse_match && counter.half == alarm_code.half;
+    // The pair digit reaches its comparison only while the tens match, and
+    // the half digit, which switches on every edge of ph0, meets the match
+    // only in a NAND and an OR gate whose outputs stay put outside the two
+    // slots of a match. The gates are kit cells, because synthesis would
+    // otherwise fold the half digit into an XNOR whose output switches on
+    // every edge.
+    assign tens_match = counter.tens == alarm_code.tens;
+
+`ifdef SYNTHESIS
+    sg13g2_and2_1 pair_gate[2:0] (.A(counter.pair), .B({3{tens_match}}), .X(pair_seen));
+`else
+    assign pair_seen = counter.pair & {3{tens_match}};
+`endif
+
+    assign coarse_match = tens_match && pair_seen == alarm_code.pair;
+    assign match_high   = coarse_match && alarm_code.half;
+    assign match_low_n  = !(coarse_match && !alarm_code.half);
+
+`ifdef SYNTHESIS
+    sg13g2_nand2_1 high_slot   (.A(match_high),  .B(counter.half), .Y(high_miss));
+    sg13g2_or2_1   low_slot    (.A(match_low_n), .B(counter.half), .X(low_miss));
+    sg13g2_nand2_1 slot_select (.A(high_miss),   .B(low_miss),     .Y(alarm));
+`else
+    assign alarm = (match_high && counter.half) || (!match_low_n && !counter.half);
+`endif
 
     // Step to the next stage
+    // Every register below is clocked only at its own events, so its next
+    // value is the one that the event sets, and the alarm stays out of it.
     // A stage whose slot coincides with an earlier one is skipped, and its
     // lines are set with the earlier stage's.
     always_comb begin
-        stage_next = stage;
-        if (alarm) begin
-            if (stage == 4'd9)                                         stage_next = 4'd0;
-            else if (!tester_select && stage == 4'd1 && delay <= 6'd1) stage_next = 4'd4;
-            else if (!tester_select && stage == 4'd1 && delay == 6'd2) stage_next = 4'd3;
-            else if (tester_select && stage == 4'd3 && delay <= 6'd3)  stage_next = 4'd5;
-            else                                                       stage_next = stage + 4'd1;
-        end
+        if (stage == REQUEST)                                               stage_next = START;
+        else if (!tester_select && stage == RELEASE && sleeps(delay))       stage_next = WAKE;
+        else if (!tester_select && stage == RELEASE && delay <= 6'd1)       stage_next = SAMPLERS_OFF;
+        else if (!tester_select && stage == RELEASE && delay == 6'd2)       stage_next = ARM;
+        else if (stage == RELEASE)                                          stage_next = SAMPLERS_ON;
+        else if (tester_select && stage == ARM && delay <= 6'd3)            stage_next = DISARM;
+        else                                                                stage_next = stage + 4'd1;
     end
 
     // Take the test request at the frame's start
     // tsel changes while the ramp is still in reset, and the frame after a
     // change is discarded.
-    always_comb begin
-        mode_next = mode;
-        if (alarm && stage == 4'd0) mode_next = {request, request == tester_select};
-    end
-
+    assign mode_next = stage == START ? {request, request == tester_select} : mode;
     assign test_next = mode_next[1];
 
     // Set the lines at each event
@@ -155,44 +199,116 @@ module frame_sequencer
     always_comb begin
         line_next   = line;
         window_next = window;
-        if (alarm) begin
-            unique case ({test_next, stage})
-                5'h00: begin line_next = 2'b01; window_next = {delay == 6'd0, delay <= 6'd1, 4'b0000}; end
-                5'h01: begin line_next = 2'b00; window_next = {delay <= 6'd1, delay <= 6'd2, {2{delay <= 6'd1}}, 2'b00}; end
-                5'h02: window_next[4] = 1'b1;
-                5'h03: window_next = 6'b111100;
-                5'h04: window_next[4] = 1'b0;
-                5'h05: window_next = {1'b0, window[4], 2'b00, window[1:0]};
-                5'h06, 5'h16: line_next = 2'b11;
-                5'h10: begin line_next = 2'b01; window_next = {delay == 6'd0, 1'b1, 4'b0000}; end
-                5'h11: begin line_next = 2'b00; window_next = {delay <= 6'd1, 1'b1, 1'b1, 1'b0, 1'b1, 1'b0}; end
-                5'h12: window_next = {delay <= 6'd2, 1'b1, 1'b1, 1'b1, 1'b0, 1'b1};
-                5'h13: window_next = {delay <= 6'd3, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0};
-                5'h14: window_next[5] = 1'b1;
-                5'h15: window_next[5] = 1'b0;
-                5'h17: window_next[4:3] = 2'b00;
-                5'h18: window_next[2] = 1'b0;
-                default: ;
-            endcase
+        unique case ({test_next, stage})
+            {1'b0, START}:        begin line_next = 2'b01; window_next = {delay == 6'd0, delay <= 6'd1, 4'b0000}; end
+            {1'b0, RELEASE}:      begin line_next = 2'b00; window_next = {delay <= 6'd1, delay <= 6'd2, {2{delay <= 6'd1}}, 2'b00}; end
+            {1'b0, SAMPLERS_ON}:  window_next[4] = 1'b1;
+            {1'b0, ARM}:          window_next = 6'b111100;
+            {1'b0, SAMPLERS_OFF}: window_next[4] = 1'b0;
+            {1'b0, DISARM}:       window_next = {1'b0, window[4], 2'b00, window[1:0]};
+            {1'b0, TRACK}, {1'b1, TRACK}: line_next = 2'b11;
+            {1'b1, START}:        begin line_next = 2'b01; window_next = {delay == 6'd0, 1'b1, 4'b0000}; end
+            {1'b1, RELEASE}:      begin line_next = 2'b00; window_next = {delay <= 6'd1, 1'b1, 1'b1, 1'b0, 1'b1, 1'b0}; end
+            {1'b1, SAMPLERS_ON}:  window_next = {delay <= 6'd2, 1'b1, 1'b1, 1'b1, 1'b0, 1'b1};
+            {1'b1, ARM}:          window_next = {delay <= 6'd3, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0};
+            {1'b1, SAMPLERS_OFF}: window_next[5] = 1'b1;
+            {1'b1, DISARM}:       window_next[5] = 1'b0;
+            {1'b1, RESULT}:       window_next[4:3] = 2'b00;
+            {1'b1, RESULT_END}:   window_next[2] = 1'b0;
+            default: ;
+        endcase
+    end
+
+    // Put the comparator's second stage to sleep
+    // In normal mode it wakes at slot D - WAKE_LEAD and sleeps again at the
+    // decision or when en falls, whichever comes first. It sleeps through a
+    // test frame, where tin replaces it. At slot 248 it takes the state that
+    // the next frame starts in, from the request and the trim being sampled,
+    // and at the frame's start it takes it again from the held ones, so that
+    // a request that changed on the sampling edge cannot leave a normal frame
+    // asleep. A decision comes only after ARM, so the stage then holds a
+    // later one.
+    always_comb begin
+        unique case (stage)
+            REQUEST: sleep_next = test_request || sleeps(offset[8:3]);
+            START:   sleep_next = request || sleeps(delay);
+            WAKE:    sleep_next = 1'b0;
+            default: sleep_next = sleep || sleeps(delay);
+        endcase
+    end
+
+    // Step the stage and the window flags at every alarm
+    // Reset lands in slot 195, so the first event is the request's sample.
+    // The first-edge flags change only in test mode and ride with the lines,
+    // so that this gate drives no more than eight registers and needs no
+    // clock tree.
+    clock_gate stage_gate (.clock(event_clock), .enable(alarm), .gated(stage_clock));
+
+    always_ff @(posedge stage_clock or negedge reset_n) begin
+        if (!reset_n) begin
+            stage       <= REQUEST;
+            window[5:2] <= 4'd0;
+        end else begin
+            stage       <= stage_next;
+            window[5:2] <= window_next[5:2];
         end
     end
 
-    // Reset lands in slot 195, so the first event is the request's sample
-    gated_register #(.WIDTH(4), .RESET_VALUE(4'd9)) stage_register (
-        .clock(event_clock), .reset_n(reset_n), .next(stage_next), .value(stage), .changes(stage_changes));
+    // Load the lines, the mode and the first-edge flags at their events
+    assign line_load = alarm && (stage == START || stage == RELEASE || stage == SAMPLERS_ON || stage == ARM
+                                 || stage == TRACK);
 
-    gated_register #(.WIDTH(2), .RESET_VALUE(2'b11)) line_register (
-        .clock(event_clock), .reset_n(reset_n), .next(line_next), .value(line), .changes(line_changes));
+    clock_gate line_gate (.clock(event_clock), .enable(line_load), .gated(line_clock));
 
-    gated_register #(.WIDTH(6)) window_register (
-        .clock(event_clock), .reset_n(reset_n), .next(window_next), .value(window), .changes(window_changes));
+    always_ff @(posedge line_clock or negedge reset_n) begin
+        if (!reset_n) begin
+            line        <= 2'b11;
+            mode        <= 2'b00;
+            window[1:0] <= 2'b00;
+        end else begin
+            line        <= line_next;
+            mode        <= mode_next;
+            window[1:0] <= window_next[1:0];
+        end
+    end
 
-    gated_register #(.WIDTH(2)) mode_register (
-        .clock(event_clock), .reset_n(reset_n), .next(mode_next), .value(mode), .changes(mode_changes));
+    // Strobe valid
+    // Normal mode strobes it once a frame, two slots after the last possible
+    // decision. Test mode strobes it for every decided stop.
+    always_comb begin
+        if (tester_select)   valid_next = decide && frame_ok;
+        else if (result_due) valid_next = frame_ok;
+        else if (result_end) valid_next = 1'b0;
+        else                 valid_next = valid;
+    end
+
+    // Load the sleep line and valid on their events
+    // The sleep line's value at slot 248 comes from the request and the trim
+    // as they are sampled, so this gate opens on the events alone and never
+    // on a change of that value. In test mode valid rises at a decision and
+    // falls at the edge after it.
+    assign sleep_load = (alarm && (stage == REQUEST || stage == START || stage == WAKE || stage == DISARM
+                                   || stage == RESULT || stage == RESULT_END))
+                        || decide || valid;
+
+    clock_gate sleep_gate (.clock(event_clock), .enable(sleep_load), .gated(sleep_clock));
+
+    always_ff @(posedge sleep_clock or negedge reset_n) begin
+        if (!reset_n) begin
+            sleep <= 1'b1;
+            valid <= 1'b0;
+        end else begin
+            sleep <= sleep_next;
+            valid <= valid_next;
+        end
+    end
 
     assign {track, ramp_reset} = line;
     assign {enable, sampling, fall_armed, rise_armed, fall_first, rise_first} = window;
     assign {tester_select, frame_ok} = mode;
-    assign changes = stage_changes | line_changes | window_changes | mode_changes;
+
+    assign frame_start = alarm && stage == START;
+    assign result_due  = alarm && stage == RESULT && !tester_select;
+    assign result_end  = alarm && stage == RESULT_END && !tester_select;
 
 endmodule

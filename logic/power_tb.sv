@@ -17,7 +17,7 @@ module power_tb;
     logic [3:0] sequence_rom [8] = '{4'b0001, 4'b0011, 4'b0111, 4'b1111,
                                     4'b1110, 4'b1100, 4'b1000, 4'b0000};
 
-    wire       track, ramp_reset, enable, tester_select, valid, hit, bubble;
+    wire       track, ramp_reset, enable, tester_select, sleep, valid, hit, bubble;
     wire [9:0] code;
     wire [7:0] coarse;
     wire [2:0] fine;
@@ -25,7 +25,7 @@ module power_tb;
     severn_ramp_logic dut (
         .clock(clock), .reset_n(reset_n), .test_mode(1'b0), .offset(offset),
         .stop(stop), .phases(phases), .track(track), .ramp_reset(ramp_reset),
-        .enable(enable), .tester_select(tester_select), .code(code),
+        .enable(enable), .tester_select(tester_select), .sleep(sleep), .code(code),
         .coarse(coarse), .fine(fine), .valid(valid), .hit(hit), .bubble(bubble)
     );
 

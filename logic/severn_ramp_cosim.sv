@@ -2,7 +2,7 @@
 
 module severn_ramp_cosim (
     input  logic [16:0] in_vector,
-    output logic [27:0] out_vector
+    output logic [28:0] out_vector
 );
 
     logic       ph0, reset_n, test_mode, stop;
@@ -18,6 +18,7 @@ module severn_ramp_cosim (
         .offset       (offset),
         .stop         (stop),
         .phases       (phases),
+        .sleep        (out_vector[28]),
         .track        (out_vector[27]),
         .ramp_reset   (out_vector[26]),
         .enable       (out_vector[25]),

@@ -13,6 +13,7 @@ module severn_ramp_logic
     output logic       ramp_reset,
     output logic       enable,
     output logic       tester_select,
+    output logic       sleep,
     output logic [9:0] code,
     output logic [7:0] coarse,
     output logic [2:0] fine,
@@ -24,12 +25,11 @@ module severn_ramp_logic
     code_t      counter;
     logic       window_enable, window_clock;
     logic       event_enable, event_clock;
-    logic       sequencer_changes, capture_changes, valid_changes;
+    logic       capture_active;
     logic       result_load, result_clock;
     logic       frame_ok;
     logic       sampling, fall_armed, rise_armed, fall_first, rise_first;
     logic       alarm;
-    logic [3:0] stage;
     logic       frame_start, result_due, result_end;
     logic [8:0] trim;
     logic [5:0] delay;
@@ -47,7 +47,6 @@ module severn_ramp_logic
     logic       hit_read;
     logic       settled;
     logic [22:0] result_next;
-    logic       valid_next;
 
     assign delay = trim[8:3];
 
@@ -68,7 +67,7 @@ module severn_ramp_logic
     clock_gate window_gate (.clock(clock), .enable(window_enable), .gated(window_clock));
     clock_gate event_gate  (.clock(clock), .enable(event_enable),  .gated(event_clock));
 
-    assign event_enable = sequencer_changes | capture_changes | result_load | valid_changes;
+    assign event_enable = alarm | capture_active | valid;
 
     frame_sequencer sequencer (
         .event_clock  (event_clock),
@@ -76,11 +75,14 @@ module severn_ramp_logic
         .counter      (counter),
         .offset       (offset),
         .test_request (test_mode),
+        .decide       (decide),
         .trim         (trim),
         .track        (track),
         .ramp_reset   (ramp_reset),
         .enable       (enable),
         .tester_select(tester_select),
+        .sleep        (sleep),
+        .valid        (valid),
         .frame_ok     (frame_ok),
         .sampling     (sampling),
         .fall_armed   (fall_armed),
@@ -88,13 +90,10 @@ module severn_ramp_logic
         .fall_first   (fall_first),
         .rise_first   (rise_first),
         .alarm        (alarm),
-        .stage        (stage),
-        .changes      (sequencer_changes)
+        .frame_start  (frame_start),
+        .result_due   (result_due),
+        .result_end   (result_end)
     );
-
-    assign frame_start = alarm && stage == 4'd0;
-    assign result_due  = alarm && stage == 4'd7 && !tester_select;
-    assign result_end  = alarm && stage == 4'd8 && !tester_select;
 
     stop_capture capture (
         .window_clock (window_clock),
@@ -110,7 +109,7 @@ module severn_ramp_logic
         .rise_first   (rise_first),
         .rearm        (tester_select),
         .sample_enable(window_enable),
-        .changes      (capture_changes),
+        .active       (capture_active),
         .decide       (decide),
         .done         (done),
         .seen_rise    (seen_rise),
@@ -164,19 +163,10 @@ module severn_ramp_logic
     // The result is loaded at each decision, two edges after the stop, while
     // the fine latches still hold that stop's code, and in normal mode also
     // with valid when no stop was taken. Its clock gate opens on those events
-    // alone, so the fine code never reaches a gate's enable. Normal mode
-    // strobes valid once a frame, two slots after the last possible decision.
-    // Test mode strobes it for every decided stop.
+    // alone, so the fine code never reaches a gate's enable.
     assign result_load = decide || (!tester_select && result_due && !done);
     assign result_next = decide ? {code_read, count[7:0], fine_read, hit_read, bubble_read}
                                 : {10'd1023, 8'd0, 3'd0, 1'b0, 1'b0};
-
-    always_comb begin
-        if (tester_select)   valid_next = decide && frame_ok;
-        else if (result_due) valid_next = frame_ok;
-        else if (result_end) valid_next = 1'b0;
-        else                 valid_next = valid;
-    end
 
     clock_gate result_gate (.clock(event_clock), .enable(result_load), .gated(result_clock));
 
@@ -184,8 +174,5 @@ module severn_ramp_logic
         if (!reset_n) {code, coarse, fine, hit, bubble} <= 23'd0;
         else          {code, coarse, fine, hit, bubble} <= result_next;
     end
-
-    gated_register valid_register (
-        .clock(event_clock), .reset_n(reset_n), .next(valid_next), .value(valid), .changes(valid_changes));
 
 endmodule

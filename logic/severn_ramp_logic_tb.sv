@@ -15,7 +15,7 @@ module severn_ramp_logic_tb;
     logic       stop = 1'b0;
     logic [3:0] phases = 4'b1000;
 
-    wire       track, ramp_reset, enable, tester_select, valid, hit, bubble;
+    wire       track, ramp_reset, enable, tester_select, sleep, valid, hit, bubble;
     wire [9:0] code;
     wire [7:0] coarse;
     wire [2:0] fine;
@@ -36,11 +36,132 @@ module severn_ramp_logic_tb;
     severn_ramp_logic dut (
         .clock(clock), .reset_n(reset_n), .test_mode(test_mode), .offset(offset),
         .stop(stop), .phases(phases), .track(track), .ramp_reset(ramp_reset),
-        .enable(enable), .tester_select(tester_select), .code(code),
+        .enable(enable), .tester_select(tester_select), .sleep(sleep), .code(code),
         .coarse(coarse), .fine(fine), .valid(valid), .hit(hit), .bubble(bubble)
     );
 
     always #(PERIOD / 2) clock = ~clock;
+
+    // Sleep line reference
+    // A slot starts on a rising edge of ph0, and reset lands in slot 195. The
+    // trim and the test request that a frame runs with are those at the start
+    // of slot 248 of the frame before. A normal frame with D of at least
+    // WAKE_LEAD + 2 wakes the comparator at slot D - WAKE_LEAD and puts it to
+    // sleep when the result of its stop loads or at slot D + 131, whichever
+    // comes first. A normal frame with a smaller D keeps it awake, and a test
+    // frame keeps it asleep. Slots 248 and 249 follow the frame to come.
+    localparam int WAKE_LEAD = 25;
+
+    int     slot = -1;
+    longint frame_edge_time;
+    int     held_delay, frame_delay;
+    logic   held_test, frame_test;
+    logic   started = 1'b0;
+    logic   stop_at_start;
+    longint stop_time;
+    int     sleep_checks = 0;
+    int     sleep_failures = 0;
+    int     sleep_frames[3];
+    longint last_rise_time;
+
+    function automatic longint edge_time(int at_slot);
+        return frame_edge_time + longint'(at_slot) * PERIOD;
+    endfunction
+
+    // Return the slot whose start loads the result of a stop that rose at the
+    // given time, or -1 when no sampler in the window sees it
+    // A sampler edge sees a stop that rose before it, and at_edge gives the
+    // answer for a stop that rose exactly on the edge. The state machine
+    // first sees the sample at the next rising edge, no earlier than slot
+    // D + 1, where the armed flags are first seen, and the result loads three
+    // edges after that.
+    function automatic int load_slot(longint rose, logic at_edge);
+        for (int half_slot = 2 * frame_delay; half_slot <= 2 * (frame_delay + 130) + 1; half_slot++) begin
+            longint sample_edge = edge_time(0) + longint'(half_slot) * (PERIOD / 2);
+            if (rose < sample_edge || (rose == sample_edge && at_edge)) begin
+                int seen = half_slot / 2 + 1;
+                if (seen < frame_delay + 1) seen = frame_delay + 1;
+                return seen + 3;
+            end
+        end
+        return -1;
+    endfunction
+
+    function automatic logic expected_sleep(int at_slot, logic at_edge);
+        int rise_slot;
+        if (at_slot >= 248) return held_test || held_delay >= WAKE_LEAD + 2;
+        if (!started || frame_test) return 1'b1;
+        if (frame_delay < WAKE_LEAD + 2) return 1'b0;
+        if (at_slot < frame_delay - WAKE_LEAD) return 1'b1;
+        rise_slot = frame_delay + 131;
+        if (stop_at_start || stop_time >= 0) begin
+            int loaded = load_slot(stop_at_start ? edge_time(0) - PERIOD : stop_time, at_edge);
+            if (loaded >= 0 && loaded < rise_slot) rise_slot = loaded;
+        end
+        return at_slot >= rise_slot;
+    endfunction
+
+    // Step the reference slot and take the held trim and request
+    always @(posedge clock) begin
+        last_rise_time = $time;
+        if (slot >= 0 && reset_n) begin
+            slot = (slot + 1) % 250;
+            if (slot == 248) begin
+                held_delay = offset[8:3];
+                held_test  = test_mode;
+            end
+            if (slot == 0) begin
+                started         = 1'b1;
+                frame_edge_time = $time;
+                frame_delay     = held_delay;
+                frame_test      = held_test;
+                stop_at_start   = stop;
+                stop_time       = -1;
+                sleep_frames[frame_test ? 2 : frame_delay >= WAKE_LEAD + 2 ? 1 : 0]++;
+            end
+        end
+    end
+
+    always @(negedge reset_n) begin
+        slot       = 195;
+        started    = 1'b0;
+        held_delay = 0;
+        held_test  = 1'b0;
+    end
+
+    always @(posedge stop) begin
+        if (slot >= 0 && !stop_at_start && stop_time < 0) stop_time = $time;
+    end
+
+    // Check the line in the middle of every slot
+    // A stop exactly on a sampler's edge may be seen there or half a period
+    // later, so both answers pass in the slot where they differ.
+    always @(negedge clock) begin
+        logic early, late;
+        if (slot >= 0 && reset_n) begin
+            early = expected_sleep(slot, 1'b1);
+            late  = expected_sleep(slot, 1'b0);
+            sleep_checks++;
+            if (slot == 0 && track !== 1'b0 || slot == 249 && track !== 1'b1) begin
+                sleep_failures++;
+                $display("FAIL reference slot %0d out of step with track at %0t", slot, $time);
+            end
+            if (sleep !== early && sleep !== late) begin
+                sleep_failures++;
+                if (sleep_failures <= 20)
+                    $display("FAIL sleep %b in slot %0d (D %0d, test %b) at %0t, expected %b",
+                             sleep, slot, frame_delay, frame_test, $time, early);
+            end
+        end
+    end
+
+    // Check that the line changes only on a rising edge
+    always @(sleep) begin
+        if (reset_n && slot >= 0 && $time != last_rise_time) begin
+            sleep_failures++;
+            $display("FAIL sleep changed %0t after a rising edge of ph0", $time - last_rise_time);
+        end
+    end
 
     // Reference model
     // Fine k covers k to k + 1 fine steps after a rising ph0. A stop closer
@@ -277,6 +398,9 @@ module severn_ramp_logic_tb;
         listing = 1'b0;
         test_mode = 1'b0;
 
+        $display("logic_bench: sleep line checked in %0d slots, frames awake from D - %0d %0d, awake throughout %0d, test %0d",
+                 sleep_checks, WAKE_LEAD, sleep_frames[1], sleep_frames[0], sleep_frames[2]);
+        failures += sleep_failures;
         $display("logic_bench: conversions %0d failures %0d tester hits %0d", conversions, failures, hits);
         $display("failures = %0d", failures);
         $display("listed_misses = %0d", listed_misses);

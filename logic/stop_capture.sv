@@ -16,7 +16,7 @@ module stop_capture
     input  logic  rise_first,
     input  logic  rearm,
     output logic  sample_enable,
-    output logic  changes,
+    output logic  active,
     output logic  decide,
     output logic  done,
     output logic  seen_rise,
@@ -33,7 +33,7 @@ module stop_capture
     logic  seen_rise_next, seen_fall_next;
     code_t rise_mark_next, fall_mark_next;
     logic  rise_previous_next, fall_previous_next;
-    logic  state_changes, previous_changes;
+    logic  state_clock;
     logic  rise_load, fall_load, rise_clock, fall_clock;
 
     // Stop samplers
@@ -108,36 +108,47 @@ module stop_capture
         end
     end
 
-    gated_register #(.WIDTH(6)) state_register (
-        .clock  (event_clock),
-        .reset_n(reset_n),
-        .next   ({pending_next, waited_next, done_next, decide_next, seen_rise_next, seen_fall_next}),
-        .value  ({pending, waited, done, decide, seen_rise, seen_fall}),
-        .changes(state_changes)
-    );
-
     // Keep the previous samples in test mode only
     // Normal mode takes one stop a frame, so a level is enough there, and
-    // these two then never clock. In test mode the event clock runs whenever
+    // these two then never change. In test mode the event clock runs whenever
     // a sample changes. A register clocked at edge n holds the rising sample
     // of edge n - 1 and the falling sample of the half period before edge n,
     // as a register on the sampler's own edge would.
     assign rise_previous_next = rearm ? rise_sample : rise_previous;
     assign fall_previous_next = rearm ? fall_sample : fall_previous;
 
-    gated_register #(.WIDTH(2)) previous_register (
-        .clock  (event_clock),
-        .reset_n(reset_n),
-        .next   ({rise_previous_next, fall_previous_next}),
-        .value  ({rise_previous, fall_previous}),
-        .changes(previous_changes)
-    );
+    // Clock the state when it can change
+    // The gate opens at the frame's start, which the alarm already marks for
+    // the event clock, and whenever a stop is pending, decided or first seen,
+    // or a sample changes in test mode. Those terms leave the frame's start
+    // out, so the alarm reaches no clock gate's enable through this logic.
+    assign active = pending || decide || (!done && (rise_event || fall_event))
+                    || (rearm && (rise_sample != rise_previous || fall_sample != fall_previous));
+
+    clock_gate state_gate (.clock(event_clock), .enable(frame_start || active), .gated(state_clock));
+
+    always_ff @(posedge state_clock or negedge reset_n) begin
+        if (!reset_n) begin
+            {pending, waited, done, decide, seen_rise, seen_fall, rise_previous, fall_previous} <= 8'd0;
+        end else begin
+            {pending, waited, done, decide, seen_rise, seen_fall, rise_previous, fall_previous} <=
+                {pending_next, waited_next, done_next, decide_next, seen_rise_next, seen_fall_next,
+                 rise_previous_next, fall_previous_next};
+        end
+    end
 
     // Load the marks on their events alone
     // The counter switches on every edge, so it reaches the marks only through
-    // their hold multiplexers and never a clock gate's enable.
+    // their hold multiplexers and never a clock gate's enable. The
+    // multiplexers are kit cells, because synthesis would otherwise build
+    // them from the inverted count, which then switches too.
+`ifdef SYNTHESIS
+    sg13g2_mux2_1 rise_hold[8:0] (.A0(rise_mark), .A1(counter), .S(rise_load), .X(rise_mark_next));
+    sg13g2_mux2_1 fall_hold[8:0] (.A0(fall_mark), .A1(counter), .S(fall_load), .X(fall_mark_next));
+`else
     assign rise_mark_next = rise_load ? counter : rise_mark;
     assign fall_mark_next = fall_load ? counter : fall_mark;
+`endif
 
     clock_gate rise_gate (.clock(event_clock), .enable(rise_load), .gated(rise_clock));
     clock_gate fall_gate (.clock(event_clock), .enable(fall_load), .gated(fall_clock));
@@ -152,9 +163,9 @@ module stop_capture
         else          fall_mark <= fall_mark_next;
     end
 
-    assign changes = state_changes | rise_load | fall_load | previous_changes;
-
     // Stop the samplers once a normal-mode stop is taken
-    assign sample_enable = sampling && !done_next;
+    // Sampling is low at the frame's start, so the start's clearing of done
+    // is left out here.
+    assign sample_enable = sampling && !done && !(pending && waited && !rearm);
 
 endmodule
