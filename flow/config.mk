@@ -7,6 +7,15 @@ export PLATFORM = ihp-sg13g2
 # Sources
 export VERILOG_FILES = $(foreach source,$(LOGIC_SOURCES),$(PROJECT_ROOT)/$(source))
 export SYNTH_HDL_FRONTEND = slang
+
+# Map for area, with single-drive gates only. The logic runs far below its
+# clock's limit, and every cell that the speed script adds, and every larger
+# input that a stronger gate brings, is a load that switches.
+export ABC_AREA = 1
+export DONT_USE_CELLS = sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_and2_2 sg13g2_and3_2 sg13g2_and4_2 \
+    sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16 sg13g2_mux2_2 sg13g2_nand2_2 sg13g2_nand2b_2 \
+    sg13g2_nor2_2 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_2 sg13g2_or2_2 sg13g2_or3_2 sg13g2_or4_2 \
+    sg13g2_dfrbpq_2 sg13g2_buf_8 sg13g2_buf_16
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 
 # The flow unsets SDC_FILE before the hook after the clock tree, which reads
@@ -22,7 +31,7 @@ export TYP_LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_typ_1p20V_25C.lib
 
 # Floorplan and placement
 # A dense core keeps the clock and data wires short.
-export CORE_UTILIZATION = 65
+export CORE_UTILIZATION = 70
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.75
 export PRE_FLOORPLAN_TCL = $(PROJECT_ROOT)/flow/divider_nets.tcl
