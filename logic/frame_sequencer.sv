@@ -23,7 +23,7 @@ module frame_sequencer
     output logic       fall_first,
     output logic       rise_first,
     output logic       alarm,
-    output logic       frame_start,
+    output logic       frame_clear,
     output logic       result_due,
     output logic       result_end
 );
@@ -307,7 +307,9 @@ module frame_sequencer
     assign {enable, sampling, fall_armed, rise_armed, fall_first, rise_first} = window;
     assign {tester_select, frame_ok} = mode;
 
-    assign frame_start = alarm && stage == START;
+    // Clear the capture flags in slot 0, with the ramp still in reset and no
+    // window armed, from the stage alone
+    assign frame_clear = stage == RELEASE;
     assign result_due  = alarm && stage == RESULT && !tester_select;
     assign result_end  = alarm && stage == RESULT_END && !tester_select;
 

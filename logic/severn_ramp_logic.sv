@@ -30,7 +30,7 @@ module severn_ramp_logic
     logic       frame_ok;
     logic       sampling, fall_armed, rise_armed, fall_first, rise_first;
     logic       alarm;
-    logic       frame_start, result_due, result_end;
+    logic       frame_clear, result_due, result_end;
     logic [8:0] trim;
     logic [5:0] delay;
     logic       decide, done;
@@ -90,7 +90,7 @@ module severn_ramp_logic
         .fall_first   (fall_first),
         .rise_first   (rise_first),
         .alarm        (alarm),
-        .frame_start  (frame_start),
+        .frame_clear  (frame_clear),
         .result_due   (result_due),
         .result_end   (result_end)
     );
@@ -101,7 +101,7 @@ module severn_ramp_logic
         .reset_n      (reset_n),
         .stop         (stop),
         .counter      (counter),
-        .frame_start  (frame_start),
+        .frame_clear  (frame_clear),
         .sampling     (sampling),
         .fall_armed   (fall_armed),
         .rise_armed   (rise_armed),

@@ -8,7 +8,7 @@ module stop_capture
     input  logic  reset_n,
     input  logic  stop,
     input  code_t counter,
-    input  logic  frame_start,
+    input  logic  frame_clear,
     input  logic  sampling,
     input  logic  fall_armed,
     input  logic  rise_armed,
@@ -74,7 +74,7 @@ module stop_capture
         rise_load      = 1'b0;
         fall_load      = 1'b0;
 
-        if (frame_start) begin
+        if (frame_clear) begin
             pending_next   = 1'b0;
             waited_next    = 1'b0;
             done_next      = 1'b0;
@@ -118,14 +118,15 @@ module stop_capture
     assign fall_previous_next = rearm ? fall_sample : fall_previous;
 
     // Clock the state when it can change
-    // The gate opens at the frame's start, which the alarm already marks for
-    // the event clock, and whenever a stop is pending, decided or first seen,
-    // or a sample changes in test mode. Those terms leave the frame's start
-    // out, so the alarm reaches no clock gate's enable through this logic.
+    // The gate opens in the slot that clears the flags, which the alarm of
+    // the ramp's release already marks for the event clock, and whenever a
+    // stop is pending, decided or first seen, or a sample changes in test
+    // mode. Those terms leave the clearing out, so the alarm reaches no clock
+    // gate's enable through this logic.
     assign active = pending || decide || (!done && (rise_event || fall_event))
                     || (rearm && (rise_sample != rise_previous || fall_sample != fall_previous));
 
-    clock_gate state_gate (.clock(event_clock), .enable(frame_start || active), .gated(state_clock));
+    clock_gate state_gate (.clock(event_clock), .enable(frame_clear || active), .gated(state_clock));
 
     always_ff @(posedge state_clock or negedge reset_n) begin
         if (!reset_n) begin
@@ -164,8 +165,8 @@ module stop_capture
     end
 
     // Stop the samplers once a normal-mode stop is taken
-    // Sampling is low at the frame's start, so the start's clearing of done
-    // is left out here.
-    assign sample_enable = sampling && !done && !(pending && waited && !rearm);
+    // The frame's clearing slot lets them run, since done is cleared only at
+    // its end.
+    assign sample_enable = sampling && !(done && !frame_clear) && !(pending && waited && !rearm);
 
 endmodule
