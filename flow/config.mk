@@ -8,14 +8,10 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(foreach source,$(LOGIC_SOURCES),$(PROJECT_ROOT)/$(source))
 export SYNTH_HDL_FRONTEND = slang
 
-# Map for area, with single-drive gates only. The logic runs far below its
-# clock's limit, and every cell that the speed script adds, and every larger
-# input that a stronger gate brings, is a load that switches.
+# Map for area. The logic runs far below its clock's limit, and every cell
+# that the speed script adds is a load that switches.
 export ABC_AREA = 1
-export DONT_USE_CELLS = sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_and2_2 sg13g2_and3_2 sg13g2_and4_2 \
-    sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16 sg13g2_mux2_2 sg13g2_nand2_2 sg13g2_nand2b_2 \
-    sg13g2_nor2_2 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_2 sg13g2_or2_2 sg13g2_or3_2 sg13g2_or4_2 \
-    sg13g2_dfrbpq_2 sg13g2_buf_8 sg13g2_buf_16
+
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 
 # The flow unsets SDC_FILE before the hook after the clock tree, which reads
