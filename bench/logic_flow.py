@@ -35,7 +35,9 @@ WORST = {"setup": re.compile(rf"^worst slack max ({NUMBER})$"),
 UNANNOTATED = re.compile(r"^Found (\d+) unannotated drivers\.$")
 PARTIAL = re.compile(r"^Found (\d+) partially unannotated drivers\.$")
 FLOW_TIME_LINE = re.compile(rf"^(wall_s|user_s|system_s) = ({NUMBER})$")
-SECTIONS = ["check_setup", "setup", "hold", "annotation", "electrical", "end"]
+SECTIONS = ["check_setup", "setup", "hold", "recovery", "removal", "annotation", "electrical", "end"]
+ASYNCHRONOUS = re.compile(rf"^asynchronous\s+({NUMBER})$")
+CHECK_TYPES_HEADER = re.compile(r"^(Group\s+Slack|-+)$")
 ELECTRICAL_HEADER = re.compile(r"^(max (slew|capacitance|fanout)|Pin\s+Limit\s+\S+\s+Slack|-+)$")
 ELECTRICAL_VIOLATION = re.compile(rf"^\S+/\S+\s+{NUMBER}\s+{NUMBER}\s+{NUMBER} \(VIOLATED\)$")
 
@@ -119,9 +121,32 @@ def parse_timing(text):
             raise FlowError(f"{kind} slack {value} ns means no path was timed")
         slack[kind] = value
 
+    # Recovery and removal of the reset against its clock edges
+    # OpenSTA counts them among the setup and hold checks, so the worst
+    # setup and hold slack can be no larger than theirs.
+    for kind, check in (("recovery", "setup"), ("removal", "hold")):
+        slack[kind] = parse_check_type(sections[kind], kind)
+        if slack[check] > slack[kind] + 1e-4:
+            raise FlowError(f"the worst {check} slack {slack[check]} ns leaves out the {kind} check "
+                            f"({slack[kind]} ns)")
+
     check_annotation(sections["annotation"])
     slack["electrical"] = count_electrical(sections["electrical"])
     return slack
+
+
+def parse_check_type(lines, kind):
+    """The worst slack of one asynchronous check from report_check_types."""
+    values = []
+    for line in lines:
+        match = ASYNCHRONOUS.match(line)
+        if match:
+            values.append(float(match.group(1)))
+        elif not CHECK_TYPES_HEADER.match(line):
+            raise FlowError(f"{kind} section not understood: {line!r}")
+    if len(values) != 1:
+        raise FlowError(f"the {kind} section holds {len(values)} asynchronous checks, one expected")
+    return values[0]
 
 
 def count_electrical(lines):
@@ -152,9 +177,9 @@ def check_annotation(lines):
 
 
 def worst(corners):
-    """Worst setup and hold slack over the corners, each with its corner."""
+    """Worst setup, hold, recovery and removal slack over the corners, each with its corner."""
     result = {}
-    for kind in ("setup", "hold"):
+    for kind in ("setup", "hold", "recovery", "removal"):
         corner = min(corners, key=lambda name: corners[name][kind])
         result[kind] = (corners[corner][kind], corner)
     return result
@@ -230,6 +255,10 @@ puts "{MARK} setup"
 report_worst_slack -max -digits 4
 puts "{MARK} hold"
 report_worst_slack -min -digits 4
+puts "{MARK} recovery"
+report_check_types -recovery -digits 4
+puts "{MARK} removal"
+report_check_types -removal -digits 4
 puts "{MARK} annotation"
 report_parasitic_annotation -report_unannotated
 puts "{MARK} electrical"
@@ -276,15 +305,21 @@ def main():
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {result['setup'][0]:.4f}")
     print(f"hold_slack_ns = {result['hold'][0]:.4f}")
+    print(f"recovery_slack_ns = {result['recovery'][0]:.4f}")
+    print(f"removal_slack_ns = {result['removal'][0]:.4f}")
     print(f"electrical_violations = {sum(slack['electrical'] for slack in corners.values())}")
     for corner, slack in corners.items():
         print(f"setup_slack_{corner}_ns = {slack['setup']:.4f}")
         print(f"hold_slack_{corner}_ns = {slack['hold']:.4f}")
+        print(f"recovery_slack_{corner}_ns = {slack['recovery']:.4f}")
+        print(f"removal_slack_{corner}_ns = {slack['removal']:.4f}")
         print(f"electrical_violations_{corner} = {slack['electrical']}")
     print(f"flow_wall_s = {wall_s:.1f}")
     print(f"flow_cpu_s = {cpu_s:.1f}")
     print(f"source: OpenSTA on the routed netlist with the flow's extracted parasitics, one corner a session, "
-          f"propagated clocks, 5% derate; worst setup at {result['setup'][1]}, worst hold at {result['hold'][1]}")
+          f"propagated clocks, 5% derate; the setup slack includes the reset's recovery and the hold slack its "
+          f"removal; worst setup at {result['setup'][1]}, worst hold at {result['hold'][1]}, worst recovery at "
+          f"{result['recovery'][1]}, worst removal at {result['removal'][1]}")
 
 
 if __name__ == "__main__":

@@ -39,7 +39,7 @@ set_output_delay {*}$outside -min 0.0 [all_outputs]
 # Asynchronous inputs
 # Each is bounded by a path delay that ignores clock latency, and has no hold
 # check. The input delay on ph0 only marks the ports as constrained.
-set asynchronous [get_ports {stop phases[*] test_mode offset[*] reset_n}]
+set asynchronous [get_ports {stop phases[*] test_mode offset[*]}]
 set_input_delay -clock ph0 0.0 $asynchronous
 
 # Bound the stop's delay to both samplers by 2 ns, so that their difference
@@ -60,6 +60,10 @@ set_false_path -hold -from [get_ports test_mode]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports {offset[*]}]
 set_false_path -hold -from [get_ports {offset[*]}]
 
-# The reset is asserted without a clock, and half a period bounds its release.
-set_max_delay 5.0 -ignore_clock_latency -from [get_ports reset_n]
-set_false_path -hold -from [get_ports reset_n]
+# Release the reset 0.3 ns to 2 ns after a rising edge of ph0
+# The reset is asserted without a clock, but its release is timed: recovery
+# against the next falling edge, where the halving register and the falling
+# stop sampler take it, and removal against the rising edge before, where the
+# gated registers take it.
+set_input_delay {*}$outside -max 2.0 [get_ports reset_n]
+set_input_delay {*}$outside -min 0.3 [get_ports reset_n]
