@@ -1,5 +1,6 @@
 # Routed logic report reading
 
+import re
 import sys
 from pathlib import Path
 
@@ -56,38 +57,40 @@ def test_garbled_route_count_fails():
 
 def test_slack_known_answer():
     print("slow and fast sessions")
-    assert logic_flow.parse_timing(case("logic_flow_timing_slow.log")) == {"setup": 1.6985, "hold": 0.2207,
-                                                                        "electrical": 0}
-    assert logic_flow.parse_timing(case("logic_flow_timing_fast.log")) == {"setup": 1.8787, "hold": 0.0616,
-                                                                        "electrical": 0}
+    assert logic_flow.parse_timing(case("logic_flow_timing_slow.log")) == {
+        "setup": 0.6891, "hold": 0.2070, "recovery": 0.9200, "removal": 0.8272, "electrical": 0}
+    assert logic_flow.parse_timing(case("logic_flow_timing_fast.log")) == {
+        "setup": 1.8787, "hold": 0.0515, "recovery": 2.0125, "removal": 0.4674, "electrical": 0}
 
 
 def test_worst_is_picked_in_both_orders():
     print("worst slack with each corner first")
-    slow = {"setup": 1.2, "hold": 0.4}
-    fast = {"setup": 1.9, "hold": 0.1}
+    slow = {"setup": 1.2, "hold": 0.4, "recovery": 0.6, "removal": 0.9}
+    fast = {"setup": 1.9, "hold": 0.1, "recovery": 1.4, "removal": 0.5}
+    expected = {"setup": (1.2, "slow"), "hold": (0.1, "fast"), "recovery": (0.6, "slow"), "removal": (0.5, "fast")}
     for corners in ({"slow": slow, "fast": fast}, {"fast": fast, "slow": slow}):
-        assert logic_flow.worst(corners) == {"setup": (1.2, "slow"), "hold": (0.1, "fast")}
-    swapped = {"slow": {"setup": 1.9, "hold": 0.1}, "fast": {"setup": 1.2, "hold": 0.4}}
-    assert logic_flow.worst(swapped) == {"setup": (1.2, "fast"), "hold": (0.1, "slow")}
+        assert logic_flow.worst(corners) == expected
+    swapped = {"slow": fast, "fast": slow}
+    assert logic_flow.worst(swapped) == {"setup": (1.2, "fast"), "hold": (0.1, "slow"), "recovery": (0.6, "fast"),
+                                         "removal": (0.5, "slow")}
 
 
 def test_negative_slack_is_kept():
     print("negative hold slack")
-    text = case("logic_flow_timing_fast.log").replace("worst slack min 0.0616", "worst slack min -0.0420")
+    text = case("logic_flow_timing_fast.log").replace("worst slack min 0.0515", "worst slack min -0.0420")
     assert logic_flow.parse_timing(text)["hold"] == -0.042
 
 
 def test_garbled_slack_fails():
     print("unreadable slack")
-    text = case("logic_flow_timing_slow.log").replace("worst slack max 1.6985", "worst slack max n/a")
+    text = case("logic_flow_timing_slow.log").replace("worst slack max 0.6891", "worst slack max n/a")
     with pytest.raises(logic_flow.FlowError, match="setup section"):
         logic_flow.parse_timing(text)
 
 
 def test_missing_section_fails():
     print("session without its hold section")
-    text = case("logic_flow_timing_slow.log").replace("logic_flow: hold\nworst slack min 0.2207\n", "")
+    text = case("logic_flow_timing_slow.log").replace("logic_flow: hold\nworst slack min 0.2070\n", "")
     with pytest.raises(logic_flow.FlowError, match="no hold section"):
         logic_flow.parse_timing(text)
 
@@ -107,7 +110,7 @@ def test_warning_while_reading_fails():
 
 def test_untimed_design_fails():
     print("slack of a design with no timed path")
-    text = case("logic_flow_timing_slow.log").replace("worst slack max 1.6985", "worst slack max 1e+30")
+    text = case("logic_flow_timing_slow.log").replace("worst slack max 0.6891", "worst slack max 1e+30")
     with pytest.raises(logic_flow.FlowError, match="no path"):
         logic_flow.parse_timing(text)
 
@@ -123,7 +126,7 @@ def test_unclean_check_setup_fails():
 def test_driver_without_parasitics_fails():
     print("a logic driver left out of the parasitics")
     text = case("logic_flow_timing_fast.log").replace(
-        "Found 4 unannotated drivers.\n clkload0/Y\n", "Found 4 unannotated drivers.\n _1007_/Y\n")
+        "Found 3 unannotated drivers.\n clkload0/Y\n", "Found 3 unannotated drivers.\n _1007_/Y\n")
     with pytest.raises(logic_flow.FlowError, match="without parasitics"):
         logic_flow.parse_timing(text)
 
@@ -152,4 +155,47 @@ def test_missing_electrical_section_fails():
     print("session without the electrical check")
     text = case("logic_flow_timing_slow.log").replace("logic_flow: electrical\n", "")
     with pytest.raises(logic_flow.FlowError, match="no electrical section"):
+        logic_flow.parse_timing(text)
+
+
+def asynchronous_slack(text, section, value):
+    """The session with the slack of one asynchronous check replaced."""
+    head, mark, rest = text.partition(f"logic_flow: {section}\n")
+    return head + mark + re.sub(r"(?m)^asynchronous(\s+)\S+$", rf"asynchronous\g<1>{value}", rest, count=1)
+
+
+def test_setup_that_leaves_out_recovery_fails():
+    print("worst setup slack above the recovery slack")
+    text = asynchronous_slack(case("logic_flow_timing_slow.log"), "recovery", "0.5000")
+    with pytest.raises(logic_flow.FlowError, match="leaves out the recovery"):
+        logic_flow.parse_timing(text)
+
+
+def test_hold_that_leaves_out_removal_fails():
+    print("worst hold slack above the removal slack")
+    text = asynchronous_slack(case("logic_flow_timing_fast.log"), "removal", "0.0100")
+    with pytest.raises(logic_flow.FlowError, match="leaves out the removal"):
+        logic_flow.parse_timing(text)
+
+
+def test_negative_recovery_is_kept():
+    print("negative recovery and setup slack")
+    text = asynchronous_slack(case("logic_flow_timing_slow.log"), "recovery", "-0.1000")
+    text = text.replace("worst slack max 0.6891", "worst slack max -0.1000")
+    assert logic_flow.parse_timing(text)["recovery"] == -0.1
+
+
+def test_reset_without_asynchronous_check_fails():
+    print("no recovery check found")
+    text = case("logic_flow_timing_slow.log")
+    head, mark, rest = text.partition("logic_flow: recovery\n")
+    rest = re.sub(r"(?m)^asynchronous\s+\S+$", "No paths found.", rest, count=1)
+    with pytest.raises(logic_flow.FlowError, match="recovery section not understood"):
+        logic_flow.parse_timing(head + mark + rest)
+
+
+def test_missing_removal_section_fails():
+    print("session without its removal section")
+    text = re.sub(r"logic_flow: removal\n(.*\n){3}", "", case("logic_flow_timing_fast.log"), count=1)
+    with pytest.raises(logic_flow.FlowError, match="no removal section"):
         logic_flow.parse_timing(text)

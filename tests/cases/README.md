@@ -15,8 +15,8 @@ Every file here was written for the project's own tests.
 | `converter_deck_no_op.txt` | the first lines of the ngspice log of the normal-mode corner deck at ss_cold with the comparator's extracted fingers unmerged, where source stepping failed too and a transient operating point stood in |
 | `logic_flow_route_clean.log` | the detailed router's log of a run of the logic that ended with no violation, shortened |
 | `logic_flow_route_left.log`, `logic_flow_route_left.rpt` | a router log and its final DRC report with three violations left, in the router's format |
-| `logic_flow_timing_slow.log`, `logic_flow_timing_fast.log` | the logic_flow bench's timing session at the slow and the fast corner, from a run of the bench on the routed logic, cut after the first path report |
-| `logic_flow_timing_electrical.log` | the slow session with the electrical check of an OpenSTA run on the same routed logic under a fanout limit of 4 set for the test, five of its violation lines kept |
+| `logic_flow_timing_slow.log`, `logic_flow_timing_fast.log` | the logic_flow bench's timing session at the slow and the fast corner, with the reset's recovery and removal, from a run of the bench on the routed logic of f6c05a7, cut after the first path report |
+| `logic_flow_timing_electrical.log` | the slow session of the same run again, in OpenSTA with a fanout limit of 4 set for the test, five of its violation lines kept |
 | `logic_power_report.txt`, `logic_power_garbled.txt`, `logic_power_unannotated.txt` | OpenSTA power reports in its format, with every pin annotated, with an unreadable total, and with three pins left without activity |
 | `logic_power_netlist.v`, `logic_power_opensta.sdf` | a small routed-style netlist and an SDF in OpenSTA's format, written for the power replay's tests |
 | `liberty_both_kinds.lib` | a register clock pin with two state-dependent internal_power groups and a default one, with braces inside a comment and a string and values continued over lines |
