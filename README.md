@@ -59,7 +59,7 @@ The pictures are generated from the GDS by `make pictures` (`layout/plot.py`). `
 
 Three planted faults were caught: the sampler switch drawn at half width (`tests/faults/sampler_narrow_switch.patch`) by sampler_settle (0.606 LSB at ss_cold), a missing via on the source of the Schmitt trigger's feedback NMOS (`tests/faults/schmitt_feedback_via.patch`) by LVS, and the halving register of the logic left without its reset (`tests/faults/logic_divider_reset.patch`) by logic_reset (2400 unknown bits). The CI run took 17 min 20 s of wall time and 114 CPU-minutes on 8 cores. The longest runs were adc_corners (430 s to 491 s a corner, two decks side by side), adc_typ (292 s) and the OpenROAD flow (134 s, before the sign-off runs). A second CI run, on 73543ef after the power scripts shared their VCD reader, gave the same verdicts and figures in 27 min 18 s and 153 CPU-minutes; its adc_corners decks took 831 s to 902 s a corner against 430 s to 491 s on the same decks in the first run, so the machine ran slower, for a reason not established.
 
-The comparator takes the held input and the ramp through source followers into a folded second stage (`doc/notes/comparator-arrangement-trial.md` gives the trial behind the choice). Its delay at the nominal slope reaches 100.3 ns at ss_hot on the extracted netlist, 0.3 ns over the plan's budget, while every code still matches its stop time there. The design target of 80 uV for comp_noise at 125 C is not reached, although the limit is met. The analog blocks take 58.0 uW at tt, 3 uW over the 55 uW analog line of the plan. The logic has 85 registers and 13 clock gates. Only a halving register and two clock gates see every edge of ph0, the frame timing runs on clocks divided by 2 and 10, and every other register is clocked only in a slot where it changes (`doc/notes/logic-power.md`, with a generated table of every register in `doc/notes/logic-power-table.md`). Even so the logic takes 74 uW routed, because a register clocked at 100 MHz costs about twice what the plan assumed, and the power row is not met. The open items and their reasons are in `signoff/pending`, and each design failure met so far has a note in `doc/notes/`.
+The comparator takes the held input and the ramp through source followers into a folded second stage (`doc/notes/comparator-arrangement-trial.md` gives the trial behind the choice). Its delay at the nominal slope reaches 100.3 ns at ss_hot on the extracted netlist, 0.3 ns over the plan's budget, while every code still matches its stop time there. The design target of 80 uV for comp_noise at 125 C is not reached, although the limit is met. The analog blocks take 58.0 uW at tt, 3 uW over the 55 uW analog line of the plan. The logic has 86 registers and 10 clock gates. Only a halving register, which toggles on the falling edge, and two clock gates see every edge of ph0, the frame timing runs on clocks divided by 2 and 10, and every other register is clocked only at its own events (`doc/notes/logic-power.md`, with a generated table of every register in `doc/notes/logic-power-table.md`). In the CI run above the routed logic took 74 uW with the kit Liberty. The logic of f6c05a7 takes 44.35 uW routed with the corrected Liberty (60.75 uW with the kit's) in `python3 bench/logic_power.py --stop-ns=1596 --offset=459 --netlist=routed`, 2.35 uW over the plan's 42 uW, and the power row is not met. The open items and their reasons are in `signoff/pending`, and each design failure met so far has a note in `doc/notes/`.
 
 The recorded runs outside CI are in `doc/runs/`: `make corners` (0.30 V reads 819 at tt, and each corner's code equals the code of its stop time), `make mc` (20 mismatch samples at tt read 813 to 828, each equal to the code of its stop time), `make range` (0 V, 0.099 V and 0.351 V read 0, 0 and 1023) and `make crossings` (every row held at the seven crossings of process, supply, temperature and passives). They were made on the schematics before the core was drawn, with offset code 455, and have not been run again on the extracted core.
 
@@ -98,6 +98,10 @@ make check
 | `make model`, `make tester`, `make datasheet` | not built yet, and they say so |
 
 ### Using the logic
+
+The logic drives the comparator's sleep line (`sleep`, high while the second stage is asleep). In normal mode it falls at the start of slot D - 25 and rises when the frame's result loads or at the start of slot D + 131, where en falls, whichever comes first, so an input above the range sleeps at D + 131. D is the offset trim's top six bits held at slot 248 of the frame before, and the lead of 25 slots is the constant WAKE_LEAD in `logic/frame_sequencer.sv`, to be set from the comparator's measured wake-up time. For D of 26 or less there is no room for the lead, and the line stays low through the frame. In test mode it stays high, because tin replaces the comparator. From slot 248 the line takes the state of the frame to come, so it falls there when a normal frame with D of 26 or less follows. It comes from a register and changes only on a rising edge of ph0. The analog top does not take the line yet.
+
+Release reset_n 0.3 ns to 2 ns after a rising edge of ph0 as the clock reaches the logic's registers (a reset synchroniser on ph0 does this). The flow times the release's recovery and removal against that window.
 
 The offset trim is sampled once a frame, at the start of slot 248, so a new value applies from the next whole frame, and it must be at least 8. In test mode the tester's edges must be at least five periods of ph0 (50 ns) apart: an edge late in its slot is decided five edges after it, and a closer edge would by then have replaced its fine code. The test request is sampled at slot 248 too and takes effect at the next frame's start. Read the code, coarse, fine, hit and bubble outputs on a clock edge after valid has risen, not on valid's own edge (`doc/notes/logic-valid-strobe.md`).
 

@@ -8,38 +8,32 @@ The figures are for one frame of 2500 ns on the routed netlist (build/flow/sever
 
 | Part | Cells | Energy a frame (pJ) | Power (uW) | Kit Liberty (pJ) | Kit Liberty (uW) |
 |---|---:|---:|---:|---:|---:|
-| Registers on ph0 (direct) | 1 | 22.095 | 8.84 | 30.397 | 12.16 |
-| Registers on capture.fall_gate (gated) | 9 | 0.352 | 0.14 | 0.645 | 0.26 |
-| Registers on capture.previous_register.gate (gated) | 2 | 0.002 | 0.00 | 0.002 | 0.00 |
-| Registers on capture.rise_gate (gated) | 9 | 0.348 | 0.14 | 0.640 | 0.26 |
-| Registers on capture.state_register.gate (gated) | 6 | 1.125 | 0.45 | 1.908 | 0.76 |
-| Registers on result_gate (gated) | 23 | 1.108 | 0.44 | 1.870 | 0.75 |
-| Registers on sequencer.line_register.gate (gated) | 2 | 0.391 | 0.16 | 0.590 | 0.24 |
-| Registers on sequencer.mode_register.gate (gated) | 2 | 0.106 | 0.04 | 0.170 | 0.07 |
+| Registers on ph0 (direct) | 1 | 19.145 | 7.66 | 27.450 | 10.98 |
+| Registers on capture.fall_gate (gated) | 9 | 0.374 | 0.15 | 0.665 | 0.27 |
+| Registers on capture.rise_gate (gated) | 9 | 0.403 | 0.16 | 0.696 | 0.28 |
+| Registers on capture.state_gate (gated) | 8 | 1.445 | 0.58 | 2.738 | 1.10 |
+| Registers on result_gate (gated) | 23 | 1.098 | 0.44 | 1.860 | 0.74 |
+| Registers on sequencer.line_gate (gated) | 6 | 1.002 | 0.40 | 1.967 | 0.79 |
 | Registers on sequencer.request_gate (gated) | 10 | 0.294 | 0.12 | 0.612 | 0.24 |
-| Registers on sequencer.stage_register.gate (gated) | 4 | 2.493 | 1.00 | 3.839 | 1.54 |
-| Registers on sequencer.window_register.gate (gated) | 6 | 1.051 | 0.42 | 1.832 | 0.73 |
-| Registers on valid_register.gate (gated) | 1 | 0.169 | 0.07 | 0.236 | 0.09 |
-| Registers on window_gate (gated) | 2 | 5.705 | 2.28 | 12.536 | 5.01 |
-| Registers on counter_chain.half_buffer (divided) | 3 | 16.497 | 6.60 | 28.537 | 11.41 |
-| Registers on counter_chain.tenth_buffer (divided) | 5 | 6.418 | 2.57 | 10.431 | 4.17 |
-| Clock gate capture.fall_gate.kit_gate | 1 | 0.316 | 0.13 | 0.388 | 0.16 |
-| Clock gate capture.previous_register.gate.kit_gate | 1 | 0.228 | 0.09 | 0.228 | 0.09 |
-| Clock gate capture.rise_gate.kit_gate | 1 | 0.322 | 0.13 | 0.396 | 0.16 |
-| Clock gate capture.state_register.gate.kit_gate | 1 | 0.474 | 0.19 | 0.527 | 0.21 |
-| Clock gate event_gate.kit_gate | 1 | 4.562 | 1.82 | 5.013 | 2.01 |
-| Clock gate result_gate.kit_gate | 1 | 0.290 | 0.12 | 0.334 | 0.13 |
-| Clock gate sequencer.line_register.gate.kit_gate | 1 | 0.454 | 0.18 | 0.609 | 0.24 |
-| Clock gate sequencer.mode_register.gate.kit_gate | 1 | 0.272 | 0.11 | 0.292 | 0.12 |
-| Clock gate sequencer.request_gate.kit_gate | 1 | 0.291 | 0.12 | 0.335 | 0.13 |
-| Clock gate sequencer.stage_register.gate.kit_gate | 1 | 0.954 | 0.38 | 1.328 | 0.53 |
-| Clock gate sequencer.window_register.gate.kit_gate | 1 | 0.591 | 0.24 | 0.747 | 0.30 |
-| Clock gate valid_register.gate.kit_gate | 1 | 0.331 | 0.13 | 0.395 | 0.16 |
-| Clock gate window_gate.kit_gate | 1 | 6.776 | 2.71 | 6.812 | 2.72 |
-| Clock buffers and inverters | 20 | 9.259 | 3.70 | 9.259 | 3.70 |
-| Combinational logic, data buffers and ties | 1090 | 63.560 | 25.42 | 64.606 | 25.84 |
-| Sum of the lines | 1208 | 146.833 | 58.73 | 185.515 | 74.21 |
-| Total from report_power | | 146.833 | 58.73 | 185.515 | 74.21 |
+| Registers on sequencer.sleep_gate (gated) | 2 | 0.616 | 0.25 | 1.079 | 0.43 |
+| Registers on sequencer.stage_gate (gated) | 8 | 4.232 | 1.69 | 7.093 | 2.84 |
+| Registers on window_gate (gated) | 2 | 5.707 | 2.28 | 12.538 | 5.02 |
+| Registers on counter_chain.half_buffer (divided) | 3 | 17.475 | 6.99 | 29.429 | 11.77 |
+| Registers on counter_chain.tenth_buffer (divided) | 5 | 5.605 | 2.24 | 9.562 | 3.82 |
+| Clock gate capture.fall_gate.kit_gate | 1 | 0.357 | 0.14 | 0.454 | 0.18 |
+| Clock gate capture.rise_gate.kit_gate | 1 | 0.315 | 0.13 | 0.363 | 0.15 |
+| Clock gate capture.state_gate.kit_gate | 1 | 0.628 | 0.25 | 0.709 | 0.28 |
+| Clock gate event_gate.kit_gate | 1 | 6.118 | 2.45 | 6.607 | 2.64 |
+| Clock gate result_gate.kit_gate | 1 | 0.310 | 0.12 | 0.356 | 0.14 |
+| Clock gate sequencer.line_gate.kit_gate | 1 | 0.798 | 0.32 | 1.092 | 0.44 |
+| Clock gate sequencer.request_gate.kit_gate | 1 | 0.335 | 0.13 | 0.409 | 0.16 |
+| Clock gate sequencer.sleep_gate.kit_gate | 1 | 0.820 | 0.33 | 1.148 | 0.46 |
+| Clock gate sequencer.stage_gate.kit_gate | 1 | 1.638 | 0.66 | 2.140 | 0.86 |
+| Clock gate window_gate.kit_gate | 1 | 6.927 | 2.77 | 6.968 | 2.79 |
+| Clock buffers and inverters | 18 | 8.598 | 3.44 | 8.598 | 3.44 |
+| Combinational logic, data buffers and ties | 772 | 26.645 | 10.66 | 27.344 | 10.94 |
+| Sum of the lines | 886 | 110.884 | 44.35 | 151.877 | 60.75 |
+| Total from report_power | | 110.884 | 44.35 | 151.877 | 60.75 |
 
 ## Registers
 
@@ -47,60 +41,62 @@ Clock edges count the active edges at the register's clock pin, output toggles c
 
 | Clock | Register | Edge | Clock edges | Output toggles | Energy a frame (pJ) | Kit Liberty (pJ) |
 |---|---|---|---:|---:|---:|---:|
-| ph0 (direct) | counter_chain.half | rising | 250 | 250 | 22.095 | 30.397 |
-| capture.fall_gate (gated) | capture.fall_mark[0] | rising | 1 | 0 | 0.043 | 0.078 |
+| ph0 (direct) | counter_chain.half | falling | 250 | 250 | 19.145 | 27.450 |
+| capture.fall_gate (gated) | capture.fall_mark[0] | rising | 1 | 0 | 0.023 | 0.055 |
 | capture.fall_gate (gated) | capture.fall_mark[1] | rising | 1 | 0 | 0.023 | 0.055 |
-| capture.fall_gate (gated) | capture.fall_mark[2] | rising | 1 | 0 | 0.023 | 0.055 |
-| capture.fall_gate (gated) | capture.fall_mark[3] | rising | 1 | 1 | 0.089 | 0.122 |
+| capture.fall_gate (gated) | capture.fall_mark[2] | rising | 1 | 1 | 0.080 | 0.113 |
+| capture.fall_gate (gated) | capture.fall_mark[3] | rising | 1 | 1 | 0.074 | 0.107 |
 | capture.fall_gate (gated) | capture.fall_mark[4] | rising | 1 | 0 | 0.023 | 0.055 |
 | capture.fall_gate (gated) | capture.fall_mark[5] | rising | 1 | 0 | 0.023 | 0.055 |
 | capture.fall_gate (gated) | capture.fall_mark[6] | rising | 1 | 0 | 0.023 | 0.055 |
 | capture.fall_gate (gated) | capture.fall_mark[7] | rising | 1 | 0 | 0.023 | 0.055 |
 | capture.fall_gate (gated) | capture.fall_mark[8] | rising | 1 | 1 | 0.083 | 0.116 |
-| capture.previous_register.gate (gated) | capture.previous_register.value[0] | rising | 0 | 0 | 0.001 | 0.001 |
-| capture.previous_register.gate (gated) | capture.previous_register.value[1] | rising | 0 | 0 | 0.001 | 0.001 |
 | capture.rise_gate (gated) | capture.rise_mark[0] | rising | 1 | 0 | 0.043 | 0.078 |
 | capture.rise_gate (gated) | capture.rise_mark[1] | rising | 1 | 0 | 0.023 | 0.055 |
-| capture.rise_gate (gated) | capture.rise_mark[2] | rising | 1 | 0 | 0.023 | 0.055 |
-| capture.rise_gate (gated) | capture.rise_mark[3] | rising | 1 | 1 | 0.075 | 0.109 |
+| capture.rise_gate (gated) | capture.rise_mark[2] | rising | 1 | 1 | 0.084 | 0.117 |
+| capture.rise_gate (gated) | capture.rise_mark[3] | rising | 1 | 1 | 0.076 | 0.109 |
 | capture.rise_gate (gated) | capture.rise_mark[4] | rising | 1 | 0 | 0.023 | 0.055 |
 | capture.rise_gate (gated) | capture.rise_mark[5] | rising | 1 | 0 | 0.023 | 0.055 |
 | capture.rise_gate (gated) | capture.rise_mark[6] | rising | 1 | 0 | 0.023 | 0.055 |
 | capture.rise_gate (gated) | capture.rise_mark[7] | rising | 1 | 0 | 0.023 | 0.055 |
-| capture.rise_gate (gated) | capture.rise_mark[8] | rising | 1 | 1 | 0.092 | 0.125 |
-| capture.state_register.gate (gated) | capture.state_register.value[0] | rising | 4 | 1 | 0.173 | 0.303 |
-| capture.state_register.gate (gated) | capture.state_register.value[1] | rising | 4 | 1 | 0.171 | 0.301 |
-| capture.state_register.gate (gated) | capture.state_register.value[2] | rising | 4 | 2 | 0.173 | 0.303 |
-| capture.state_register.gate (gated) | capture.state_register.value[3] | rising | 4 | 1 | 0.177 | 0.307 |
-| capture.state_register.gate (gated) | capture.state_register.value[4] | rising | 4 | 2 | 0.194 | 0.324 |
-| capture.state_register.gate (gated) | capture.state_register.value[5] | rising | 4 | 2 | 0.238 | 0.371 |
+| capture.rise_gate (gated) | capture.rise_mark[8] | rising | 1 | 1 | 0.085 | 0.118 |
+| capture.state_gate (gated) | capture.decide | rising | 5 | 2 | 0.220 | 0.382 |
+| capture.state_gate (gated) | capture.done | rising | 5 | 1 | 0.184 | 0.344 |
+| capture.state_gate (gated) | capture.fall_previous | rising | 5 | 0 | 0.110 | 0.269 |
+| capture.state_gate (gated) | capture.pending | rising | 5 | 2 | 0.223 | 0.385 |
+| capture.state_gate (gated) | capture.rise_previous | rising | 5 | 0 | 0.110 | 0.269 |
+| capture.state_gate (gated) | capture.seen_fall | rising | 5 | 1 | 0.199 | 0.362 |
+| capture.state_gate (gated) | capture.seen_rise | rising | 5 | 1 | 0.199 | 0.362 |
+| capture.state_gate (gated) | capture.waited | rising | 5 | 2 | 0.202 | 0.364 |
 | result_gate (gated) | bubble | rising | 1 | 0 | 0.023 | 0.055 |
 | result_gate (gated) | coarse[0] | rising | 1 | 0 | 0.023 | 0.055 |
 | result_gate (gated) | coarse[1] | rising | 1 | 1 | 0.076 | 0.111 |
-| result_gate (gated) | coarse[2] | rising | 1 | 1 | 0.076 | 0.111 |
+| result_gate (gated) | coarse[2] | rising | 1 | 1 | 0.075 | 0.110 |
 | result_gate (gated) | coarse[3] | rising | 1 | 0 | 0.023 | 0.055 |
 | result_gate (gated) | coarse[4] | rising | 1 | 0 | 0.023 | 0.055 |
-| result_gate (gated) | coarse[5] | rising | 1 | 1 | 0.076 | 0.110 |
-| result_gate (gated) | coarse[6] | rising | 1 | 1 | 0.076 | 0.110 |
+| result_gate (gated) | coarse[5] | rising | 1 | 1 | 0.078 | 0.112 |
+| result_gate (gated) | coarse[6] | rising | 1 | 1 | 0.075 | 0.110 |
 | result_gate (gated) | coarse[7] | rising | 1 | 0 | 0.023 | 0.055 |
 | result_gate (gated) | code[0] | rising | 1 | 1 | 0.054 | 0.086 |
 | result_gate (gated) | code[1] | rising | 1 | 0 | 0.043 | 0.077 |
 | result_gate (gated) | code[2] | rising | 1 | 0 | 0.043 | 0.077 |
 | result_gate (gated) | code[3] | rising | 1 | 0 | 0.043 | 0.077 |
 | result_gate (gated) | code[4] | rising | 1 | 1 | 0.054 | 0.086 |
-| result_gate (gated) | code[5] | rising | 1 | 1 | 0.056 | 0.088 |
+| result_gate (gated) | code[5] | rising | 1 | 1 | 0.054 | 0.086 |
 | result_gate (gated) | code[6] | rising | 1 | 0 | 0.043 | 0.077 |
 | result_gate (gated) | code[7] | rising | 1 | 0 | 0.043 | 0.077 |
-| result_gate (gated) | code[8] | rising | 1 | 1 | 0.057 | 0.089 |
-| result_gate (gated) | code[9] | rising | 1 | 1 | 0.057 | 0.089 |
+| result_gate (gated) | code[8] | rising | 1 | 1 | 0.054 | 0.086 |
+| result_gate (gated) | code[9] | rising | 1 | 1 | 0.054 | 0.086 |
 | result_gate (gated) | fine[0] | rising | 1 | 0 | 0.023 | 0.055 |
 | result_gate (gated) | fine[1] | rising | 1 | 0 | 0.023 | 0.055 |
 | result_gate (gated) | fine[2] | rising | 1 | 1 | 0.075 | 0.110 |
 | result_gate (gated) | hit | rising | 1 | 1 | 0.076 | 0.110 |
-| sequencer.line_register.gate (gated) | sequencer.line_register.value[0] | rising | 3 | 2 | 0.210 | 0.311 |
-| sequencer.line_register.gate (gated) | sequencer.line_register.value[1] | rising | 3 | 2 | 0.181 | 0.279 |
-| sequencer.mode_register.gate (gated) | sequencer.mode_register.value[0] | rising | 1 | 1 | 0.083 | 0.115 |
-| sequencer.mode_register.gate (gated) | sequencer.mode_register.value[1] | rising | 1 | 0 | 0.023 | 0.055 |
+| sequencer.line_gate (gated) | capture.fall_first | rising | 5 | 0 | 0.110 | 0.269 |
+| sequencer.line_gate (gated) | capture.rise_first | rising | 5 | 0 | 0.110 | 0.269 |
+| sequencer.line_gate (gated) | sequencer.line[0] | rising | 5 | 2 | 0.232 | 0.394 |
+| sequencer.line_gate (gated) | sequencer.line[1] | rising | 5 | 2 | 0.229 | 0.391 |
+| sequencer.line_gate (gated) | sequencer.mode[0] | rising | 5 | 1 | 0.212 | 0.374 |
+| sequencer.line_gate (gated) | sequencer.mode[1] | rising | 5 | 0 | 0.110 | 0.269 |
 | sequencer.request_gate (gated) | sequencer.request | rising | 1 | 0 | 0.023 | 0.055 |
 | sequencer.request_gate (gated) | sequencer.trim[0] | rising | 1 | 0 | 0.034 | 0.066 |
 | sequencer.request_gate (gated) | sequencer.trim[1] | rising | 1 | 0 | 0.034 | 0.066 |
@@ -111,27 +107,26 @@ Clock edges count the active edges at the register's clock pin, output toggles c
 | sequencer.request_gate (gated) | sequencer.trim[6] | rising | 1 | 0 | 0.034 | 0.066 |
 | sequencer.request_gate (gated) | sequencer.trim[7] | rising | 1 | 0 | 0.034 | 0.066 |
 | sequencer.request_gate (gated) | sequencer.trim[8] | rising | 1 | 0 | 0.034 | 0.066 |
-| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[0] | rising | 10 | 10 | 1.026 | 1.383 |
-| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[1] | rising | 10 | 4 | 0.605 | 0.943 |
-| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[2] | rising | 10 | 2 | 0.422 | 0.746 |
-| sequencer.stage_register.gate (gated) | sequencer.stage_register.value[3] | rising | 10 | 2 | 0.440 | 0.767 |
-| sequencer.window_register.gate (gated) | sequencer.window_register.value[0] | rising | 4 | 0 | 0.088 | 0.215 |
-| sequencer.window_register.gate (gated) | sequencer.window_register.value[1] | rising | 4 | 0 | 0.088 | 0.215 |
-| sequencer.window_register.gate (gated) | sequencer.window_register.value[2] | rising | 4 | 2 | 0.205 | 0.335 |
-| sequencer.window_register.gate (gated) | sequencer.window_register.value[3] | rising | 4 | 2 | 0.236 | 0.369 |
-| sequencer.window_register.gate (gated) | sequencer.window_register.value[4] | rising | 4 | 2 | 0.207 | 0.337 |
-| sequencer.window_register.gate (gated) | sequencer.window_register.value[5] | rising | 4 | 2 | 0.228 | 0.361 |
-| valid_register.gate (gated) | valid_register.value | rising | 2 | 2 | 0.169 | 0.236 |
-| window_gate (gated) | capture.fall_sample | falling | 107 | 1 | 2.853 | 6.268 |
-| window_gate (gated) | capture.rise_sample | rising | 107 | 1 | 2.852 | 6.268 |
-| counter_chain.half_buffer (divided) | counter_chain.pair[0] | rising | 125 | 50 | 6.010 | 10.069 |
-| counter_chain.half_buffer (divided) | counter_chain.pair[1] | rising | 125 | 50 | 5.767 | 9.758 |
-| counter_chain.half_buffer (divided) | counter_chain.pair[2] | rising | 125 | 50 | 4.719 | 8.710 |
-| counter_chain.tenth_buffer (divided) | counter_chain.tens[0] | rising | 25 | 24 | 2.078 | 2.888 |
-| counter_chain.tenth_buffer (divided) | counter_chain.tens[1] | rising | 25 | 12 | 1.547 | 2.371 |
-| counter_chain.tenth_buffer (divided) | counter_chain.tens[2] | rising | 25 | 6 | 1.042 | 1.843 |
-| counter_chain.tenth_buffer (divided) | counter_chain.tens[3] | rising | 25 | 4 | 0.896 | 1.689 |
-| counter_chain.tenth_buffer (divided) | counter_chain.tens[4] | rising | 25 | 2 | 0.854 | 1.639 |
+| sequencer.sleep_gate (gated) | sequencer.sleep | rising | 7 | 2 | 0.295 | 0.524 |
+| sequencer.sleep_gate (gated) | sequencer.valid | rising | 7 | 2 | 0.321 | 0.555 |
+| sequencer.stage_gate (gated) | capture.fall_armed | rising | 11 | 2 | 0.395 | 0.749 |
+| sequencer.stage_gate (gated) | capture.rise_armed | rising | 11 | 2 | 0.409 | 0.765 |
+| sequencer.stage_gate (gated) | capture.sampling | rising | 11 | 2 | 0.401 | 0.754 |
+| sequencer.stage_gate (gated) | enable | rising | 11 | 2 | 0.388 | 0.742 |
+| sequencer.stage_gate (gated) | sequencer.stage[0] | rising | 11 | 10 | 1.038 | 1.404 |
+| sequencer.stage_gate (gated) | sequencer.stage[1] | rising | 11 | 6 | 0.720 | 1.087 |
+| sequencer.stage_gate (gated) | sequencer.stage[2] | rising | 11 | 2 | 0.464 | 0.823 |
+| sequencer.stage_gate (gated) | sequencer.stage[3] | rising | 11 | 2 | 0.416 | 0.769 |
+| window_gate (gated) | capture.fall_sample | falling | 107 | 1 | 2.849 | 6.265 |
+| window_gate (gated) | capture.rise_sample | rising | 107 | 1 | 2.858 | 6.273 |
+| counter_chain.half_buffer (divided) | counter_chain.pair[0] | rising | 125 | 50 | 5.652 | 9.636 |
+| counter_chain.half_buffer (divided) | counter_chain.pair[1] | rising | 125 | 50 | 5.928 | 9.913 |
+| counter_chain.half_buffer (divided) | counter_chain.pair[2] | rising | 125 | 50 | 5.895 | 9.881 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[0] | rising | 25 | 24 | 1.737 | 2.551 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[1] | rising | 25 | 12 | 1.252 | 2.047 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[2] | rising | 25 | 6 | 0.997 | 1.782 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[3] | rising | 25 | 4 | 0.811 | 1.593 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[4] | rising | 25 | 2 | 0.808 | 1.588 |
 
 ## Clock gates and clock buffers
 
@@ -139,40 +134,35 @@ Output edges count the rising edges that the cell passes on over the frame.
 
 | Instance | Cell | Role | Clock | Output edges | Energy a frame (pJ) | Kit Liberty (pJ) |
 |---|---|---|---|---:|---:|---:|
-| capture.fall_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.fall_gate | 1 | 0.316 | 0.388 |
-| capture.previous_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.previous_register.gate | 0 | 0.228 | 0.228 |
-| capture.rise_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.rise_gate | 1 | 0.322 | 0.396 |
-| capture.state_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.state_register.gate | 4 | 0.474 | 0.527 |
-| event_gate.kit_gate | sg13g2_lgcp_1 | clock gate on ph0 | event_gate | 14 | 4.562 | 5.013 |
-| result_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | result_gate | 1 | 0.290 | 0.334 |
-| sequencer.line_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.line_register.gate | 3 | 0.454 | 0.609 |
-| sequencer.mode_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.mode_register.gate | 1 | 0.272 | 0.292 |
-| sequencer.request_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.request_gate | 1 | 0.291 | 0.335 |
-| sequencer.stage_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.stage_register.gate | 10 | 0.954 | 1.328 |
-| sequencer.window_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.window_register.gate | 4 | 0.591 | 0.747 |
-| valid_register.gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | valid_register.gate | 2 | 0.331 | 0.395 |
-| window_gate.kit_gate | sg13g2_lgcp_1 | clock gate on ph0 | window_gate | 107 | 6.776 | 6.812 |
-| _2024__339 | sg13g2_inv_1 | inverter | window_gate | 107 | 0.903 | 0.903 |
-| clkbuf_0_capture.event_clock | sg13g2_buf_1 | buffer | event_gate | 14 | 0.377 | 0.377 |
-| clkbuf_0_capture.fall_clock | sg13g2_buf_1 | buffer | capture.fall_gate | 1 | 0.031 | 0.031 |
-| clkbuf_0_capture.rise_clock | sg13g2_buf_1 | buffer | capture.rise_gate | 1 | 0.030 | 0.030 |
-| clkbuf_0_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.044 | 0.044 |
-| clkbuf_0_sequencer.request_clock | sg13g2_buf_1 | buffer | sequencer.request_gate | 1 | 0.033 | 0.033 |
-| clkbuf_1_0__f_capture.event_clock | sg13g2_buf_1 | buffer | event_gate | 14 | 1.326 | 1.326 |
-| clkbuf_1_0__f_capture.fall_clock | sg13g2_buf_1 | buffer | capture.fall_gate | 1 | 0.045 | 0.045 |
+| capture.fall_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.fall_gate | 1 | 0.357 | 0.454 |
+| capture.rise_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.rise_gate | 1 | 0.315 | 0.363 |
+| capture.state_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.state_gate | 5 | 0.628 | 0.709 |
+| event_gate.kit_gate | sg13g2_lgcp_1 | clock gate on ph0 | event_gate | 15 | 6.118 | 6.607 |
+| result_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | result_gate | 1 | 0.310 | 0.356 |
+| sequencer.line_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.line_gate | 5 | 0.798 | 1.092 |
+| sequencer.request_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.request_gate | 1 | 0.335 | 0.409 |
+| sequencer.sleep_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.sleep_gate | 7 | 0.820 | 1.148 |
+| sequencer.stage_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.stage_gate | 11 | 1.638 | 2.140 |
+| window_gate.kit_gate | sg13g2_lgcp_1 | clock gate on ph0 | window_gate | 107 | 6.927 | 6.968 |
+| _1276__115 | sg13g2_inv_1 | inverter | ph0 | 250 | 2.127 | 2.127 |
+| _1324__116 | sg13g2_inv_1 | inverter | window_gate | 107 | 0.920 | 0.920 |
+| clkbuf_0_capture.fall_clock | sg13g2_buf_1 | buffer | capture.fall_gate | 1 | 0.032 | 0.032 |
+| clkbuf_0_capture.rise_clock | sg13g2_buf_1 | buffer | capture.rise_gate | 1 | 0.034 | 0.034 |
+| clkbuf_0_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.046 | 0.046 |
+| clkbuf_0_sequencer.request_clock | sg13g2_buf_1 | buffer | sequencer.request_gate | 1 | 0.027 | 0.027 |
+| clkbuf_1_0__f_capture.fall_clock | sg13g2_buf_1 | buffer | capture.fall_gate | 1 | 0.049 | 0.049 |
 | clkbuf_1_0__f_capture.rise_clock | sg13g2_buf_1 | buffer | capture.rise_gate | 1 | 0.042 | 0.042 |
-| clkbuf_1_0__f_sequencer.request_clock | sg13g2_buf_1 | buffer | sequencer.request_gate | 1 | 0.054 | 0.054 |
-| clkbuf_1_1__f_capture.event_clock | sg13g2_buf_1 | buffer | event_gate | 14 | 1.494 | 1.494 |
-| clkbuf_1_1__f_capture.fall_clock | sg13g2_buf_1 | buffer | capture.fall_gate | 1 | 0.039 | 0.039 |
-| clkbuf_1_1__f_capture.rise_clock | sg13g2_buf_1 | buffer | capture.rise_gate | 1 | 0.044 | 0.044 |
+| clkbuf_1_0__f_sequencer.request_clock | sg13g2_buf_1 | buffer | sequencer.request_gate | 1 | 0.048 | 0.048 |
+| clkbuf_1_1__f_capture.fall_clock | sg13g2_buf_1 | buffer | capture.fall_gate | 1 | 0.049 | 0.049 |
+| clkbuf_1_1__f_capture.rise_clock | sg13g2_buf_1 | buffer | capture.rise_gate | 1 | 0.047 | 0.047 |
 | clkbuf_1_1__f_sequencer.request_clock | sg13g2_buf_1 | buffer | sequencer.request_gate | 1 | 0.060 | 0.060 |
-| clkbuf_2_0__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.053 | 0.053 |
+| clkbuf_2_0__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.052 | 0.052 |
 | clkbuf_2_1__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.048 | 0.048 |
 | clkbuf_2_2__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.047 | 0.047 |
-| clkbuf_2_3__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.047 | 0.047 |
-| counter_chain.half_buffer.kit_buffer | sg13g2_buf_1 | divided clock buffer | counter_chain.half_buffer | 125 | 3.450 | 3.450 |
-| counter_chain.tenth_buffer.kit_buffer | sg13g2_buf_1 | divided clock buffer | counter_chain.tenth_buffer | 25 | 1.090 | 1.090 |
+| clkbuf_2_3__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.046 | 0.046 |
+| counter_chain.half_buffer.kit_buffer | sg13g2_buf_1 | divided clock buffer | counter_chain.half_buffer | 125 | 3.871 | 3.871 |
+| counter_chain.tenth_buffer.kit_buffer | sg13g2_buf_1 | divided clock buffer | counter_chain.tenth_buffer | 25 | 1.052 | 1.052 |
 
 ## Combinational logic
 
-The 1090 other cells (logic, data buffers and ties) change their outputs 4710 times over the frame and take 63.560 pJ (64.606 pJ with the kit Liberty).
+The 772 other cells (logic, data buffers and ties) change their outputs 2818 times over the frame and take 26.645 pJ (27.344 pJ with the kit Liberty).
