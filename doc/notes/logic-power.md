@@ -29,7 +29,7 @@ That is 86 registers and 10 clock gates. The table of every register with its cl
 
 The logic of f6c05a7, placed and routed by `make flow` on two threads (371 s of wall time on a machine shared with other runs), reads 44.35 uW with the corrected Liberty and 60.75 uW with the kit Liberty in `python3 bench/logic_power.py --stop-ns=1596 --offset=459 --netlist=routed` on the same commit (4.4 s). The logic of 6653849 read 58.73 uW and 74.21 uW on the same frame. The corrected Liberty alone takes 15.5 uW off the older logic, because OpenSTA no longer adds the clock pins' default groups to their state groups. The rest, 14.4 uW, is the change of the logic and the flow:
 
-- The count changes on the falling edge of ph0, so the 25 hold buffers of the older logic are gone, among them one behind the alarm's half-digit match that switched on every edge (2.7 uW with the kit Liberty). Three hold buffers remain, on the rising sample, on decide and on the output valid, each switching twice a frame.
+- The count changes on the falling edge of ph0, so the 25 hold buffers of the older logic are gone, among them one behind the alarm's half-digit match that switched on every edge (2.7 uW with the kit Liberty). Three hold buffers remain, on the rising sample, on decide and on the path of the sleep output, each switching once or twice a frame (0.05 uW together). They sit on paths from one gated clock to a later one, or to an output held against the mean clock arrival, and were left rather than add clock buffers that would switch at every event.
 - The half digit meets the alarm's match in a kit NAND and OR gate, whose outputs stay put outside the two slots of a match, in place of an XNOR and an inverter that switched on every edge. The pair digit reaches its comparison only while the tens match.
 - The pair count runs 110, 010, 000, 001, 011, which resets to zero, so no pair register needs an inverter behind it, and each next bit is one kit gate.
 - The control registers are clocked at their own events with enables that take the alarm directly, in place of enables built from a comparison of each group's next and present value. The event clock drives eight gates and needs no clock tree, and the stage and window flags share one gate of eight registers.
