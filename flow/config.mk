@@ -7,6 +7,11 @@ export PLATFORM = ihp-sg13g2
 # Sources
 export VERILOG_FILES = $(foreach source,$(LOGIC_SOURCES),$(PROJECT_ROOT)/$(source))
 export SYNTH_HDL_FRONTEND = slang
+
+# Map for area. The logic runs far below its clock's limit, and every cell
+# that the speed script adds is a load that switches.
+export ABC_AREA = 1
+
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 
 # The flow unsets SDC_FILE before the hook after the clock tree, which reads
@@ -22,7 +27,7 @@ export TYP_LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_typ_1p20V_25C.lib
 
 # Floorplan and placement
 # A dense core keeps the clock and data wires short.
-export CORE_UTILIZATION = 65
+export CORE_UTILIZATION = 70
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.75
 export PRE_FLOORPLAN_TCL = $(PROJECT_ROOT)/flow/divider_nets.tcl
