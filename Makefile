@@ -146,12 +146,24 @@ test:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: logic layout flow
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
-check: logic layout flow
-	@echo "check: signoff run on $(CONFIGS)"
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+# The drawn blocks' configurations run beside the flow, two cores each, because
+# they need the layout but not the routed logic that the converter's benches read.
+signoff: logic layout
+	@echo "signoff: $(BLOCK_CONFIGS) beside the flow"
+	@mkdir -p build/check; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+		signoff run $$config -j 2 > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; $(MAKE) --no-print-directory flow || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
+	exit $$status
+	@echo "signoff: $(CONFIG)"
+	signoff run $(CONFIG)
+
+check: signoff
 	@echo "check: the project's own tests"
 	$(PYTHON) -m pytest -q tests
 
