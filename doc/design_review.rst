@@ -426,3 +426,65 @@ The reviewer also worked the slot counter from reset, every stage and skip at
 D = 0 to 4, 62 and 63 in both modes, tracking time (540 ns at D = 63), the
 window edges, stops during tracking, the request's resolution time and the
 power figures, and found them to hold.
+
+Review of the proposed clocking change
+--------------------------------------
+
+The routed logic of f6c05a7 read 44.35 uW against the plan's 42 uW line, and
+two changes of the plan's clocking were proposed to close the gap: one
+first-level gate on ph0 with the window and event gates behind it (about
+1.6 uW expected), and a slot counter of 2 x 5 x 5 x 5 in place of 2 x 5 x 25
+(about 0.8 uW). Before either was built, one reviewer who had no part in the
+logic read only the requirements and the changed part of the plan, worked
+cases by hand and with a slot-level model of its own from the kit's Liberty,
+and ran none of the project's code. Neither change was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - serious
+     - The front gate adds power. At 0.30 V it opens in about 120 slots of
+       250, so the window and event gates behind it still see about 120
+       cycles each, only 10 closed cycles a frame are saved, and the front
+       gate's output and its net switch in those 120 slots (about 33 fJ
+       each), about 1.5 uW more in all, and 2.1 uW more in test mode. It
+       pays off only below about 59 gated slots a frame.
+     - Not built.
+     - Nothing to cover. The logic line stays 2.35 uW over the plan's
+       42 uW (``doc/notes/logic-power.md``).
+   * - C2
+     - minor
+     - The 2 x 5 x 5 x 5 counter saves 35 register cycles and 12 bit flips
+       a frame, about 0.3 uW to 0.5 uW, not 0.8 uW, so it cannot close the
+       gap alone.
+     - Not built.
+     - Nothing to cover.
+   * - C3
+     - minor
+     - The new 2 MHz clock would leave three registers unclocked in the
+       timing checks unless a generated clock is declared for it.
+     - Not built. The present divided clocks each have a generated clock.
+     - ``logic_flow`` (setup, hold, recovery and removal at the slow and
+       fast corners).
+   * - C4
+     - minor
+     - With D = 1 the ramp's release and en's rise fall in the same slot.
+       If they were two steps of the sequencer, the alarm could not fire
+       for the second, and en would rise a frame late.
+     - The sequencer skips a stage whose slot coincides with an earlier
+       one and sets its lines with the earlier stage's (D of 0 to 2 in
+       normal mode, 0 to 3 in test mode).
+     - ``logic_bench`` converts at D = 0 to 4 in both modes.
+
+The reviewer also worked the gate-behind-gate timing (no lost, extra or cut
+pulse, set-up at the slow corner and hold at the fast corner with the 5%
+derate), the window's first and last samples, the decision in both modes,
+the 2 x 5 x 5 x 5 counter from reset through 1000 edges and every alarm
+target for D of 1 to 63, and found them to hold.
