@@ -481,7 +481,8 @@ and ran none of the project's code. Neither change was built.
      - The sequencer skips a stage whose slot coincides with an earlier
        one and sets its lines with the earlier stage's (D of 0 to 2 in
        normal mode, 0 to 3 in test mode).
-     - ``logic_bench`` converts at D = 0 to 4 in both modes.
+     - ``logic_bench`` converts at D = 0 to 4 in normal mode and 1 to 4 in
+       test mode.
 
 The reviewer also worked the gate-behind-gate timing (no lost, extra or cut
 pulse, set-up at the slow corner and hold at the fast corner with the 5%

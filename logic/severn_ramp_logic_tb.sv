@@ -366,6 +366,11 @@ module severn_ramp_logic_tb;
             normal_frame(longint'(6) * PERIOD + edge_index * FINE, 9);
         end
 
+        // The shortest offsets that still sleep, and the longest that do not
+        for (int delay = 26; delay <= 28; delay++) begin
+            normal_frame(longint'(delay + 20) * PERIOD + 700, delay * 8 + 3);
+        end
+
         // Test mode, discarding the frame after the switch
         test_mode = 1'b1;
         @(posedge tester_select);
@@ -374,6 +379,12 @@ module severn_ramp_logic_tb;
             offset_code = 400 + frame;
             step = longint'(offset_code / 8 - 2) * PERIOD + (frame % 8) * 157 + 300;
             tester_frame(offset_code, step, 20, 7 * PERIOD + FINE + 13);
+        end
+
+        // Test mode at the smallest offsets, where the stages of the window's
+        // opening share slots with the ramp's release
+        for (int delay = 1; delay <= 4; delay++) begin
+            tester_frame(delay * 8 + 5, longint'(delay) * PERIOD + 300, 12, 7 * PERIOD + FINE + 13);
         end
 
         // Tester edges from the ramp's start to past the window, and edges
