@@ -41,8 +41,8 @@ xbtin tin tin_src vddb 0 sg13g2_buf_1
 * Power-on reset of the logic
 * The operating point already has the reset levels on the control lines.
 * reset_n falls at once, because the model drives its power-up state, with
-* track, rst and sleep low, until the reset reaches it. That glitch lasts
-* about 0.2 ns and lifts the ramp's reset level by 25 uV.
+* track and rst low, until the reset reaches it. That glitch lasts about
+* 0.2 ns and lifts the ramp's reset level by 25 uV.
 vreset reset_n 0 pwl(0 {vdd} 10p {vdd} 20p 0 3n 0 3.05n {vdd})
 
 * Static trim pins

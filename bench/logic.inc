@@ -24,13 +24,13 @@ acore [d_ph0 d_reset_n d_test d_stop d_q3 d_q2 d_q1 d_q0 d_ofs8 d_ofs7 d_ofs6 d_
 + d_coarse7 d_coarse6 d_coarse5 d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0 d_fine2 d_fine1 d_fine0]
 + logic_core
 
-* sleep, track and rst leave the wrapper inverted
-abridge_inverted [d_track d_rst d_sleep] [track rst sleep] logic_out_inverted
+* track and rst leave the wrapper inverted
+abridge_inverted [d_track d_rst] [track rst] logic_out_inverted
 
-abridge_out [d_en d_tsel d_valid d_hit d_bubble
+abridge_out [d_en d_tsel d_sleep d_valid d_hit d_bubble
 + d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 + d_coarse7 d_coarse6 d_coarse5 d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0 d_fine2 d_fine1 d_fine0]
-+ [en tsel valid hit bubble code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ [en tsel sleep valid hit bubble code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + coarse7 coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 fine2 fine1 fine0]
 + logic_out
 

@@ -28,15 +28,9 @@ module frame_sequencer
     output logic       result_end
 );
 
-    // Slots from the comparator's wake-up to the slot where the count starts
-    // The analog wake-up time is still being measured, so this may change.
-    localparam int WAKE_LEAD = 25;
-
-    localparam logic [3:0] START = 4'd0, RELEASE = 4'd1, WAKE = 4'd2, SAMPLERS_ON = 4'd3, ARM = 4'd4,
-                           SAMPLERS_OFF = 4'd5, DISARM = 4'd6, TRACK = 4'd7, RESULT = 4'd8,
-                           RESULT_END = 4'd9, REQUEST = 4'd10;
-
-    localparam logic [7:0] WAKE_STEP = 8'(249 - WAKE_LEAD);
+    localparam logic [3:0] START = 4'd0, RELEASE = 4'd1, SAMPLERS_ON = 4'd2, ARM = 4'd3,
+                           SAMPLERS_OFF = 4'd4, DISARM = 4'd5, TRACK = 4'd6, RESULT = 4'd7,
+                           RESULT_END = 4'd8, REQUEST = 4'd9;
 
     logic       request_due, request_clock, request;
     logic       stage_clock, line_load, line_clock, sleep_load, sleep_clock;
@@ -59,15 +53,8 @@ module frame_sequencer
     logic [1:0] mode_next, mode;
     logic       test_next;
     logic       sleep_next;
+    logic       window_stage;
     logic       valid_next;
-
-    // Return whether a frame with this delay lets the comparator sleep
-    // The wake slot D - WAKE_LEAD must come after the ramp's release at slot
-    // 1, because the sequencer places one event in a slot. For D of
-    // WAKE_LEAD + 1 or less the comparator stays awake through the frame.
-    function automatic logic sleeps(logic [5:0] frame_delay);
-        return frame_delay >= 6'(WAKE_LEAD + 2);
-    endfunction
 
     // Sample the test request and the offset trim
     // The tester drives the request without regard to ph0, and the trim may
@@ -105,12 +92,11 @@ module frame_sequencer
     //   stage          normal    test
     //   START          0         0        track low, test select taken
     //   RELEASE        1         1        ramp released
-    //   WAKE           D - 25             comparator woken (normal, D > 26)
     //   SAMPLERS_ON    D - 1     2        samplers started (normal)
     //   ARM            D         3        en high, capture armed (normal)
     //   SAMPLERS_OFF   D + 130   D        samplers stopped (normal), en high (test)
     //   DISARM         D + 131   D + 131  en low, capture disarmed, comparator asleep
-    //   TRACK          D + 133   D + 133  track and ramp reset high
+    //   TRACK          D + 133   D + 133  track and ramp reset high, comparator woken (normal)
     //   RESULT         D + 136   241      valid and result (normal)
     //   RESULT_END     D + 137   242      valid low (normal)
     //   REQUEST        248       248      test request sampled, sleep set for the next frame
@@ -121,7 +107,6 @@ module frame_sequencer
         unique case ({tester_select, stage})
             {1'b0, START}, {1'b1, START}:     begin use_delay = 1'b0; step_tens = 5'd24; step_units = 4'd9; end
             {1'b0, RELEASE}, {1'b1, RELEASE}: begin use_delay = 1'b0; end
-            {1'b0, WAKE}:                     begin step_tens = 5'(WAKE_STEP / 10); step_units = 4'(WAKE_STEP % 10); end
             {1'b0, SAMPLERS_ON}:              begin step_tens = 5'd24; step_units = 4'd8; end
             {1'b0, ARM}:                      begin step_tens = 5'd24; step_units = 4'd9; end
             {1'b0, SAMPLERS_OFF}:             begin step_tens = 5'd12; step_units = 4'd9; end
@@ -179,7 +164,6 @@ module frame_sequencer
     // lines are set with the earlier stage's.
     always_comb begin
         if (stage == REQUEST)                                               stage_next = START;
-        else if (!tester_select && stage == RELEASE && sleeps(delay))       stage_next = WAKE;
         else if (!tester_select && stage == RELEASE && delay <= 6'd1)       stage_next = SAMPLERS_OFF;
         else if (!tester_select && stage == RELEASE && delay == 6'd2)       stage_next = ARM;
         else if (stage == RELEASE)                                          stage_next = SAMPLERS_ON;
@@ -220,21 +204,23 @@ module frame_sequencer
     end
 
     // Put the comparator's second stage to sleep
-    // In normal mode it wakes at slot D - WAKE_LEAD and sleeps again at the
-    // decision or when en falls, whichever comes first. It sleeps through a
-    // test frame, where tin replaces it. At slot 248 it takes the state that
-    // the next frame starts in, from the request and the trim being sampled,
-    // and at the frame's start it takes it again from the held ones, so that
-    // a request that changed on the sampling edge cannot leave a normal frame
-    // asleep. A decision comes only after ARM, so the stage then holds a
-    // later one.
+    // In normal mode it sleeps from the decision, or from en's fall when no
+    // stop comes, until track rises. Its bias lines take about 117 slots to
+    // settle after a wake, so it is woken for the next frame as tracking
+    // starts. It sleeps through a test frame, where tin replaces it. At slot
+    // 248 it takes the state that the next frame starts in from the request
+    // being sampled, and at the frame's start again from the held request, so
+    // that a request that changed on the sampling edge cannot leave a normal
+    // frame asleep. A stop in the window's last slot is decided up to a slot
+    // after track rises, and such a late decision leaves the comparator awake.
+    assign window_stage = stage == SAMPLERS_OFF || stage == DISARM || stage == TRACK;
+
     always_comb begin
-        unique case (stage)
-            REQUEST: sleep_next = test_request || sleeps(offset[8:3]);
-            START:   sleep_next = request || sleeps(delay);
-            WAKE:    sleep_next = 1'b0;
-            default: sleep_next = sleep || sleeps(delay);
-        endcase
+        if (alarm && stage == REQUEST)                                    sleep_next = test_request;
+        else if (alarm && stage == START)                                 sleep_next = request;
+        else if (alarm && stage == TRACK)                                 sleep_next = tester_select;
+        else if ((decide && window_stage) || (alarm && stage == DISARM))  sleep_next = 1'b1;
+        else                                                              sleep_next = sleep;
     end
 
     // Step the stage and the window flags at every alarm
@@ -287,7 +273,7 @@ module frame_sequencer
     // as they are sampled, so this gate opens on the events alone and never
     // on a change of that value. In test mode valid rises at a decision and
     // falls at the edge after it.
-    assign sleep_load = (alarm && (stage == REQUEST || stage == START || stage == WAKE || stage == DISARM
+    assign sleep_load = (alarm && (stage == REQUEST || stage == START || stage == TRACK || stage == DISARM
                                    || stage == RESULT || stage == RESULT_END))
                         || decide || valid;
 
@@ -295,7 +281,7 @@ module frame_sequencer
 
     always_ff @(posedge sleep_clock or negedge reset_n) begin
         if (!reset_n) begin
-            sleep <= 1'b1;
+            sleep <= 1'b0;
             valid <= 1'b0;
         end else begin
             sleep <= sleep_next;

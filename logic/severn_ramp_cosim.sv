@@ -8,15 +8,15 @@ module severn_ramp_cosim (
     logic       ph0, reset_n, test_mode, stop;
     logic [3:0] phases;
     logic [8:0] offset;
-    logic       sleep, track, ramp_reset;
+    logic       track, ramp_reset;
 
     assign {ph0, reset_n, test_mode, stop, phases, offset} = in_vector;
 
     // Send the lines that reset high inverted
     // d_cosim holds every output at 0 until the model first runs, so the
-    // operating point sees these three at their reset level only if the
+    // operating point sees these two at their reset level only if the
     // bridge turns them back.
-    assign out_vector[28:26] = ~{sleep, track, ramp_reset};
+    assign out_vector[27:26] = ~{track, ramp_reset};
 
     severn_ramp_logic logic_core (
         .clock        (ph0),
@@ -25,7 +25,7 @@ module severn_ramp_cosim (
         .offset       (offset),
         .stop         (stop),
         .phases       (phases),
-        .sleep        (sleep),
+        .sleep        (out_vector[28]),
         .track        (track),
         .ramp_reset   (ramp_reset),
         .enable       (out_vector[25]),

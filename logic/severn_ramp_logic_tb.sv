@@ -43,14 +43,12 @@ module severn_ramp_logic_tb;
     always #(PERIOD / 2) clock = ~clock;
 
     // Sleep line reference
-    // A slot starts on a rising edge of ph0, and reset lands in slot 195. The
-    // trim and the test request that a frame runs with are those at the start
-    // of slot 248 of the frame before. A normal frame with D of at least
-    // WAKE_LEAD + 2 wakes the comparator at slot D - WAKE_LEAD and puts it to
-    // sleep when the result of its stop loads or at slot D + 131, whichever
-    // comes first. A normal frame with a smaller D keeps it awake, and a test
-    // frame keeps it asleep. Slots 248 and 249 follow the frame to come.
-    localparam int WAKE_LEAD = 25;
+    // A slot starts on a rising edge of ph0, and reset lands in slot 195 with
+    // the comparator awake. The trim and the test request that a frame runs
+    // with are those at the start of slot 248 of the frame before. A normal
+    // frame puts the comparator to sleep when the result of its stop loads or
+    // at slot D + 131, whichever comes first, and wakes it at slot D + 133. A
+    // test frame keeps it asleep. Slots 248 and 249 follow the frame to come.
 
     int     slot = -1;
     longint frame_edge_time;
@@ -61,7 +59,7 @@ module severn_ramp_logic_tb;
     longint stop_time;
     int     sleep_checks = 0;
     int     sleep_failures = 0;
-    int     sleep_frames[3];
+    int     sleep_frames[2];
     longint last_rise_time;
 
     function automatic longint edge_time(int at_slot);
@@ -89,10 +87,10 @@ module severn_ramp_logic_tb;
 
     function automatic logic expected_sleep(int at_slot, logic at_edge);
         int rise_slot;
-        if (at_slot >= 248) return held_test || held_delay >= WAKE_LEAD + 2;
-        if (!started || frame_test) return 1'b1;
-        if (frame_delay < WAKE_LEAD + 2) return 1'b0;
-        if (at_slot < frame_delay - WAKE_LEAD) return 1'b1;
+        if (at_slot >= 248) return held_test;
+        if (!started) return 1'b0;
+        if (frame_test) return 1'b1;
+        if (at_slot >= frame_delay + 133) return 1'b0;
         rise_slot = frame_delay + 131;
         if (stop_at_start || stop_time >= 0) begin
             int loaded = load_slot(stop_at_start ? edge_time(0) - PERIOD : stop_time, at_edge);
@@ -117,7 +115,7 @@ module severn_ramp_logic_tb;
                 frame_test      = held_test;
                 stop_at_start   = stop;
                 stop_time       = -1;
-                sleep_frames[frame_test ? 2 : frame_delay >= WAKE_LEAD + 2 ? 1 : 0]++;
+                sleep_frames[frame_test]++;
             end
         end
     end
@@ -366,7 +364,7 @@ module severn_ramp_logic_tb;
             normal_frame(longint'(6) * PERIOD + edge_index * FINE, 9);
         end
 
-        // The shortest offsets that still sleep, and the longest that do not
+        // Mid-range offsets, between the small and large ones above
         for (int delay = 26; delay <= 28; delay++) begin
             normal_frame(longint'(delay + 20) * PERIOD + 700, delay * 8 + 3);
         end
@@ -409,8 +407,8 @@ module severn_ramp_logic_tb;
         listing = 1'b0;
         test_mode = 1'b0;
 
-        $display("logic_bench: sleep line checked in %0d slots, frames awake from D - %0d %0d, awake throughout %0d, test %0d",
-                 sleep_checks, WAKE_LEAD, sleep_frames[1], sleep_frames[0], sleep_frames[2]);
+        $display("logic_bench: sleep line checked in %0d slots, normal frames %0d, test frames %0d",
+                 sleep_checks, sleep_frames[0], sleep_frames[1]);
         failures += sleep_failures;
         $display("logic_bench: conversions %0d failures %0d tester hits %0d", conversions, failures, hits);
         $display("failures = %0d", failures);
