@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/severn_ramp.toml
 VIN ?= 0.30
-LOGIC_SOURCES := logic/slot_code.sv logic/clock_gate.sv logic/clock_buffer.sv logic/gated_register.sv logic/slot_counter.sv logic/fine_encoder.sv logic/frame_sequencer.sv logic/stop_capture.sv logic/severn_ramp_logic.sv
+LOGIC_SOURCES := logic/slot_code.sv logic/clock_gate.sv logic/clock_buffer.sv logic/slot_counter.sv logic/fine_encoder.sv logic/frame_sequencer.sv logic/stop_capture.sv logic/severn_ramp_logic.sv
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 TYPICAL_LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
@@ -13,7 +13,7 @@ export TMPDIR := /tmp
 
 LOGIC_BENCH_FLAGS := --binary --timing -Wno-fatal -Wno-lint
 
-.PHONY: all layout pictures logic logic-bench logic-reset typ corners mc range crossings check test signoff core model tester datasheet clean
+.PHONY: all layout pictures logic logic-bench logic-reset typ corners mc range power settle crossings check test signoff core model tester datasheet clean
 
 all: logic
 
@@ -74,6 +74,13 @@ build/logic/severn_ramp_logic.netlist.v: $(LOGIC_SOURCES)
 		stat -liberty $(TYPICAL_LIBERTY); \
 		write_verilog -noattr $@"
 
+# Typical Liberty without the default power groups that state-dependent groups cover
+.PHONY: liberty
+
+liberty:
+	@echo "liberty: copying the typical Liberty for the power measurement"
+	$(PYTHON) bench/liberty_copy.py
+
 # Logic through the kit's OpenROAD flow
 FLOW_HOME ?= /opt/orfs/flow
 FLOW_THREADS ?= 2
@@ -90,7 +97,7 @@ build/flow/severn_ramp_logic.spef: $(FLOW_INPUTS)
 # Logic testbenches
 build/logic/bench/Vsevern_ramp_logic_tb: logic/severn_ramp_logic_tb.sv $(LOGIC_SOURCES)
 	@echo "logic-bench: verilating the testbench"
-	rm -rf build/logic/bench
+	rm -rf build/logic/bench && mkdir -p build/logic
 	verilator $(LOGIC_BENCH_FLAGS) --top-module severn_ramp_logic_tb -Mdir build/logic/bench $^ \
 		> build/logic/bench.log 2>&1 || { tail -30 build/logic/bench.log; exit 1; }
 
@@ -105,23 +112,31 @@ logic-reset: logic/severn_ramp_logic_reset_tb.sv $(LOGIC_SOURCES)
 	vvp -n build/logic/reset_test
 
 # Whole converter
-typ: logic flow
+typ: logic layout flow
 	@echo "typ: converting $(VIN) V at tt, 1.2 V, 27 C"
 	VIN=$(VIN) signoff sim $(CONFIG) adc_typ --corner tt
 
-corners: logic flow
+corners: logic layout flow
 	@echo "corners: converting $(VIN) V at tt, ss_cold, ss_hot and ff_hot"
 	$(PYTHON) bench/record_runs.py corners --vin $(VIN)
 
-mc: logic flow
+mc: logic layout flow
 	@echo "mc: converting $(VIN) V at tt over 20 mismatch samples"
 	$(PYTHON) bench/record_runs.py mc --vin $(VIN)
 
-range: logic flow
+range: logic layout flow
 	@echo "range: converting 0 V, 0.099 V and 0.351 V at tt"
 	$(PYTHON) bench/record_runs.py range
 
-crossings:
+power: logic layout flow
+	@echo "power: converting 0.10 V, 0.30 V, 0.35 V and 0.40 V at tt with each block's share"
+	$(PYTHON) bench/record_runs.py power
+
+settle: logic layout flow
+	@echo "settle: converting $(VIN) V at tt over three frames"
+	$(PYTHON) bench/record_runs.py settle --vin $(VIN)
+
+crossings: layout
 	@echo "crossings: the block benches at the crossings of supply, temperature, process and passives"
 	$(PYTHON) bench/crossing_runs.py
 
@@ -131,12 +146,24 @@ test:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: logic layout flow
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
-check: logic layout flow
-	@echo "check: signoff run on $(CONFIGS)"
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+# The drawn blocks' configurations run beside the flow, two cores each, because
+# they need the layout but not the routed logic that the converter's benches read.
+signoff: logic layout
+	@echo "signoff: $(BLOCK_CONFIGS) beside the flow"
+	@mkdir -p build/check; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+		signoff run $$config -j 2 > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; $(MAKE) --no-print-directory flow || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
+	exit $$status
+	@echo "signoff: $(CONFIG)"
+	signoff run $(CONFIG)
+
+check: signoff
 	@echo "check: the project's own tests"
 	$(PYTHON) -m pytest -q tests
 

@@ -39,7 +39,11 @@ xcpph3 ph3 0 cparasitic c=20f
 xbtin tin tin_src vddb 0 sg13g2_buf_1
 
 * Power-on reset of the logic
-vreset reset_n 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 3n 0 3.05n {vdd})
+* The operating point already has the reset levels on the control lines.
+* reset_n falls at once, because the model drives its power-up state, with
+* track and rst low, until the reset reaches it. That glitch lasts about
+* 0.2 ns and lifts the ramp's reset level by 25 uV.
+vreset reset_n 0 pwl(0 {vdd} 10p {vdd} 20p 0 3n 0 3.05n {vdd})
 
 * Static trim pins
 vofs8 ofs8 0 {vdd*(floor(ofs/256)-2*floor(ofs/512))}
@@ -61,7 +65,7 @@ vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
 xadc vdda 0 vin iref ph0 ph1 ph2 ph3 tin trim4 trim3 trim2 trim1 trim0
 + track_l rst_l en_l tsel_l stop q3 q2 q1 q0 severn_ramp
 xlogic vdda 0 ph0 reset_n test ofs8 ofs7 ofs6 ofs5 ofs4 ofs3 ofs2 ofs1 ofs0
-+ stop q3 q2 q1 q0 track_l rst_l en_l tsel_l valid hit bubble
++ stop q3 q2 q1 q0 track_l rst_l en_l tsel_l sleep_l valid hit bubble
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + coarse7 coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 fine2 fine1 fine0
 + control_logic

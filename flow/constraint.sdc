@@ -7,8 +7,9 @@ create_clock -name ph0 -period 10 [get_ports clock]
 
 # The divided clocks start at the kit buffers behind the divider registers,
 # because the tree builder crashes on a clock defined on a register's output.
-# The tenth clock is high for one half-clock period in five.
-create_generated_clock -name half_clock -source [get_ports clock] -divide_by 2 \
+# The halving register toggles on the falling edge of ph0, and the tenth clock
+# is high for one half-clock period in five.
+create_generated_clock -name half_clock -source [get_ports clock] -edges {2 4 6} \
     [get_pins counter_chain.half_buffer.kit_buffer/X]
 create_generated_clock -name tenth_clock -source [get_pins counter_chain.half_buffer.kit_buffer/X] \
     -master_clock half_clock -edges {1 3 11} [get_pins counter_chain.tenth_buffer.kit_buffer/X]
@@ -38,7 +39,7 @@ set_output_delay {*}$outside -min 0.0 [all_outputs]
 # Asynchronous inputs
 # Each is bounded by a path delay that ignores clock latency, and has no hold
 # check. The input delay on ph0 only marks the ports as constrained.
-set asynchronous [get_ports {stop phases[*] test_mode offset[*] reset_n}]
+set asynchronous [get_ports {stop phases[*] test_mode offset[*]}]
 set_input_delay -clock ph0 0.0 $asynchronous
 
 # Bound the stop's delay to both samplers by 2 ns, so that their difference
@@ -59,6 +60,10 @@ set_false_path -hold -from [get_ports test_mode]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports {offset[*]}]
 set_false_path -hold -from [get_ports {offset[*]}]
 
-# The reset is asserted without a clock, and half a period bounds its release.
-set_max_delay 5.0 -ignore_clock_latency -from [get_ports reset_n]
-set_false_path -hold -from [get_ports reset_n]
+# Release the reset 0.3 ns to 2 ns after a rising edge of ph0
+# The reset is asserted without a clock, but its release is timed: recovery
+# against the next falling edge, where the halving register and the falling
+# stop sampler take it, and removal against the rising edge before, where the
+# gated registers take it.
+set_input_delay {*}$outside -max 2.0 [get_ports reset_n]
+set_input_delay {*}$outside -min 0.3 [get_ports reset_n]

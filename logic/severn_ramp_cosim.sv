@@ -2,14 +2,21 @@
 
 module severn_ramp_cosim (
     input  logic [16:0] in_vector,
-    output logic [27:0] out_vector
+    output logic [28:0] out_vector
 );
 
     logic       ph0, reset_n, test_mode, stop;
     logic [3:0] phases;
     logic [8:0] offset;
+    logic       track, ramp_reset;
 
     assign {ph0, reset_n, test_mode, stop, phases, offset} = in_vector;
+
+    // Send the lines that reset high inverted
+    // d_cosim holds every output at 0 until the model first runs, so the
+    // operating point sees these two at their reset level only if the
+    // bridge turns them back.
+    assign out_vector[27:26] = ~{track, ramp_reset};
 
     severn_ramp_logic logic_core (
         .clock        (ph0),
@@ -18,8 +25,9 @@ module severn_ramp_cosim (
         .offset       (offset),
         .stop         (stop),
         .phases       (phases),
-        .track        (out_vector[27]),
-        .ramp_reset   (out_vector[26]),
+        .sleep        (out_vector[28]),
+        .track        (track),
+        .ramp_reset   (ramp_reset),
         .enable       (out_vector[25]),
         .tester_select(out_vector[24]),
         .valid        (out_vector[23]),
