@@ -63,7 +63,7 @@ vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
 
 * Converter and its logic
 xadc vdda 0 vin iref ph0 ph1 ph2 ph3 tin trim4 trim3 trim2 trim1 trim0
-+ track_l rst_l en_l tsel_l stop q3 q2 q1 q0 severn_ramp
++ track_l rst_l en_l tsel_l sleep_l stop q3 q2 q1 q0 severn_ramp
 xlogic vdda 0 ph0 reset_n test ofs8 ofs7 ofs6 ofs5 ofs4 ofs3 ofs2 ofs1 ofs0
 + stop q3 q2 q1 q0 track_l rst_l en_l tsel_l sleep_l valid hit bubble
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
