@@ -128,39 +128,4 @@ xmqlo out sleepo vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 * Sets the delay between 82 ns and 95 ns over the corners, which narrows the noise band.
 xcout out vss cap_cmim w=5.3u l=5.3u
 
-* wire estimates
-* Each net carries the coupling that the extraction of the block drawn without its sleep
-* switches gave it, summed to ground. The switch nodes and the sleep lines are guesses.
-xcpibias ibias vss cparasitic c=375f
-xcpnbias nbias vss cparasitic c=64f
-xcpcbias cbias vss cparasitic c=30f
-xcppcas pcas vss cparasitic c=41f
-xcpkbias kbias vss cparasitic c=72f
-xcphold hold vss cparasitic c=14f
-xcpramp ramp vss cparasitic c=15f
-xcpfh fh vss cparasitic c=100f
-xcpfr fr vss cparasitic c=100f
-xcptail tail vss cparasitic c=72f
-xcptailx tailx vss cparasitic c=18f
-xcpfa fa vss cparasitic c=97f
-xcpfb fb vss cparasitic c=97f
-xcpla la vss cparasitic c=22f
-xcplb lb vss cparasitic c=22f
-xcpotail otail vss cparasitic c=10f
-xcpna na vss cparasitic c=7f
-xcpnb nb vss cparasitic c=7f
-xcppg pg vss cparasitic c=6f
-xcpout out vss cparasitic c=6f
-xcppfa pfa vss cparasitic c=3f
-xcppfb pfb vss cparasitic c=3f
-xcpnfa nfa vss cparasitic c=3f
-xcpnfb nfb vss cparasitic c=3f
-xcppot pot vss cparasitic c=2f
-xcpnot not vss cparasitic c=2f
-xcppup pup vss cparasitic c=2f
-xcpsleep sleep vss cparasitic c=20f
-xcprtop rtop vss cparasitic c=2f
-xcpready ready vss cparasitic c=3f
-xcpsleepo sleepo vss cparasitic c=10f
-
 .ends comparator
