@@ -26,3 +26,4 @@ Every file here was written for the project's own tests.
 | `cell_energy_ngspice.log` | the measure and echo lines of the ngspice log of a cell_energy run at tt |
 | `cell_energy_opensta.txt` | the OpenSTA log of the same cell_energy run with the corrected Liberty: activity annotation and instance powers |
 | `converter_deck_top.sp` | a small analog top with a continued instance line, a buffer, a wire load and a resistor on the supply, for the split of the supply by block |
+| `node_wiring_cell.spice` | a small extracted cell with a transistor, a MIM and three wire capacitors between two nets and vss |
