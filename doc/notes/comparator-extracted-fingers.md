@@ -15,3 +15,7 @@ Magic extracts every finger as its own transistor. The drawn comparator has 228 
 The merged netlist has 34 devices, and both ss_cold decks then found their operating point by dynamic gmin stepping. The merged comparator is about 1.4 ns faster than the unmerged one (comp_delay at tt read 86.9 ns in the CI run of b44430a against 88.3 ns in `make core` on fbe43b1), and comparator_noise at ss_hot reads 97.9 uV in the CI run of c794993 against 95.2 uV on Magic's netlist at 87ba6ec. The multi-finger PSP device and its separate fingers differ by that much in these runs; which model term makes the difference was not looked into.
 
 `converter_deck.py` now also accepts gmin stepping that failed on the way to an operating point that source stepping found, as the ss_hot deck did. A transient operating point is still a failure.
+
+## With the sleep devices
+
+The merge needed no change for the redraw with the sleep devices. `make layout` on f7f1f3e prints "261 extracted transistors, 49 after merging, 30 dummies dropped": the 49 are the schematic's transistors, and the two MIMs and the straight rhigh pass through unchanged, with every wire capacitor (1288.3 fF). Each unit of the folding sources now has its own source strips on pfa or pfb, so the merged xmph and xmpr carry 10.9 um2 of source junction against 6.7 um2 in the schematic. The upright bleeds and the 0.15u and 0.3u fingers merge like the others, one finger each.
