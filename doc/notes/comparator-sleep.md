@@ -30,7 +30,7 @@ The output stage wakes about 110 ns after the folding stage at tt, because la an
 | xrdelay, xcdelay | rhigh 0.5u x 224u (725 kOhm), cap_cmim 11.5u x 11.5u (198 fF) | | 0.69 RC is about 100 ns |
 | xmi3, inverter | 0.3u and 0.15u x 0.13u | ready | sleepo, the output stage's sleep |
 
-The inverter and the delay run from the block's own vdd and vss. Nothing else was resized. The schematic carries estimated wire loads again, because the drawn block has no sleep switches and the benches simulate the schematic until it is redrawn. Each net takes the coupling that the extraction of the present floorplan (`signoff extract layout/magic.toml comparator` on 6653849) gave it, summed to ground, so the schematic's delay is 1 ns to 3 ns longer than the extracted one's. They must go once the block is drawn again.
+The inverter and the delay run from the block's own vdd and vss. Nothing else was resized. The figures in this note were taken on the schematic with estimated wire loads: each net took the coupling that the extraction of the floorplan without the sleep devices (`signoff extract layout/magic.toml comparator` on 6653849) gave it, summed to ground, so the schematic's delay was 1 ns to 3 ns longer than the extracted one's. The block has since been drawn with its sleep devices and the estimates removed (doc/notes/comparator-layout.md).
 
 ## Results
 
@@ -133,4 +133,4 @@ A copy of bench/gain_trim.py at cb29481 that tracks until 2.1 us and wakes the c
 
 ## Not run
 
-No mismatch sample was run on the sleep rows. The comparator's layout, and with it every run on the extracted netlist, waits for the redraw. The analog top (circuit/severn_ramp.sp) and the whole-converter benches still instantiate the comparator without its sleep pin, so adc_typ and adc_corners cannot run until they are brought up to date.
+No mismatch sample was run on the sleep rows. The rows of this note were not run again on the extracted netlist of the redraw, whose noise row is given in doc/notes/comparator-layout.md. The analog top (circuit/severn_ramp.sp) and the whole-converter benches still instantiate the comparator without its sleep pin, so adc_typ and adc_corners cannot run until they are brought up to date.
