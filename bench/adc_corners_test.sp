@@ -59,7 +59,7 @@ echo "clock $&clock_rise" > events.txt
 
 let index = 1
 while index <= 2
-  meas tran reset_fall when v(rst_l)=$&vh fall=$&index
+  meas tran reset_fall when v(rst_l)=$&vh fall=$&index td=50n
   echo "ramp_start $&reset_fall" >> events.txt
   let index = index + 1
 end

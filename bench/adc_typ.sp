@@ -52,7 +52,8 @@ meas tran clock_rise when v(ph0)=$&vh rise=1
 echo "clock $&clock_rise" > events.txt
 let index = 1
 while index <= frames
-  meas tran reset_fall when v(rst_l)=$&vh fall=$&index
+  * Skip the reset glitch of the model's power-up state
+  meas tran reset_fall when v(rst_l)=$&vh fall=$&index td=50n
   echo "ramp_start $&reset_fall" >> events.txt
   meas tran valid_rise when v(valid)=$&vh rise=$&index
 

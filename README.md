@@ -99,7 +99,7 @@ make check
 
 ### Using the logic
 
-The logic drives the comparator's sleep line (`sleep`, high while the second stage is asleep). In normal mode it falls at the start of slot D - 25 and rises when the frame's result loads or at the start of slot D + 131, where en falls, whichever comes first, so an input above the range sleeps at D + 131. D is the offset trim's top six bits held at slot 248 of the frame before, and the lead of 25 slots is the constant WAKE_LEAD in `logic/frame_sequencer.sv`, to be set from the comparator's measured wake-up time. For D of 26 or less there is no room for the lead, and the line stays low through the frame. In test mode it stays high, because tin replaces the comparator. From slot 248 the line takes the state of the frame to come, so it falls there when a normal frame with D of 26 or less follows. It comes from a register and changes only on a rising edge of ph0. The analog top does not take the line yet.
+The logic drives the comparator's sleep line (`sleep`, high while the second stage is asleep). In normal mode it rises when the frame's result loads, two or three slots after stop rises, or at the start of slot D + 131, where en falls, whichever comes first, so an input above the range sleeps at D + 131. It falls at the start of slot D + 133, with track and the ramp reset, because the comparator's bias lines need about 117 slots after a wake to settle (`doc/notes/comparator-sleep.md`). A decision that loads after slot D + 133 leaves it awake. In test mode it stays high, because tin replaces the comparator. It resets low, and it comes from a register that changes only on a rising edge of ph0.
 
 Release reset_n 0.3 ns to 2 ns after a rising edge of ph0 as the clock reaches the logic's registers (a reset synchroniser on ph0 does this). The flow times the release's recovery and removal against that window.
 
