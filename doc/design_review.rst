@@ -489,3 +489,74 @@ pulse, set-up at the slow corner and hold at the fast corner with the 5%
 derate), the window's first and last samples, the decision in both modes,
 the 2 x 5 x 5 x 5 counter from reset through 1000 edges and every alarm
 target for D of 1 to 63, and found them to hold.
+
+Review of the power revision
+----------------------------
+
+The first routed design took 132 uW against the 100 uW power row. A revision
+of the plan put the comparator's second stage to sleep outside its decision
+and read the logic's energy without the Liberty's default power groups. One
+reviewer who had no part in it read the specification, the revised plan, the
+comparator, the analog top and the frame sequencer as they stood, and the
+register-energy figures, worked cases by hand and ran nothing. Its findings
+changed the plan before the work, and the table gives what the design did
+about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - serious
+     - Woken 50 ns before the window, the stage wakes after a 0.10 V input
+       has crossed, so inputs up to about 0.107 V would trip at a time set
+       by the wake, and 0 V would read about 40.
+     - The wake slot must lead en by the comparator's delay and its
+       measured wake-up time. Measured on the schematic, the bias lines
+       need about 117 slots after a wake (at slot D - 25 delay_spread read
+       up to -9.1 ns), so the comparator is woken at slot D + 133 of the
+       frame before, when track rises.
+     - ``comp_delay`` rows sleep_wake_delay and sleep_zero_stop, the range
+       record (0 V and 0.099 V read 0), ``logic_bench`` (the sleep line in
+       every slot).
+   * - P2
+     - serious
+     - With the wake early enough, the comparator cannot sleep long enough
+       for the planned 30 uW, and sleeping bias lines would take hundreds of
+       nanoseconds to recover.
+     - Every bias line and both followers stay on. The comparator sleeps
+       from its decision to the next track rise, which saves much less than
+       the plan's line at 0.30 V and more at 0.10 V.
+     - The power row (adc_typ) and the power record at 0.10 V, 0.30 V,
+       0.35 V and 0.40 V.
+   * - P3
+     - serious
+     - An input above the range never decides, so a stage that sleeps only
+       at the decision stays awake all frame.
+     - The stage also sleeps when en falls at D + 131.
+     - ``logic_bench`` (frames without a stop) and the power record at
+       0.40 V.
+   * - P4
+     - serious
+     - The followers share ibias with the mirrors that sleep. Pulling the
+       sleeping mirrors' gates, or letting their channels fill, kicks ibias
+       and the followers with it.
+     - The folding sources and the output tail are cut at both source and
+       drain, so their channels keep their charge, and no gate is switched.
+       Cut at the drain alone they drew 0.9 pC from ibias at each wake
+       (``doc/notes/comparator-sleep-ibias-kick.md``).
+     - ``comp_delay`` rows sleep_hold_shift and sleep_wake_delay.
+   * - P5
+     - minor
+     - OpenSTA's error was stated as a factor, the corrected figures still
+       read above the transistors, and the clock gate was not checked.
+     - The power is read with a generated copy of the typical Liberty
+       without the default groups that state-dependent groups cover, and a
+       bench of the kit's cells compares it with ngspice, clock gate
+       included.
+     - ``cell_energy`` (every ratio at least 0.9).
