@@ -95,11 +95,11 @@ module frame_sequencer
     //   SAMPLERS_ON    D - 1     2        samplers started (normal)
     //   ARM            D         3        en high, capture armed (normal)
     //   SAMPLERS_OFF   D + 130   D        samplers stopped (normal), en high (test)
-    //   DISARM         D + 131   D + 131  en low, capture disarmed, comparator asleep
-    //   TRACK          D + 133   D + 133  track and ramp reset high, comparator woken (normal)
+    //   DISARM         D + 131   D + 131  en low, capture disarmed, comparator asleep (normal)
+    //   TRACK          D + 133   D + 133  track and ramp reset high, comparator woken
     //   RESULT         D + 136   241      valid and result (normal)
     //   RESULT_END     D + 137   242      valid low (normal)
-    //   REQUEST        248       248      test request sampled, sleep set for the next frame
+    //   REQUEST        248       248      test request and trim sampled
     always_comb begin
         use_delay  = 1'b1;
         step_tens  = 5'd0;
@@ -204,23 +204,20 @@ module frame_sequencer
     end
 
     // Put the comparator's second stage to sleep
-    // In normal mode it sleeps from the decision, or from en's fall when no
+    // In a normal frame it sleeps from the decision, or from en's fall when no
     // stop comes, until track rises. Its bias lines take about 117 slots to
     // settle after a wake, so it is woken for the next frame as tracking
-    // starts. It sleeps through a test frame, where tin replaces it. At slot
-    // 248 it takes the state that the next frame starts in from the request
-    // being sampled, and at the frame's start again from the held request, so
-    // that a request that changed on the sampling edge cannot leave a normal
-    // frame asleep. A stop in the window's last slot is decided up to a slot
-    // after track rises, and such a late decision leaves the comparator awake.
+    // starts. A stop in the window's last slot is decided up to a slot after
+    // track rises, and such a late decision leaves it awake. Test frames keep
+    // it awake, because a long sleep leaves its floating channels off their
+    // levels for more than a frame after the wake.
     assign window_stage = stage == SAMPLERS_OFF || stage == DISARM || stage == TRACK;
 
     always_comb begin
-        if (alarm && stage == REQUEST)                                    sleep_next = test_request;
-        else if (alarm && stage == START)                                 sleep_next = request;
-        else if (alarm && stage == TRACK)                                 sleep_next = tester_select;
-        else if ((decide && window_stage) || (alarm && stage == DISARM))  sleep_next = 1'b1;
-        else                                                              sleep_next = sleep;
+        if (alarm && stage == TRACK)                                        sleep_next = 1'b0;
+        else if (!tester_select && ((decide && window_stage) || (alarm && stage == DISARM)))
+                                                                            sleep_next = 1'b1;
+        else                                                                sleep_next = sleep;
     end
 
     // Step the stage and the window flags at every alarm
@@ -269,12 +266,8 @@ module frame_sequencer
     end
 
     // Load the sleep line and valid on their events
-    // The sleep line's value at slot 248 comes from the request and the trim
-    // as they are sampled, so this gate opens on the events alone and never
-    // on a change of that value. In test mode valid rises at a decision and
-    // falls at the edge after it.
-    assign sleep_load = (alarm && (stage == REQUEST || stage == START || stage == TRACK || stage == DISARM
-                                   || stage == RESULT || stage == RESULT_END))
+    // In test mode valid rises at a decision and falls at the edge after it.
+    assign sleep_load = (alarm && (stage == TRACK || stage == DISARM || stage == RESULT || stage == RESULT_END))
                         || decide || valid;
 
     clock_gate sleep_gate (.clock(event_clock), .enable(sleep_load), .gated(sleep_clock));

@@ -48,7 +48,7 @@ module severn_ramp_logic_tb;
     // with are those at the start of slot 248 of the frame before. A normal
     // frame puts the comparator to sleep when the result of its stop loads or
     // at slot D + 131, whichever comes first, and wakes it at slot D + 133. A
-    // test frame keeps it asleep. Slots 248 and 249 follow the frame to come.
+    // test frame keeps it awake.
 
     int     slot = -1;
     longint frame_edge_time;
@@ -87,9 +87,7 @@ module severn_ramp_logic_tb;
 
     function automatic logic expected_sleep(int at_slot, logic at_edge);
         int rise_slot;
-        if (at_slot >= 248) return held_test;
-        if (!started) return 1'b0;
-        if (frame_test) return 1'b1;
+        if (!started || frame_test) return 1'b0;
         if (at_slot >= frame_delay + 133) return 1'b0;
         rise_slot = frame_delay + 131;
         if (stop_at_start || stop_time >= 0) begin
