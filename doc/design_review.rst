@@ -560,3 +560,80 @@ about each.
        bench of the kit's cells compares it with ngspice, clock gate
        included.
      - ``cell_energy`` (every ratio at least 0.9).
+
+Review of the comparator's sleep as built
+-----------------------------------------
+
+Before the work was closed, one reviewer who had no part in it read the
+specification, the changed part of the plan (the Power section and how the
+sleep was built) and the comparator, analog top, ramp and logic as built, and
+ran decks and a logic testbench of its own on copies of them (comparator and
+ramp with ideal sources and a 5 fF load, the logic without timing). It ran
+none of the project's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - A1
+     - serious
+     - At ff, 1.32 V and 125 C the cut folding sources do not hold their
+       channels still: the gate leakage lifts the source island from 1.241 V
+       to 1.272 V over a 128-slot sleep, ibias dips from 800 mV to 776 mV at
+       the wake and is still 4.9 mV low at the next crossing. A 0.1 V delay
+       comes 0.57 ns to 0.67 ns early, and 0.41 ns less so after a 0.35 V
+       frame, so the comparator alone's difference between 0.1 V and 0.35 V
+       grows from 0.56 ns to 1.23 ns. At tt and at ss the shift is at most
+       0.19 ns.
+     - None built. Keeping the folding stage on while asleep removes it
+       (0.05 ns) but takes back nearly all of the sleep's saving. The rows
+       that the shift reaches are run with the sleep at every corner.
+     - ``comp_delay`` (delay_spread, sleep_wake_delay) and ``gain_trim`` at
+       ff_hot, on the extracted netlist.
+   * - A2
+     - serious
+     - A reset that ends a long sleep wakes the comparator only 55 + D
+       slots before the first frame's en, and that frame is valid: from a
+       long test-mode sleep 0.1 V read +3.4 ns at tt.
+     - Test frames keep the comparator awake, so the longest sleep is from
+       a decision to the next track rise. The reset itself wakes it.
+     - ``logic_bench`` (the sleep line low through every test frame).
+   * - A3
+     - minor
+     - After a long test-mode run the first valid normal frame still read
+       +0.4 ns to +0.6 ns at tt and -1.2 ns at ff and 125 C.
+     - As A2.
+     - As A2.
+   * - A4
+     - minor
+     - The sleep register took the raw test request at slot 248 on a gate
+       of its own, so a request edge between the two registers' edges could
+       leave a valid normal frame that slept from 248 to 0 and woke as
+       tracking ended, with the held level moved by up to 5.4 mV.
+     - The sleep line is set only by the frame's own events (the decision,
+       en's fall and track's rise), never by the request.
+     - ``logic_bench``.
+   * - A5
+     - minor
+     - The wake comes at D + 133 of the frame before, so a fall of the
+       trim's D by N leaves N slots less to settle: N = 30 moved a 0.1 V
+       delay by 1.0 ns at ff and 125 C.
+     - Not changed in the logic. The README tells the user to take the
+       first frame after such a fall again.
+     - Not covered by a test.
+
+The reviewer also worked the sleep line slot by slot (stops before en, in
+the window, in its last half slot and none), out at every sleep and wake
+(peaks of 33 mV or less, and 0 V raising out during tracking as meant), the
+hold and ramp nodes at the transitions and their leakage at ff and 125 C, the
+switches' headroom at ss and -40 C, and the output stage's release delay
+(55 ns to 185 ns over the corners), and found them to hold. It could not
+check whether the phase latches keep their code when the sleep at D + 131
+pulls stop low after a stop in the window's last slots, because the phase
+sampler was not in its set. Its latches are edge-triggered on the rising
+stop (``circuit/phase_sampler.sp``), so a falling stop leaves q as it is.
