@@ -133,7 +133,7 @@ power: logic layout flow
 	$(PYTHON) bench/record_runs.py power
 
 settle: logic layout flow
-	@echo "settle: converting $(VIN) V at tt over three frames"
+	@echo "settle: converting $(VIN) V at tt over two frames"
 	$(PYTHON) bench/record_runs.py settle --vin $(VIN)
 
 crossings: layout

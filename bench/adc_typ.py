@@ -23,7 +23,7 @@ class BenchError(RuntimeError):
 def main():
     workdir = os.environ["SIGNOFF_DIR"]
     vin = float(os.environ.get("VIN", "0.30"))
-    frames = int(os.environ.get("FRAMES", "2"))
+    frames = int(os.environ.get("FRAMES", "1"))
     logic_power.check_inputs()
     path = deck.write_deck(DECK, workdir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                            {"vin_level": vin, "frames": frames}, shares=True)

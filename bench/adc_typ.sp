@@ -4,10 +4,10 @@ adc_typ: conversions at typical after reset, the last one judged
 .param vin_level=0.30
 
 * Frames to convert
-* The first frame after the operating point starts with the ramp's bias and the
-* comparator from their DC levels, not from the last frame's reset, and its stop
-* came 0.75 ns later than in the frames after it. Only the last frame is judged.
-.param frames=2
+* The operating point holds the logic's reset state, and the first frame's stop
+* lies within 0.1 ns of the second's (make settle), so one frame is enough.
+* Only the last frame is judged.
+.param frames=1
 .csparam frames={frames}
 
 vsource vsource 0 {vin_level}

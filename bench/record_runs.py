@@ -14,7 +14,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 RANGE_INPUTS = ((0.0, 0), (0.099, 0), (0.351, 1023))
 POWER_INPUTS = (0.10, 0.30, 0.35, 0.40)
 SHARES = ("sampler", "ramp", "comparator", "schmitt", "phase_sampler", "control_buffers")
-SETTLE_FRAMES = 3
+SETTLE_FRAMES = 2
 SETTLE_LIMIT_NS = 0.1
 CELLS = ("sampler", "ramp", "comparator", "schmitt", "phase_sampler")
 FIGURES = ("code", "coarse", "fine", "stop_code", "code_error_lsb", "analog_power_uw", "logic_power_uw", "power_uw")
@@ -174,7 +174,7 @@ def main():
         elif arguments.what == "power":
             runs = {vin: pool.submit(signoff_run, f"power_{vin}", "tt", vin) for vin in POWER_INPUTS}
             rows = [(f"{vin:.2f} V", run.result()) for vin, run in runs.items()]
-            text = ("Power at tt, 1.2 V, 27 C over the second frame after reset, the analog blocks on their own "
+            text = ("Power at tt, 1.2 V, 27 C over the first frame after reset, the analog blocks on their own "
                     "supply sources and the logic from OpenSTA on the routed netlist with the corrected Liberty "
                     "(the kit Liberty's figure beside it).\n\n" + power_table(rows))
             record("power", text)
@@ -191,11 +191,11 @@ def main():
                 lines = ["| Frame | Stop after its counting edge (ns) |", "|---|---|"]
                 lines += [f"| {number} | {stop:.3f} |" for number, stop in enumerate(stops, 1)]
                 verdict = "within" if abs(step) <= SETTLE_LIMIT_NS else "outside"
-                text = (f"Input {arguments.vin} V at tt, {SETTLE_FRAMES} frames after reset. adc_typ judges frame 2; "
-                        f"frame 3 less frame 2 is {step:+.3f} ns, {verdict} {SETTLE_LIMIT_NS} ns.\n\n"
+                text = (f"Input {arguments.vin} V at tt, {SETTLE_FRAMES} frames after reset. adc_typ judges frame 1; "
+                        f"frame 2 less frame 1 is {step:+.3f} ns, {verdict} {SETTLE_LIMIT_NS} ns.\n\n"
                         + "\n".join(lines))
                 if abs(step) > SETTLE_LIMIT_NS:
-                    rows = [(rows[0][0], {"failure": f"frames 2 and 3 differ by {step:+.3f} ns"})]
+                    rows = [(rows[0][0], {"failure": f"frames 1 and 2 differ by {step:+.3f} ns"})]
             record("settle", text)
         else:
             runs = {vin: pool.submit(signoff_run, f"range_{vin}", "tt", vin) for vin, _ in RANGE_INPUTS}
