@@ -9,6 +9,7 @@ module frame_sequencer
     input  logic [8:0] offset,
     input  logic       test_request,
     input  logic       decide,
+    input  logic       decided,
     output logic [8:0] trim,
     output logic       track,
     output logic       ramp_reset,
@@ -29,8 +30,8 @@ module frame_sequencer
 );
 
     localparam logic [3:0] START = 4'd0, RELEASE = 4'd1, SAMPLERS_ON = 4'd2, ARM = 4'd3,
-                           SAMPLERS_OFF = 4'd4, DISARM = 4'd5, TRACK = 4'd6, RESULT = 4'd7,
-                           RESULT_END = 4'd8, REQUEST = 4'd9;
+                           SLEEP_FROM = 4'd4, SAMPLERS_OFF = 4'd5, DISARM = 4'd6, TRACK = 4'd7,
+                           RESULT = 4'd8, RESULT_END = 4'd9, REQUEST = 4'd10;
 
     logic       request_due, request_clock, request;
     logic       stage_clock, line_load, line_clock, sleep_load, sleep_clock;
@@ -53,7 +54,7 @@ module frame_sequencer
     logic [1:0] mode_next, mode;
     logic       test_next;
     logic       sleep_next;
-    logic       window_stage;
+    logic       late_stage;
     logic       valid_next;
 
     // Sample the test request and the offset trim
@@ -94,6 +95,7 @@ module frame_sequencer
     //   RELEASE        1         1        ramp released
     //   SAMPLERS_ON    D - 1     2        samplers started (normal)
     //   ARM            D         3        en high, capture armed (normal)
+    //   SLEEP_FROM     D + 100            comparator asleep if decided (normal)
     //   SAMPLERS_OFF   D + 130   D        samplers stopped (normal), en high (test)
     //   DISARM         D + 131   D + 131  en low, capture disarmed, comparator asleep (normal)
     //   TRACK          D + 133   D + 133  track and ramp reset high, comparator woken
@@ -109,6 +111,7 @@ module frame_sequencer
             {1'b0, RELEASE}, {1'b1, RELEASE}: begin use_delay = 1'b0; end
             {1'b0, SAMPLERS_ON}:              begin step_tens = 5'd24; step_units = 4'd8; end
             {1'b0, ARM}:                      begin step_tens = 5'd24; step_units = 4'd9; end
+            {1'b0, SLEEP_FROM}:               begin step_tens = 5'd9; step_units = 4'd9; end
             {1'b0, SAMPLERS_OFF}:             begin step_tens = 5'd12; step_units = 4'd9; end
             {1'b0, DISARM}, {1'b1, DISARM}:   begin step_tens = 5'd13; end
             {1'b0, TRACK}, {1'b1, TRACK}:     begin step_tens = 5'd13; step_units = 4'd2; end
@@ -168,6 +171,7 @@ module frame_sequencer
         else if (!tester_select && stage == RELEASE && delay == 6'd2)       stage_next = ARM;
         else if (stage == RELEASE)                                          stage_next = SAMPLERS_ON;
         else if (tester_select && stage == ARM && delay <= 6'd3)            stage_next = DISARM;
+        else if (tester_select && stage == ARM)                             stage_next = SAMPLERS_OFF;
         else                                                                stage_next = stage + 4'd1;
     end
 
@@ -205,19 +209,22 @@ module frame_sequencer
 
     // Put the comparator's second stage to sleep
     // In a normal frame it sleeps from the decision, or from en's fall when no
-    // stop comes, until track rises. Its bias lines take about 117 slots to
-    // settle after a wake, so it is woken for the next frame as tracking
-    // starts. A stop in the window's last slot is decided up to a slot after
-    // track rises, and such a late decision leaves it awake. Test frames keep
-    // it awake, because a long sleep leaves its floating channels off their
+    // stop comes, until track rises, but never before slot D + 100. Its bias
+    // lines take about 117 slots to settle after a wake, so it is woken for
+    // the next frame as tracking starts. At the fast hot corner its cut
+    // folding sources drift by gate leakage while asleep, so the later the
+    // sleep starts, the less a low input's next conversion remembers of it.
+    // A stop in the window's last slot is decided up to a slot after track
+    // rises, and such a late decision leaves it awake. Test frames keep it
+    // awake, because a long sleep leaves its floating channels off their
     // levels for more than a frame after the wake.
-    assign window_stage = stage == SAMPLERS_OFF || stage == DISARM || stage == TRACK;
+    assign late_stage = stage == SAMPLERS_OFF || stage == DISARM || stage == TRACK;
 
     always_comb begin
-        if (alarm && stage == TRACK)                                        sleep_next = 1'b0;
-        else if (!tester_select && ((decide && window_stage) || (alarm && stage == DISARM)))
-                                                                            sleep_next = 1'b1;
-        else                                                                sleep_next = sleep;
+        if (alarm && stage == TRACK)                                         sleep_next = 1'b0;
+        else if (!tester_select && ((decide && late_stage) || (alarm && stage == SLEEP_FROM && decided)
+                                    || (alarm && stage == DISARM)))          sleep_next = 1'b1;
+        else                                                                 sleep_next = sleep;
     end
 
     // Step the stage and the window flags at every alarm
@@ -267,7 +274,8 @@ module frame_sequencer
 
     // Load the sleep line and valid on their events
     // In test mode valid rises at a decision and falls at the edge after it.
-    assign sleep_load = (alarm && (stage == TRACK || stage == DISARM || stage == RESULT || stage == RESULT_END))
+    assign sleep_load = (alarm && (stage == SLEEP_FROM || stage == TRACK || stage == DISARM || stage == RESULT
+                                   || stage == RESULT_END))
                         || decide || valid;
 
     clock_gate sleep_gate (.clock(event_clock), .enable(sleep_load), .gated(sleep_clock));

@@ -76,6 +76,7 @@ module severn_ramp_logic
         .offset       (offset),
         .test_request (test_mode),
         .decide       (decide),
+        .decided      (done),
         .trim         (trim),
         .track        (track),
         .ramp_reset   (ramp_reset),

@@ -46,9 +46,10 @@ module severn_ramp_logic_tb;
     // A slot starts on a rising edge of ph0, and reset lands in slot 195 with
     // the comparator awake. The trim and the test request that a frame runs
     // with are those at the start of slot 248 of the frame before. A normal
-    // frame puts the comparator to sleep when the result of its stop loads or
-    // at slot D + 131, whichever comes first, and wakes it at slot D + 133. A
-    // test frame keeps it awake.
+    // frame puts the comparator to sleep when the result of its stop loads, but
+    // not before slot D + 100 (for D of 2 or more), or at slot D + 131,
+    // whichever comes first, and wakes it at slot D + 133. A test frame keeps
+    // it awake.
 
     int     slot = -1;
     longint frame_edge_time;
@@ -92,6 +93,7 @@ module severn_ramp_logic_tb;
         rise_slot = frame_delay + 131;
         if (stop_at_start || stop_time >= 0) begin
             int loaded = load_slot(stop_at_start ? edge_time(0) - PERIOD : stop_time, at_edge);
+            if (loaded >= 0 && frame_delay >= 2 && loaded < frame_delay + 100) loaded = frame_delay + 100;
             if (loaded >= 0 && loaded < rise_slot) rise_slot = loaded;
         end
         return at_slot >= rise_slot;
