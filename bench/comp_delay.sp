@@ -3,17 +3,21 @@ Comparator and Schmitt delay against the held level
 .param vlevel=0.1
 
 * frame timing
-* The comparator decided the previous frame awake and goes to sleep 20 ns into the run,
-* because the switches of a comparator that has never been awake hold no charge of their own.
-* Slot 1 starts as rst falls at 0.5 us. The comparator wakes at the start of slot D - 25,
-* en rises at slot D, and the comparator sleeps again three slots after the latest stop
-* over the corners. At ss the default trim code 16 puts the 0.35 V stop past D + 131,
-* where the logic would already have put it to sleep, so the high run sleeps later.
-.param slot=10n edge=50p dslot=57 wake_lead=25 tenter=20n
-.param tramp=0.5u twake={tramp+(dslot-wake_lead-1)*slot} ten={tramp+(dslot-1)*slot}
-.param tsleep_low={tramp+(dslot+10)*slot} tsleep_high={tramp+214*slot}
-.param high=0 asleep=1 tsleep={high ? tsleep_high : tsleep_low}
-.csparam twake={twake} ten={ten} tsleep_low={tsleep_low} tsleep_high={tsleep_high}
+* Each run starts where the previous frame's result loads: the input held, the ramp above it
+* and the comparator awake and decided. The comparator sleeps 20 ns in and wakes at slot D + 133
+* of that frame, as track and the ramp reset rise, 117 slots before en. The earliest result of a
+* normal frame loads at slot D + 3, which gives the longest sleep. A 0.35 V input loads at en's
+* fall (D + 131) at the latest. The low run ends three slots after its latest stop over the
+* corners, where the logic puts the comparator back to sleep, and the 0 V run a slot after en
+* rises. The high run stays awake to three slots after its own latest stop, past D + 131,
+* because at ss the default trim code 16 puts its stop there.
+.param slot=10n edge=50p slope=195.3e3 dslot=57 tdecide=20n
+.param late=0 asleep=1
+.param result={late ? dslot+131 : dslot+3}
+.param twake={tdecide+(dslot+133-result)*slot} tramp={twake+61*slot} ten={tramp+(dslot-1)*slot}
+.param tlow={tramp+(dslot+10)*slot} thigh={tramp+214*slot}
+.param vstart={((result-1)*slot-tdecide)*slope}
+.csparam slot={slot} tdecide={tdecide} twake={twake} tramp={tramp} ten={ten} tlow={tlow} thigh={thigh}
 
 * supplies and references
 * The comparator has its own supply source, so that its idle currents can be read.
@@ -27,15 +31,15 @@ vtrim0 trim0 0 0
 vin vin 0 {vlevel}
 rin vin vins 10k
 
-* track until 0.4 us, ramp reset until 0.5 us
-vtrackp trackp 0 pwl(0 {vdd} 0.4u {vdd} 0.40005u 0)
-vrstp rstp 0 pwl(0 {vdd} {tramp} {vdd} {tramp+edge} 0)
+* track and ramp reset through kit buffers
+* Track falls at slot 0 and the ramp leaves its reset at slot 1.
+vtrackp trackp 0 pwl(0 0 {twake} 0 {twake+edge} {vdd} {tramp-slot} {vdd} {tramp-slot+edge} 0)
+vrstp rstp 0 pwl(0 0 {twake} 0 {twake+edge} {vdd} {tramp} {vdd} {tramp+edge} 0)
 xbtrack track trackp vdd 0 sg13g2_buf_1
 xbrst rst rstp vdd 0 sg13g2_buf_2
 
 * sleep from the logic through a kit buffer
-vsleepp sleepp 0 pwl(0 0 {tenter} 0 {tenter+edge} {asleep*vdd} {twake} {asleep*vdd} {twake+edge} 0
-+ {tsleep} 0 {tsleep+edge} {vdd})
+vsleepp sleepp 0 pwl(0 0 {tdecide} 0 {tdecide+edge} {asleep*vdd} {twake} {asleep*vdd} {twake+edge} 0)
 xbsleep sleep sleepp vdd 0 sg13g2_buf_1
 
 * one chain, run at every level
@@ -47,6 +51,9 @@ xcmp vddc 0 hold vramp ibias sleep cmp comparator
 xsmt vdd 0 cmp 0 0 stop schmitt
 xphases vdd 0 0 0 0 0 0 stop q0 q1 q2 q3 phase_sampler
 
+* previous frame's held input and ramp
+.ic v(hold)={vlevel} v(vramp)={vstart}
+
 .control
 set num_threads=1
 save v(vdd) v(hold) v(vramp) v(stop) v(cmp) v(ibias) i(vddc)
@@ -55,63 +62,76 @@ set settledok = 0
 set zerook = 0
 set highok = 0
 
-* run at the low level, awake from slot D - 25
-tran 0.2n 1.4u
+* run at the low level, woken at slot D + 133 of the previous frame
+tran 0.2n $&tlow
 let vmid = v(vdd)[0] / 2
 set midlevel = $&vmid
 
-* take the held level just before the ramp starts
+* take the held level as the ramp starts
 let heldl = -1
-meas tran heldl find v(hold) at=0.49u
+meas tran heldl find v(hold) at=$&tramp
 
 * crossing and stop times
 * The crossing is taken at the level held before the ramp starts, as the converter sees it.
 * Any charge that the comparator draws from the hold node while the ramp runs moves the
 * held level, and that shift is part of the delay; it is also printed apart as hold_kick.
+* The asleep current is read on the previous frame's ramp, after the sleep has settled, and
+* the frame current over the 250 slots from the previous result to this frame's slot D + 3.
 let crossl = -1
 let stopl = -1
 let kickl = -1
 let asleepl = 1
-meas tran crossl when v(vramp)=$&heldl rise=1
-meas tran stopl when v(stop)=$midlevel rise=1
-meas tran kickl find v(hold) at=stopl
-meas tran asleepl avg i(vddc) from=0.6u to=0.8u
 let peakl = -1
-meas tran peakl max v(cmp) from=$&twake to=$&crossl
 let ibiasl = -1
+let framel = 1
+let tasleep = tdecide + 500e-9
+let tawake = twake - 100e-9
+let tframe = tdecide + 250 * slot
+meas tran crossl when v(vramp)=$&heldl rise=1
+meas tran stopl when v(stop)=$midlevel rise=1 td=$&twake
+meas tran kickl find v(hold) at=stopl
+meas tran asleepl avg i(vddc) from=$&tasleep to=$&tawake
+meas tran framel avg i(vddc) from=$&tdecide to=$&tframe
+meas tran peakl max v(cmp) from=$&twake to=$&crossl
 meas tran ibiasl find v(ibias) at=crossl
-if stopl > crossl & stopl < tsleep_low & crossl > twake & asleepl < 0
+if stopl > crossl & crossl > tramp & heldl > 0 & kickl > 0 & asleepl < 0 & framel < 0 & peakl > -1 & ibiasl > 0
   let delay_low = (stopl - crossl) * 1e9
   let kick_low = (kickl - heldl) * 1e3
   let idle_asleep = -asleepl * 1e6
+  let frame_low = -framel * 1e6
   let peak_low = peakl * 1e3
   set delaylow = $&delay_low
   set kicklow = $&kick_low
   set idleasleep = $&idle_asleep
+  set framelow = $&frame_low
   set peaklow = $&peak_low
   set ibiaslow = $&ibiasl
   set lowok = 1
 else
-  echo "low run: no stop between waking and sleeping"
+  echo "low run: no stop between the ramp start and the return to sleep"
 end
 
 * run at the low level, awake throughout
-* The measures take new names in every run so that a failed one cannot reuse a value of
-* an earlier run.
+* It starts at en's fall of the previous frame, two slots before track rises, so the ramp's
+* reset lands as in the slept run. The measures take new names in every run so that a failed
+* one cannot reuse a value of an earlier run.
 alterparam asleep=0
+alterparam late=1
 reset
-tran 0.2n 1.4u
+tran 0.2n $&tlow
 let helds = -1
 let crosss = -1
 let stops = -1
 let awakes = 1
 let ibiass = -1
-meas tran helds find v(hold) at=0.49u
+let tidle = tramp + 100e-9
+let tidleend = tramp + 300e-9
+meas tran helds find v(hold) at=$&tramp
 meas tran crosss when v(vramp)=$&helds rise=1
-meas tran stops when v(stop)=$midlevel rise=1
-meas tran awakes avg i(vddc) from=0.6u to=0.8u
+meas tran stops when v(stop)=$midlevel rise=1 td=$&tramp
+meas tran awakes avg i(vddc) from=$&tidle to=$&tidleend
 meas tran ibiass find v(ibias) at=crosss
-if stops > crosss & stops < tsleep_low & crosss > 0.5u & awakes < 0
+if stops > crosss & crosss > tramp & helds > 0 & awakes < 0 & ibiass > 0
   let delay_settled = (stops - crosss) * 1e9
   let idle_awake = -awakes * 1e6
   let ibias_error = ($ibiaslow - ibiass) * 1e3
@@ -123,68 +143,78 @@ else
   echo "settled run: no stop"
 end
 
-* run at a 0 V input, which is above the ramp from the start
+* run at a 0 V input, which is above the ramp from its start
+* stop must be low while the comparator sleeps and high from its last rise through en's rise.
 alterparam asleep=1
+alterparam late=0
 alterparam vlevel=0
 reset
-tran 0.2n 1.2u
-let stopz = -1
+let tzero = ten + slot
+tran 0.2n $&tzero
+let tquiet = tdecide + 80e-9
 let lowz = -1
-meas tran stopz when v(stop)=$midlevel rise=1
-meas tran lowz max v(stop) from=100n to=$&twake
-if stopz > twake & lowz < $midlevel & lowz > -1
+let stopz = -1
+let atenz = -1
+meas tran lowz max v(stop) from=$&tquiet to=$&twake
+meas tran stopz when v(stop)=$midlevel rise=last from=$&twake to=$&ten
+meas tran atenz find v(stop) at=$&ten
+if stopz > twake & lowz > -1 & lowz < $midlevel & atenz > $midlevel
   let lead_zero = (ten - stopz) * 1e9
   set leadzero = $&lead_zero
   set zerook = 1
 else
-  echo "zero run: stop high while asleep or never raised"
+  echo "zero run: stop high while asleep, or low at en"
 end
 
 * run at the high level
+* It starts at en's fall of the previous frame, where a 0.35 V input's result loads at the latest.
 alterparam vlevel=0.35
-alterparam high=1
+alterparam late=1
 reset
-tran 0.2n 2.8u
+tran 0.2n $&thigh
 let heldh = -1
 let crossh = -1
 let stoph = -1
 let kickh = -1
-meas tran heldh find v(hold) at=0.49u
+meas tran heldh find v(hold) at=$&tramp
 meas tran crossh when v(vramp)=$&heldh rise=1
-meas tran stoph when v(stop)=$midlevel rise=1
+meas tran stoph when v(stop)=$midlevel rise=1 td=$&tramp
 meas tran kickh find v(hold) at=stoph
-if stoph > crossh & stoph < tsleep_high & crossh > twake
+if stoph > crossh & crossh > tramp & heldh > 0 & kickh > 0
   let delay_high = (stoph - crossh) * 1e9
   let kick_high = (kickh - heldh) * 1e3
   set highok = 1
 else
-  echo "high run: no stop between waking and sleeping"
+  echo "high run: no stop after the ramp start"
 end
 
 * print the figures only when every run found its events
-if $lowok = 1 & $settledok = 1 & $zerook = 1 & $highok = 1
-  let delay_low = $delaylow
-  let spread = delay_high - delay_low
-  let shift = kick_high - $kicklow
-  let wake_error = delay_low - $delaysettled
-  if delay_low > 5 & delay_low < 200 & delay_high > 5 & delay_high < 200
-    echo "delay_low_ns = $delaylow"
-    echo "delay_high_ns = $&delay_high"
-    echo "delay_diff_ns = $&spread"
-    echo "hold_kick_low_mv = $kicklow"
-    echo "hold_kick_high_mv = $&kick_high"
-    echo "hold_shift_diff_mv = $&shift"
-    echo "delay_settled_ns = $delaysettled"
-    echo "wake_delay_error_ns = $&wake_error"
-    echo "zero_stop_lead_ns = $leadzero"
-    echo "idle_awake_ua = $idleawake"
-    echo "idle_asleep_ua = $idleasleep"
-    echo "ibias_wake_error_mv = $ibiaserror"
-    echo "wake_out_peak_mv = $peaklow"
-  else
-    echo "delay out of range: $delaylow ns and $&delay_high ns"
-  end
+if $lowok = 0 | $settledok = 0 | $zerook = 0 | $highok = 0
+  echo "comp_delay: a run missed its events, no figures"
+  quit 1
 end
+let delay_low = $delaylow
+let spread = delay_high - delay_low
+let shift = kick_high - $kicklow
+let wake_error = delay_low - $delaysettled
+if delay_low < 5 | delay_low > 200 | delay_high < 5 | delay_high > 200
+  echo "comp_delay: delay out of range, $delaylow ns and $&delay_high ns"
+  quit 1
+end
+echo "delay_low_ns = $delaylow"
+echo "delay_high_ns = $&delay_high"
+echo "delay_diff_ns = $&spread"
+echo "hold_kick_low_mv = $kicklow"
+echo "hold_kick_high_mv = $&kick_high"
+echo "hold_shift_diff_mv = $&shift"
+echo "delay_settled_ns = $delaysettled"
+echo "wake_delay_error_ns = $&wake_error"
+echo "zero_stop_lead_ns = $leadzero"
+echo "idle_awake_ua = $idleawake"
+echo "idle_asleep_ua = $idleasleep"
+echo "frame_current_low_ua = $framelow"
+echo "ibias_wake_error_mv = $ibiaserror"
+echo "wake_out_peak_mv = $peaklow"
 .endc
 
 .end
