@@ -5,10 +5,15 @@ Comparator input-referred noise at the trip point
 .param slope=195.3e3
 
 * frame timing of the delay instance
-* It sleeps 20 ns into the run, as after the decision of a previous frame. Its ramp leaves
-* vss at slot 1 and it wakes at the start of slot D - 25, as in a frame.
-.param slot=10n edge=50p dslot=57 wake_lead=25 tenter=20n
-.param tramp=0.1u twake={tramp+(dslot-wake_lead-1)*slot}
+* It starts where the previous frame's result at its held level loads, in slot 128 (D + 71),
+* three slots after that frame's stop: its ramp above the held level and the instance awake
+* and decided. It sleeps 20 ns in and wakes at slot D + 133 as its ramp resets, and the ramp
+* leaves vss again at slot 1 of the next frame, 117 slots after the wake. The reset takes
+* 50 ns, about as long as the ramp block's own from 0.36 V at tt.
+.param slot=10n edge=50p dslot=57 tdecide=20n result=128
+.param twake={tdecide+(dslot+133-result)*slot} tramp={twake+61*slot} treset=50n
+.param vstart={((result-1)*slot-tdecide)*slope} vtop={vstart+twake*slope}
+.csparam tramp={tramp} slope={slope}
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -19,7 +24,7 @@ ibd ibd 0 2u
 * The noise instance stays awake at its operating point.
 vsleepn sleepnp 0 pwl(0 0 1 0)
 xbsleepn sleepn sleepnp vdd 0 sg13g2_buf_1
-vsleepd sleepdp 0 pwl(0 0 {tenter} 0 {tenter+edge} {vdd} {twake} {vdd} {twake+edge} 0)
+vsleepd sleepdp 0 pwl(0 0 {tdecide} 0 {tdecide+edge} {vdd} {twake} {vdd} {twake+edge} 0)
 xbsleepd sleepd sleepdp vdd 0 sg13g2_buf_1
 
 * held input
@@ -38,7 +43,7 @@ xcmpn vdd 0 hold rampn ibn sleepn cmpn comparator
 xsmtn vdd 0 cmpn 0 0 stopn schmitt
 
 * delay instance on a nominal ramp
-vramp rampd 0 pwl(0 0 {tramp} 0 {tramp+2u} {2u*slope})
+vramp rampd 0 pwl(0 {vstart} {twake} {vtop} {twake+treset} 0 {tramp} 0 {tramp+2u} {2u*slope})
 xcmpd vdd 0 hold rampd ibd sleepd cmpd comparator
 xsmtd vdd 0 cmpd 0 0 stopd schmitt
 
@@ -61,9 +66,17 @@ set heldlevel = $&vheld
 set midlevel = $&vmid
 
 * measure the delay at the nominal slope
-tran 0.2n 1.4u
-meas tran tcross when v(rampd)=$heldlevel rise=1
-meas tran tstop when v(stopd)=$midlevel rise=1
+* The run ends 150 ns after the crossing, past the latest stop over the corners.
+let tend = tramp + $heldlevel / slope + 150e-9
+tran 0.2n $&tend
+let tcross = -1
+let tstop = -1
+meas tran tcross when v(rampd)=$heldlevel rise=1 td=$&tramp
+meas tran tstop when v(stopd)=$midlevel rise=1 td=$&tramp
+if tcross < tramp | tstop < tcross
+  echo "comp_noise: no crossing or no stop after the ramp start"
+  quit 1
+end
 let td = tstop - tcross
 let td_ns = td * 1e9
 echo "comparator delay $&td_ns ns"

@@ -5,10 +5,15 @@ Comparator alone: input-referred noise at the trip point
 .param slope=195.3e3
 
 * frame timing of the delay instance
-* It sleeps 20 ns into the run, as after the decision of a previous frame. Its ramp leaves
-* vss at slot 1 and it wakes at the start of slot D - 25, as in a frame.
-.param slot=10n edge=50p dslot=57 wake_lead=25 tenter=20n
-.param tramp=0.1u twake={tramp+(dslot-wake_lead-1)*slot}
+* It starts where the previous frame's result at its held level loads, in slot 128 (D + 71),
+* three slots after that frame's stop: its ramp above the held level and the instance awake
+* and decided. It sleeps 20 ns in and wakes at slot D + 133 as its ramp resets, and the ramp
+* leaves vss again at slot 1 of the next frame, 117 slots after the wake. The reset takes
+* 50 ns, about as long as the ramp block's own from 0.36 V at tt.
+.param slot=10n edge=50p dslot=57 tdecide=20n result=128
+.param twake={tdecide+(dslot+133-result)*slot} tramp={twake+61*slot} treset=50n
+.param vstart={((result-1)*slot-tdecide)*slope} vtop={vstart+twake*slope}
+.csparam tramp={tramp} slope={slope}
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -19,7 +24,7 @@ ibd ibd 0 2u
 * The noise instance stays awake at its operating point.
 vsleepn sleepnp 0 pwl(0 0 1 0)
 xbsleepn sleepn sleepnp vdd 0 sg13g2_buf_1
-vsleepd sleepdp 0 pwl(0 0 {tenter} 0 {tenter+edge} {vdd} {twake} {vdd} {twake+edge} 0)
+vsleepd sleepdp 0 pwl(0 0 {tdecide} 0 {tdecide+edge} {vdd} {twake} {vdd} {twake+edge} 0)
 xbsleepd sleepd sleepdp vdd 0 sg13g2_buf_1
 
 * held input
@@ -35,7 +40,7 @@ eservo rampn sig vol='vhold - (v(servo) - vmid)'
 xcmpn vdd 0 hold rampn ibn sleepn outn comparator
 
 * delay instance on a nominal ramp
-vramp rampd 0 pwl(0 0 {tramp} 0 {tramp+2u} {2u*slope})
+vramp rampd 0 pwl(0 {vstart} {twake} {vtop} {twake+treset} 0 {tramp} 0 {tramp+2u} {2u*slope})
 xcmpd vdd 0 hold rampd ibd sleepd outd comparator
 
 * Schmitt trigger inputs
@@ -58,9 +63,17 @@ set heldlevel = $&vheld
 set midlevel = $&vmid
 
 * measure the delay from the ramp crossing to out at vdd/2
-tran 0.2n 1.6u
-meas tran tcross when v(rampd)=$heldlevel rise=1
-meas tran tout when v(outd)=$midlevel rise=1
+* The run ends 350 ns after the crossing, which leaves room for a slow block.
+let tend = tramp + $heldlevel / slope + 350e-9
+tran 0.2n $&tend
+let tcross = -1
+let tout = -1
+meas tran tcross when v(rampd)=$heldlevel rise=1 td=$&tramp
+meas tran tout when v(outd)=$midlevel rise=1 td=$&tramp
+if tcross < tramp | tout < tcross
+  echo "comparator_noise: no crossing or no output edge after the ramp start"
+  quit 1
+end
 let td = tout - tcross
 let td_ns = td * 1e9
 set delayns = $&td_ns
