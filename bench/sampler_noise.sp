@@ -16,8 +16,8 @@ vrst rstsrc 0 {vdd}
 xbrst rst rstsrc vdd 0 sg13g2_buf_1
 xramp vdd 0 iref ibias 0 0 0 0 0 rst vramp ramp
 
-* comparator asleep, as while the sampler tracks
-vsleep sleepsrc 0 pwl(0 {vdd} 1 {vdd})
+* comparator awake, as while the sampler tracks
+vsleep sleepsrc 0 pwl(0 0 1 0)
 xbsleep sleep sleepsrc vdd 0 sg13g2_buf_1
 
 * sampler loaded by the comparator input

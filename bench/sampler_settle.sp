@@ -1,10 +1,11 @@
 Sampler settling in the shortest tracking time
 
 * frame timing
-* Track runs from slot D+133 to slot 0 of the next 250-slot frame, so it is
+* Track runs from slot D + 133 to slot 0 of the next 250-slot frame, so it is
 * shortest at D = 63, the top of the 6-bit offset field: 54 slots of 10 ns.
 * The ramp reset is released one slot after track falls and rises with track.
-.param tshort=540n tlong=4u thold=1.96u slot=10n edge=50p
+.param slot=10n edge=50p dslot=63
+.param tshort={(250-dslot-133)*slot} tlong=4u thold={(dslot+133)*slot}
 .param t0=0.5u
 .param r1={t0+thold} f1={r1+tshort}
 .param r2={f1+thold} f2={r2+tlong}
@@ -12,10 +13,10 @@ Sampler settling in the shortest tracking time
 .param r4={f3+thold} f4={r4+tlong}
 
 * comparator sleep
-* It sleeps 20 ns into the run and wakes at the start of slot D - 25 of each hold and sleeps three slots after the latest
-* 0.1 V stop over the corners, or at slot D + 131 for a 0.35 V hold.
-.param dslot=57 wake_lead=25
-.param wake={(dslot-wake_lead)*slot} low={(dslot+11)*slot} high={(dslot+131)*slot}
+* It is awake while the sampler tracks and wakes as track rises. It sleeps when its result
+* loads: in slot 68 of a 0.1 V hold, three slots after the latest stop over the corners, and
+* at en's fall (D + 131) of a 0.35 V hold.
+.param low={68*slot} high={(dslot+131)*slot}
 
 vdd vdd 0 {vdd}
 
@@ -36,23 +37,24 @@ vrst rstin 0 pwl(0 {vdd} {t0+slot} {vdd} {t0+slot+edge} 0
 + {r2} 0 {r2+edge} {vdd} {f2+slot} {vdd} {f2+slot+edge} 0
 + {r3} 0 {r3+edge} {vdd} {f3+slot} {vdd} {f3+slot+edge} 0
 + {r4} 0 {r4+edge} {vdd} {f4+slot} {vdd} {f4+slot+edge} 0)
-vsleep sleepin 0 pwl(0 0 20n 0 {20e-9+edge} {vdd} {t0+wake} {vdd} {t0+wake+edge} 0 {t0+low} 0 {t0+low+edge} {vdd}
-+ {f1+wake} {vdd} {f1+wake+edge} 0 {f1+high} 0 {f1+high+edge} {vdd}
-+ {f2+wake} {vdd} {f2+wake+edge} 0 {f2+high} 0 {f2+high+edge} {vdd}
-+ {f3+wake} {vdd} {f3+wake+edge} 0 {f3+low} 0 {f3+low+edge} {vdd})
+vsleep sleepin 0 pwl(0 0 {t0+low} 0 {t0+low+edge} {vdd} {r1} {vdd} {r1+edge} 0
++ {f1+high} 0 {f1+high+edge} {vdd} {r2} {vdd} {r2+edge} 0
++ {f2+high} 0 {f2+high+edge} {vdd} {r3} {vdd} {r3+edge} 0
++ {f3+low} 0 {f3+low+edge} {vdd} {r4} {vdd} {r4+edge} 0)
 xbtrack track trackin vdd 0 sg13g2_buf_1
 xbrst rst rstin vdd 0 sg13g2_buf_2
 xbsleep sleep sleepin vdd 0 sg13g2_buf_1
 xcptrack track 0 cparasitic c=5f
 xcprst rst 0 cparasitic c=5f
+xcpsleep sleep 0 cparasitic c=5f
 
 * default gain trim, code 16
 iref iref 0 2u
 vtrimhigh trimhigh 0 {vdd}
 
 * sampler with its load in the converter
-* The ramp runs during the hold, so the comparator wakes, crosses, sleeps and resets as in
-* a conversion before each tracking phase.
+* The ramp runs during the hold, so the comparator crosses and sleeps as in a conversion,
+* and its wake lands on the hold node while the sampler tracks.
 xdut vdd 0 vin vhold track sampler
 xramp vdd 0 iref ibias trimhigh 0 0 0 0 rst vramp ramp
 xcomparator vdd 0 vhold vramp ibias sleep cmp comparator

@@ -13,7 +13,7 @@ xdut vdd 0 vin vhold track sampler
 iref iref 0 2u
 vrst rst 0 {vdd}
 xramp vdd 0 iref ibias 0 0 0 0 0 rst vramp ramp
-vsleep sleepsrc 0 pwl(0 {vdd} 1 {vdd})
+vsleep sleepsrc 0 pwl(0 0 1 0)
 xbsleep sleep sleepsrc vdd 0 sg13g2_buf_1
 xcmp vdd 0 vhold vramp ibias sleep cmpout comparator
 
@@ -25,8 +25,8 @@ let worst = 0
 let highest = 0
 
 * Hold at three levels of the range with the input at the held level
-* The current that the source takes from vhold is the leakage into it. The comparator sleeps
-* for part of the hold and decides awake, so both states are read.
+* The current that the source takes from vhold is the leakage into it. The comparator is awake
+* from the start of the hold until its decision and asleep after it, so both states are read.
 op
 let supply = v(vdd)
 set supplylevel = $&supply
@@ -59,7 +59,8 @@ op
 let leakage = i(vforce)*1e12
 echo "leakage into vhold at 0.35 V with the input at 0.1 V: $&leakage pA"
 
-* Track with 1 mV across the switch at the same levels, comparator asleep
+* Track with 1 mV across the switch at the same levels, comparator awake
+alter @vsleep[pwl] = [ 0 0 1 0 ]
 alter vtrack dc=$supplylevel
 foreach level 0.1 0.225 0.35
   alter vin dc=$level
