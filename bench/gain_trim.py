@@ -24,23 +24,25 @@ MAX_EVALUATIONS = 8
 TRIM_VDD = 1.2
 TRIM_TEMP = 27
 
-# frame timing from the start of the deck
-# A stop later than the window would read full scale, so the frame ends there.
-TRACK_END = 600e-9
-RAMP_START = 610e-9
-WINDOW = (FULL_CODE + DEFAULT_OFFSET + 1) * CODE_PERIOD + 10e-9
-
-# comparator sleep, slots of ph0 from the ramp start
-# The comparator starts awake and sleeps 20 ns into the frame, as after a previous decision,
-# because its switches hold no charge of their own before it has been awake. It wakes at the
-# start of slot D - 25. The low input goes back to sleep three
-# slots after its latest stop over the trim range, and the high input sleeps at the window's
-# end, where the frame ends.
+# frame timing, slots of ph0
+# Each deck starts where the previous frame's result loads, with that frame's input held, its
+# ramp above the input and the comparator awake and decided. The previous frame converted the
+# same input, and its result loaded three slots after the input's nominal stop, or at en's fall
+# (D + 131). The comparator sleeps 20 ns in and wakes at slot D + 133 of that frame as track and
+# the ramp reset rise, and the ramp is released at slot 1 of the next frame. The low input's
+# frame ends where the logic puts it back to sleep, three slots after its latest stop over the
+# trim range, and the high input's at the window's end.
 SLOT = 10e-9
+SLOPE = 195.3e3
+DELAY_SLOTS = DEFAULT_OFFSET // 8
+ZERO_INPUT = 0.1
+LSB = 0.25 / 1024
 SLEEP_ENTRY = 20e-9
-WAKE_LEAD = 25
-WAKE = RAMP_START + (DEFAULT_OFFSET // 8 - WAKE_LEAD - 1) * SLOT
+TRACK_SLOTS = 60
 LOW_SLEEP = 880e-9
+
+# A stop later than the window would read full scale, so the frame ends there.
+WINDOW = (FULL_CODE + DEFAULT_OFFSET + 1) * CODE_PERIOD + 10e-9
 
 SPICE_FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                            r"no such (vector|command)|unable to open", re.I | re.M)
@@ -51,6 +53,20 @@ EXPECTED_FAILURE = re.compile(r"^\s*error:\s*measure\s+stoptime\b.*$", re.I | re
 
 class TrimError(Exception):
     pass
+
+
+class Frame:
+    """Event times of one frame deck, from the start of the deck."""
+
+    def __init__(self, level):
+        nominal_stop = (DEFAULT_OFFSET + (level - ZERO_INPUT) / LSB) * CODE_PERIOD
+        self.result_slots = min(math.floor(nominal_stop / SLOT) + 3, DELAY_SLOTS + 130)
+        self.ramp_level = round(SLOPE * (self.result_slots * SLOT - SLEEP_ENTRY), 6)
+        self.wake = round(SLEEP_ENTRY + (DELAY_SLOTS + 132 - self.result_slots) * SLOT, 15)
+        self.track_end = round(self.wake + TRACK_SLOTS * SLOT, 15)
+        self.ramp_start = round(self.track_end + SLOT, 15)
+        self.sleep_after = LOW_SLEEP if level == LOW_INPUT else None
+        self.end = round(self.ramp_start + (LOW_SLEEP if self.sleep_after else WINDOW), 15)
 
 
 def stop_to_code(stop_time, offset=DEFAULT_OFFSET):
@@ -134,11 +150,12 @@ def search(measure, log=print):
     return best, spans
 
 
-def parse_run(text, sleep_after=None):
+def parse_run(text, ramp_start, sleep_after=None):
     """Stop time after the ramp start from one ngspice log (None: no stop in the window).
 
-    sleep_after is the time after the ramp start when the comparator goes back to sleep.
-    A frame that gives it must stop before then.
+    ramp_start is the deck's time of the ramp's release. sleep_after is the time after the
+    ramp start when the comparator goes back to sleep. A frame that gives it must stop
+    before then.
     """
     failure = SPICE_FAILURE.search(EXPECTED_FAILURE.sub("", text))
     if failure:
@@ -150,9 +167,9 @@ def parse_run(text, sleep_after=None):
     # a stop already high at the ramp start reads as zero
     if level > supply / 2:
         return 0.0
-    if stop >= 0 and stop < RAMP_START:
+    if stop >= 0 and stop < ramp_start:
         raise TrimError(f"stop at {stop:.4g} s, before the ramp start")
-    found = stop - RAMP_START if stop >= 0 else None
+    found = stop - ramp_start if stop >= 0 else None
     if sleep_after is not None and (found is None or found >= sleep_after):
         raise TrimError(f"no stop before the comparator went back to sleep {sleep_after * 1e9:.0f} ns "
                         "after the ramp start")
@@ -172,14 +189,20 @@ def _figure(text, name):
     return value
 
 
+def _pulse(rise, fall):
+    """PWL of a logic line, low from the start, high (vdd) from rise to fall and low after."""
+    edge = 50e-12
+    times = [f"{time:.9g}" for time in (rise, rise + edge, fall, fall + edge)]
+    return f"pwl(0 0 {times[0]} 0 {times[1]} {{vdd}} {times[2]} {{vdd}} {times[3]} 0)"
+
+
 def deck(header, netlist, code, level, override):
     """One frame at one input and one trim code."""
+    frame = Frame(level)
     bits = "\n".join(f"vtrim{bit} trim{bit} 0 {{{(code >> bit) & 1}*vdd}}" for bit in range(5))
-    sleep = f"pwl(0 0 {SLEEP_ENTRY} 0 {SLEEP_ENTRY + 50e-12} {{vdd}} {WAKE} {{vdd}} {WAKE + 50e-12} 0"
-    if level == LOW_INPUT:
-        back = RAMP_START + LOW_SLEEP
-        sleep += f" {back} 0 {back + 50e-12} {{vdd}}"
-    sleep += ")"
+    sleep = _pulse(SLEEP_ENTRY, frame.wake)
+    track = _pulse(frame.wake, frame.track_end)
+    reset = _pulse(frame.wake, frame.ramp_start)
     corner = f".temp {TRIM_TEMP}\n.param vdd={TRIM_VDD}\n" if override else ""
     return f"""gain trim frame, code {code}, input {level} V
 .include {header}
@@ -192,9 +215,9 @@ vsrc src 0 {level}
 rsrc src vin 10k
 
 * track and reset through kit buffers
-vtrack tracksrc 0 pulse({{vdd}} 0 {TRACK_END} 50p 50p 1 2)
+vtrack tracksrc 0 {track}
 xbtrack track tracksrc vdd 0 sg13g2_buf_1
-vrst rstsrc 0 pulse({{vdd}} 0 {RAMP_START} 50p 50p 1 2)
+vrst rstsrc 0 {reset}
 xbrst rst rstsrc vdd 0 sg13g2_buf_2
 
 * trim code and test pins, static
@@ -223,23 +246,23 @@ xload1 load1 stop vdd 0 sg13g2_buf_1
 xload2 load2 stop vdd 0 sg13g2_buf_1
 xload3 load3 stop vdd 0 sg13g2_buf_1
 
-* start tracking from the input level, as in repeated conversions
-.ic v(hold)={level}
+* start from the previous frame of the same input
+.ic v(hold)={level} v(ramp)={frame.ramp_level}
 
 .control
 set num_threads=1
 set numdgt=10
 save v(stop) v(vdd)
-tran 0.1n {RAMP_START + WINDOW} 0 1n
+tran 0.1n {frame.end} 0 1n
 
 * stop at half the supply, -1 when none comes
 let supply = -1
 meas tran supply find v(vdd) at=1n
 let half = supply/2
 let stoptime = -1
-meas tran stoptime when v(stop)=$&half rise=1 td={RAMP_START}
+meas tran stoptime when v(stop)=$&half rise=1 td={frame.ramp_start}
 let startlevel = -1
-meas tran startlevel find v(stop) at={RAMP_START}
+meas tran startlevel find v(stop) at={frame.ramp_start}
 let supply_volts = supply
 let start_level = startlevel
 let stop_time = stoptime
@@ -260,8 +283,9 @@ def run_frame(folder, header, netlist, code, level, override):
     (folder / f"{name}.log").write_text(text)
     if done.returncode != 0:
         raise TrimError(f"ngspice exited with {done.returncode} on {path.name}")
+    frame = Frame(level)
     try:
-        return parse_run(text, LOW_SLEEP if level == LOW_INPUT else None)
+        return parse_run(text, frame.ramp_start, frame.sleep_after)
     except TrimError as error:
         raise TrimError(f"{path.name}: {error}") from None
 

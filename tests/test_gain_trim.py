@@ -14,6 +14,9 @@ import gain_trim  # noqa: E402
 SLOPE = 0.1953125e6
 DELAY = 30e-9
 
+# The case logs come from frame decks whose ramp was released at 610 ns.
+CASE_RAMP_START = 610e-9
+
 
 def case(name):
     return (CASES / f"gain_trim_{name}.txt").read_text()
@@ -130,43 +133,80 @@ def test_search_fails_at_the_end_of_the_range():
 
 def test_parse_run_stop():
     print("log with a stop")
-    assert gain_trim.parse_run(case("stop")) == pytest.approx(1.258901e-6 - gain_trim.RAMP_START, abs=1e-15)
+    assert gain_trim.parse_run(case("stop"), CASE_RAMP_START) == pytest.approx(1.258901e-6 - CASE_RAMP_START,
+                                                                             abs=1e-15)
+
+
+def test_parse_run_stop_before_the_ramp_start():
+    print("log whose stop comes before a later ramp start")
+    with pytest.raises(gain_trim.TrimError):
+        gain_trim.parse_run(case("stop"), 1.3e-6)
 
 
 def test_parse_run_without_stop():
     print("log whose only failure is the missing stop")
-    assert gain_trim.parse_run(case("nostop")) is None
+    assert gain_trim.parse_run(case("nostop"), CASE_RAMP_START) is None
 
 
 def test_parse_run_stop_before_sleep():
     print("log with a stop 649 ns after the ramp start, sleep at 880 ns and at 600 ns")
-    assert gain_trim.parse_run(case("stop"), 0.88e-6) == pytest.approx(1.258901e-6 - gain_trim.RAMP_START, abs=1e-15)
+    assert gain_trim.parse_run(case("stop"), CASE_RAMP_START, 0.88e-6) == pytest.approx(
+        1.258901e-6 - CASE_RAMP_START, abs=1e-15)
     with pytest.raises(gain_trim.TrimError):
-        gain_trim.parse_run(case("stop"), 0.6e-6)
+        gain_trim.parse_run(case("stop"), CASE_RAMP_START, 0.6e-6)
 
 
 def test_parse_run_no_stop_before_sleep():
     print("log without a stop where the comparator sleeps again")
     with pytest.raises(gain_trim.TrimError):
-        gain_trim.parse_run(case("nostop"), 0.88e-6)
+        gain_trim.parse_run(case("nostop"), CASE_RAMP_START, 0.88e-6)
 
 
 def test_parse_run_stop_high_at_start():
     print("log with the stop already high")
-    assert gain_trim.parse_run(case("high_at_start")) == 0.0
+    assert gain_trim.parse_run(case("high_at_start"), CASE_RAMP_START) == 0.0
 
 
 @pytest.mark.parametrize("name", ["timestep", "garbled", "cut"])
 def test_parse_run_refuses_bad_logs(name):
     print(f"bad log: {name}")
     with pytest.raises(gain_trim.TrimError):
-        gain_trim.parse_run(case(name))
+        gain_trim.parse_run(case(name), CASE_RAMP_START)
 
 
 def test_parse_run_refuses_empty_text():
     print("empty log")
     with pytest.raises(gain_trim.TrimError):
-        gain_trim.parse_run("")
+        gain_trim.parse_run("", CASE_RAMP_START)
+
+
+def test_frame_of_the_low_input():
+    print("0.125 V: previous result in slot D + 17, wake 117 slots before en")
+    frame = gain_trim.Frame(0.125)
+    assert frame.result_slots == 73
+    assert frame.wake == pytest.approx(20e-9 + 116 * 10e-9, abs=1e-15)
+    assert frame.ramp_start == pytest.approx(frame.wake + 610e-9, abs=1e-15)
+    en = frame.ramp_start + 56 * 10e-9
+    assert en - frame.wake == pytest.approx(117 * 10e-9, abs=1e-15)
+    assert frame.ramp_level == pytest.approx(195.3e3 * 710e-9, abs=1e-6)
+    assert frame.sleep_after == pytest.approx(880e-9)
+    assert frame.end == pytest.approx(frame.ramp_start + 880e-9, abs=1e-15)
+
+
+def test_frame_of_the_high_input():
+    print("0.325 V: previous result in slot D + 119, frame to the window's end")
+    frame = gain_trim.Frame(0.325)
+    assert frame.result_slots == 175
+    assert frame.wake == pytest.approx(20e-9 + 14 * 10e-9, abs=1e-15)
+    assert frame.sleep_after is None
+    assert frame.end == pytest.approx(frame.ramp_start + gain_trim.WINDOW, abs=1e-15)
+
+
+def test_frame_above_the_range_sleeps_at_en_fall():
+    print("0.4 V: no stop, previous result at en's fall (D + 131)")
+    frame = gain_trim.Frame(0.4)
+    assert frame.result_slots == 187
+    assert frame.wake == pytest.approx(20e-9 + 2 * 10e-9, abs=1e-15)
 
 
 def test_deck_trim_bits():
@@ -179,11 +219,18 @@ def test_deck_trim_bits():
     assert "vtrim0 trim0 0 {1*vdd}" in text
     assert ".temp 27" in text and ".param vdd=1.2" in text
     assert "xcomparator vdd 0 hold ramp ibias sleep cmp comparator" in text
-    wake = gain_trim.RAMP_START + 31 * 10e-9
-    assert f"{{vdd}} {wake} {{vdd}} {wake + 50e-12} 0" in text
-    assert f"{gain_trim.RAMP_START + 880e-9} 0" in text
-    assert f"{gain_trim.RAMP_START + 880e-9} 0" not in gain_trim.deck(Path("h"), Path("c"), 19, 0.325, True)
     assert ".temp" not in gain_trim.deck(Path("h"), Path("c"), 19, 0.125, False)
+
+
+def test_deck_sleep_track_and_reset():
+    print("sleep at 20 ns, wake with track and the ramp reset, ramp released a slot after track falls")
+    text = gain_trim.deck(Path("header.spice"), Path("cells.spice"), 16, 0.125, True)
+    assert "vsleep sleepsrc 0 pwl(0 0 2e-08 0 2.005e-08 {vdd} 1.18e-06 {vdd} 1.18005e-06 0)" in text
+    assert "vtrack tracksrc 0 pwl(0 0 1.18e-06 0 1.18005e-06 {vdd} 1.78e-06 {vdd} 1.78005e-06 0)" in text
+    assert "vrst rstsrc 0 pwl(0 0 1.18e-06 0 1.18005e-06 {vdd} 1.79e-06 {vdd} 1.79005e-06 0)" in text
+    assert ".ic v(hold)=0.125 v(ramp)=0.138663" in text
+    assert "tran 0.1n 2.67e-06 0 1n" in text
+    assert "td=1.79e-06" in text
 
 
 def test_missing_environment_fails(monkeypatch):
