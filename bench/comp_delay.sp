@@ -17,7 +17,7 @@ Comparator and Schmitt delay against the held level
 .param twake={tdecide+(dslot+133-result)*slot} tramp={twake+61*slot} ten={tramp+(dslot-1)*slot}
 .param tlow={tramp+(dslot+10)*slot} thigh={tramp+214*slot}
 .param vstart={((result-1)*slot-tdecide)*slope}
-.csparam slot={slot} tdecide={tdecide} twake={twake} tramp={tramp} ten={ten} tlow={tlow} thigh={thigh}
+.csparam vlevel={vlevel} vstart={vstart} slot={slot} tdecide={tdecide} twake={twake} tramp={tramp} ten={ten} tlow={tlow} thigh={thigh}
 
 * supplies and references
 * The comparator has its own supply source, so that its idle currents can be read.
@@ -51,8 +51,11 @@ xcmp vddc 0 hold vramp ibias sleep cmp comparator
 xsmt vdd 0 cmp 0 0 stop schmitt
 xphases vdd 0 0 0 0 0 0 stop q0 q1 q2 q3 phase_sampler
 
-* previous frame's held input and ramp
-.ic v(hold)={vlevel} v(vramp)={vstart}
+* previous frame's held input, ramp and decision
+* Out is set high with them, because at ss_cold the operating point of a comparator 11 mV past
+* its crossing failed, and the transient operating point that ngspice put in its place left the
+* ramp at the rail. Each run refuses a start away from these levels.
+.ic v(hold)={vlevel} v(vramp)={vstart} v(cmp)={vdd}
 
 .control
 set num_threads=1
@@ -94,7 +97,8 @@ meas tran asleepl avg i(vddc) from=$&tasleep to=$&tawake
 meas tran framel avg i(vddc) from=$&tdecide to=$&tframe
 meas tran peakl max v(cmp) from=$&twake to=$&crossl
 meas tran ibiasl find v(ibias) at=crossl
-if stopl > crossl & crossl > tramp & heldl > 0 & kickl > 0 & asleepl < 0 & framel < 0 & peakl > -1 & ibiasl > 0
+let startl = abs(v(vramp)[0] - vstart) + abs(v(hold)[0] - vlevel)
+if startl < 1e-3 & stopl > crossl & crossl > tramp & heldl > 0 & kickl > 0 & asleepl < 0 & framel < 0 & peakl > -1 & ibiasl > 0
   let delay_low = (stopl - crossl) * 1e9
   let kick_low = (kickl - heldl) * 1e3
   let idle_asleep = -asleepl * 1e6
@@ -108,7 +112,7 @@ if stopl > crossl & crossl > tramp & heldl > 0 & kickl > 0 & asleepl < 0 & frame
   set ibiaslow = $&ibiasl
   set lowok = 1
 else
-  echo "low run: no stop between the ramp start and the return to sleep"
+  echo "low run: start away from the previous frame, or no stop after the ramp start"
 end
 
 * run at the low level, awake throughout
@@ -131,7 +135,8 @@ meas tran crosss when v(vramp)=$&helds rise=1
 meas tran stops when v(stop)=$midlevel rise=1 td=$&tramp
 meas tran awakes avg i(vddc) from=$&tidle to=$&tidleend
 meas tran ibiass find v(ibias) at=crosss
-if stops > crosss & crosss > tramp & helds > 0 & awakes < 0 & ibiass > 0
+let starts = abs(v(vramp)[0] - vstart) + abs(v(hold)[0] - vlevel)
+if starts < 1e-3 & stops > crosss & crosss > tramp & helds > 0 & awakes < 0 & ibiass > 0
   let delay_settled = (stops - crosss) * 1e9
   let idle_awake = -awakes * 1e6
   let ibias_error = ($ibiaslow - ibiass) * 1e3
@@ -140,7 +145,7 @@ if stops > crosss & crosss > tramp & helds > 0 & awakes < 0 & ibiass > 0
   set ibiaserror = $&ibias_error
   set settledok = 1
 else
-  echo "settled run: no stop"
+  echo "settled run: start away from the previous frame, or no stop"
 end
 
 * run at a 0 V input, which is above the ramp from its start
@@ -158,12 +163,13 @@ let atenz = -1
 meas tran lowz max v(stop) from=$&tquiet to=$&twake
 meas tran stopz when v(stop)=$midlevel rise=last from=$&twake to=$&ten
 meas tran atenz find v(stop) at=$&ten
-if stopz > twake & lowz > -1 & lowz < $midlevel & atenz > $midlevel
+let startz = abs(v(vramp)[0] - vstart) + abs(v(hold)[0] - vlevel)
+if startz < 1e-3 & stopz > twake & lowz > -1 & lowz < $midlevel & atenz > $midlevel
   let lead_zero = (ten - stopz) * 1e9
   set leadzero = $&lead_zero
   set zerook = 1
 else
-  echo "zero run: stop high while asleep, or low at en"
+  echo "zero run: start away from the previous frame, stop high while asleep, or low at en"
 end
 
 * run at the high level
@@ -180,12 +186,13 @@ meas tran heldh find v(hold) at=$&tramp
 meas tran crossh when v(vramp)=$&heldh rise=1
 meas tran stoph when v(stop)=$midlevel rise=1 td=$&tramp
 meas tran kickh find v(hold) at=stoph
-if stoph > crossh & crossh > tramp & heldh > 0 & kickh > 0
+let starth = abs(v(vramp)[0] - vstart) + abs(v(hold)[0] - vlevel)
+if starth < 1e-3 & stoph > crossh & crossh > tramp & heldh > 0 & kickh > 0
   let delay_high = (stoph - crossh) * 1e9
   let kick_high = (kickh - heldh) * 1e3
   set highok = 1
 else
-  echo "high run: no stop after the ramp start"
+  echo "high run: start away from the previous frame, or no stop after the ramp start"
 end
 
 * print the figures only when every run found its events
