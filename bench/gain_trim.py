@@ -247,13 +247,22 @@ xload2 load2 stop vdd 0 sg13g2_buf_1
 xload3 load3 stop vdd 0 sg13g2_buf_1
 
 * start from the previous frame of the same input
-.ic v(hold)={level} v(ramp)={frame.ramp_level}
+* Out is set high with the ramp, because in comp_delay the operating point of a comparator
+* just past its crossing failed at ss_cold, and the transient one that ngspice put in its
+* place dropped the initial levels.
+.ic v(hold)={level} v(ramp)={frame.ramp_level} v(cmp)={{vdd}}
 
 .control
 set num_threads=1
 set numdgt=10
-save v(stop) v(vdd)
+save v(stop) v(vdd) v(ramp) v(hold)
 tran 0.1n {frame.end} 0 1n
+
+* refuse a run that did not start from the previous frame
+let start_error = abs(v(ramp)[0] - {frame.ramp_level}) + abs(v(hold)[0] - {level})
+if start_error > 1e-3
+  echo "error: the run did not start from the previous frame's levels"
+end
 
 * stop at half the supply, -1 when none comes
 let supply = -1

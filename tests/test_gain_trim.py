@@ -167,7 +167,7 @@ def test_parse_run_stop_high_at_start():
     assert gain_trim.parse_run(case("high_at_start"), CASE_RAMP_START) == 0.0
 
 
-@pytest.mark.parametrize("name", ["timestep", "garbled", "cut"])
+@pytest.mark.parametrize("name", ["timestep", "garbled", "cut", "bad_start"])
 def test_parse_run_refuses_bad_logs(name):
     print(f"bad log: {name}")
     with pytest.raises(gain_trim.TrimError):
@@ -231,6 +231,7 @@ def test_deck_sleep_track_and_reset():
     assert ".ic v(hold)=0.125 v(ramp)=0.138663" in text
     assert "tran 0.1n 2.67e-06 0 1n" in text
     assert "td=1.79e-06" in text
+    assert "let start_error = abs(v(ramp)[0] - 0.138663) + abs(v(hold)[0] - 0.125)" in text
 
 
 def test_missing_environment_fails(monkeypatch):

@@ -10,6 +10,7 @@ Every file here was written for the project's own tests.
 | `fine_code_inverted_q.txt` | a fine_code sweep simulated at ss_hot with the deliberate test bug `tests/faults/phase_sampler_q_side.patch` applied to a copy of the project |
 | `gain_trim_stop.txt`, `gain_trim_high_at_start.txt`, `gain_trim_nostop.txt`, `gain_trim_timestep.txt` | ngspice logs of the gain_trim frame deck: a normal stop, a comparator already high at the ramp start, no stop in the window, and a run stopped by 'timestep too small' |
 | `gain_trim_cut.txt`, `gain_trim_garbled.txt` | gain_trim logs cut short or with an unreadable figure |
+| `gain_trim_bad_start.txt` | the log of a gain_trim frame deck (code 16, 0.125 V, tt) run without the ramp's initial level, so that the deck reports a start away from the previous frame |
 | `converter_deck_timestep.txt` | an excerpt of the ngspice log of a whole-converter run (mismatch sample 16 at tt, trapezoidal integration with xtrtol=7) that stopped on 'timestep too small', with the measure errors that followed |
 | `converter_deck_source_stepping.txt` | the first lines of the ngspice log of the test-mode corner deck at ss_hot on the extracted core, where gmin stepping failed and source stepping found the operating point |
 | `converter_deck_no_op.txt` | the first lines of the ngspice log of the normal-mode corner deck at ss_cold with the comparator's extracted fingers unmerged, where source stepping failed too and a transient operating point stood in |
