@@ -1,6 +1,6 @@
 Comparator and Schmitt delay against the held level
 
-.param vlevel=0.1
+.param vlevel=0.1 vprevious=0.1
 
 * frame timing
 * Each run starts where the previous frame's result loads: the input held, the ramp above it
@@ -17,7 +17,7 @@ Comparator and Schmitt delay against the held level
 .param twake={tdecide+(dslot+133-result)*slot} tramp={twake+61*slot} ten={tramp+(dslot-1)*slot}
 .param tlow={tramp+(dslot+10)*slot} thigh={tramp+214*slot}
 .param vstart={((result-1)*slot-tdecide)*slope}
-.csparam vlevel={vlevel} vstart={vstart} slot={slot} tdecide={tdecide} twake={twake} tramp={tramp} ten={ten} tlow={tlow} thigh={thigh}
+.csparam vprevious={vprevious} vstart={vstart} slot={slot} tdecide={tdecide} twake={twake} tramp={tramp} ten={ten} tlow={tlow} thigh={thigh}
 
 * supplies and references
 * The comparator has its own supply source, so that its idle currents can be read.
@@ -28,7 +28,8 @@ vtrim4 trim4 0 {vdd}
 vtrim0 trim0 0 0
 
 * input through 10 kOhm
-vin vin 0 {vlevel}
+* It takes this frame's level as track rises.
+vin vin 0 pwl(0 {vprevious} {twake} {vprevious} {twake+edge} {vlevel})
 rin vin vins 10k
 
 * track and ramp reset through kit buffers
@@ -55,7 +56,7 @@ xphases vdd 0 0 0 0 0 0 stop q0 q1 q2 q3 phase_sampler
 * Out is set high with them, because at ss_cold the operating point of a comparator 11 mV past
 * its crossing failed, and the transient operating point that ngspice put in its place left the
 * ramp at the rail. Each run refuses a start away from these levels.
-.ic v(hold)={vlevel} v(vramp)={vstart} v(cmp)={vdd}
+.ic v(hold)={vprevious} v(vramp)={vstart} v(cmp)={vdd}
 
 .control
 set num_threads=1
@@ -97,7 +98,7 @@ meas tran asleepl avg i(vddc) from=$&tasleep to=$&tawake
 meas tran framel avg i(vddc) from=$&tdecide to=$&tframe
 meas tran peakl max v(cmp) from=$&twake to=$&crossl
 meas tran ibiasl find v(ibias) at=crossl
-let startl = abs(v(vramp)[0] - vstart) + abs(v(hold)[0] - vlevel)
+let startl = abs(v(vramp)[0] - vstart) + abs(v(hold)[0] - vprevious)
 if startl < 1e-3 & stopl > crossl & crossl > tramp & heldl > 0 & kickl > 0 & asleepl < 0 & framel < 0 & peakl > -1 & ibiasl > 0
   let delay_low = (stopl - crossl) * 1e9
   let kick_low = (kickl - heldl) * 1e3
@@ -135,7 +136,7 @@ meas tran crosss when v(vramp)=$&helds rise=1
 meas tran stops when v(stop)=$midlevel rise=1 td=$&tramp
 meas tran awakes avg i(vddc) from=$&tidle to=$&tidleend
 meas tran ibiass find v(ibias) at=crosss
-let starts = abs(v(vramp)[0] - vstart) + abs(v(hold)[0] - vlevel)
+let starts = abs(v(vramp)[0] - vstart) + abs(v(hold)[0] - vprevious)
 if starts < 1e-3 & stops > crosss & crosss > tramp & helds > 0 & awakes < 0 & ibiass > 0
   let delay_settled = (stops - crosss) * 1e9
   let idle_awake = -awakes * 1e6
@@ -150,6 +151,8 @@ end
 
 * run at a 0 V input, which is above the ramp from its start
 * stop must be low while the comparator sleeps and high from its last rise through en's rise.
+* The run starts from the result of a 0.1 V frame, because at ss_cold no operating point was
+* found with 0 V held and the ramp running.
 alterparam asleep=1
 alterparam late=0
 alterparam vlevel=0
@@ -163,7 +166,7 @@ let atenz = -1
 meas tran lowz max v(stop) from=$&tquiet to=$&twake
 meas tran stopz when v(stop)=$midlevel rise=last from=$&twake to=$&ten
 meas tran atenz find v(stop) at=$&ten
-let startz = abs(v(vramp)[0] - vstart) + abs(v(hold)[0] - vlevel)
+let startz = abs(v(vramp)[0] - vstart) + abs(v(hold)[0] - vprevious)
 if startz < 1e-3 & stopz > twake & lowz > -1 & lowz < $midlevel & atenz > $midlevel
   let lead_zero = (ten - stopz) * 1e9
   set leadzero = $&lead_zero
@@ -175,6 +178,7 @@ end
 * run at the high level
 * It starts at en's fall of the previous frame, where a 0.35 V input's result loads at the latest.
 alterparam vlevel=0.35
+alterparam vprevious=0.35
 alterparam late=1
 reset
 tran 0.2n $&thigh
@@ -186,7 +190,7 @@ meas tran heldh find v(hold) at=$&tramp
 meas tran crossh when v(vramp)=$&heldh rise=1
 meas tran stoph when v(stop)=$midlevel rise=1 td=$&tramp
 meas tran kickh find v(hold) at=stoph
-let starth = abs(v(vramp)[0] - vstart) + abs(v(hold)[0] - vlevel)
+let starth = abs(v(vramp)[0] - vstart) + abs(v(hold)[0] - vprevious)
 if starth < 1e-3 & stoph > crossh & crossh > tramp & heldh > 0 & kickh > 0
   let delay_high = (stoph - crossh) * 1e9
   let kick_high = (kickh - heldh) * 1e3
