@@ -1,6 +1,6 @@
 # Comparator sleep
 
-The comparator has a sleep input. While sleep is high the folded second stage and the output stage carry no current, and out is held low, the level that means the ramp is below the held input. The followers and every bias line (the ibias diode, nbias, cbias, pcas and kbias) stay awake, so the hold-side follower keeps its current and every terminal voltage. The logic drives sleep through a kit buffer. It is meant to wake the comparator at the start of slot D - 25 and to put it to sleep at the decision or at slot D + 131.
+The comparator has a sleep input. While sleep is high the folded second stage and the output stage carry no current, and out is held low, the level that means the ramp is below the held input. The followers and every bias line (the ibias diode, nbias, cbias, pcas and kbias) stay awake, so the hold-side follower keeps its current and every terminal voltage. The logic drives sleep through a kit buffer. It wakes the comparator at slot D + 133 of the frame before, as track and the ramp reset rise, 117 slots before en, and puts it to sleep when the frame's result loads or when en falls.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -11,11 +11,32 @@ The comparator has a sleep input. While sleep is high the folded second stage an
 | sleep | input | high: asleep, out low |
 | out | output | rises when ramp passes hold |
 
+## Schedule
+
+The sleep line comes from a register of the logic and changes on a rising edge of ph0. Slots are counted from track's fall (slot 0), and the ramp leaves its reset at slot 1. With the default offset 459, D is 57.
+
+| Event | Slot | sleep |
+|---|---|---|
+| reset | | low; the logic resets into tracking at slot 195 |
+| the frame's result loads, three slots after the first sampler edge that sees the stop | two or three slots after stop rises | rises |
+| en falls with no stop decided | D + 131 | rises |
+| track and the ramp reset rise | D + 133 | falls |
+| a result that loads after D + 133 | | stays low |
+| test mode | | high through the frame |
+
+The comparator is therefore awake through tracking and through the ramp until its decision, and asleep from the decision to the next track rise. A 0.10 V input stops in slot D + 1, and its result loads at D + 3 or D + 4, the earliest in a normal frame. A 0.30 V input (code 819) loads at D + 106, and a 0.35 V input (code 1023) stops in slot D + 129 and sleeps when en falls.
+
+| Input | Awake slots | Asleep slots |
+|---|---|---|
+| 0.10 V, result at D + 3 | 120 | 130 |
+| 0.30 V | 223 | 27 |
+| 0.35 V and above | 248 | 2 |
+
 ## Design
 
 Each folding source (32u x 12u) and the output tail (4u x 12u) is cut at both its source and its drain, so that its channel floats with the charge it had while it conducted. Cutting the drains alone made the channels fill to Vds = 0 and draw 0.9 pC from ibias at every wake, which the 2 uA diode took a microsecond to replace (see Wake-up dip of ibias). The tail, the sinks and the folding cascodes are not switched. They lose their current with the folding sources, and their drains fall to vss.
 
-The output stage wakes about 110 ns after the folding stage at tt, because la and lb both start from vss and the output pair would otherwise split its tail towards the pull-up (see Out rose while the comparator woke). Its delay is an RC of rhigh and cap_cmim, so it follows the corner of the ramp capacitor. The comparator must have been awake once before its first sleep, because floating channels that never conducted hold no useful charge (see Delay after the first wake). Two bleeds of about 11 nA into na and nb hold the off side of the output stage on a defined level, which the wake would otherwise leave charged for microseconds (see Output stage remembered the wake for microseconds).
+The output stage wakes about 110 ns after the folding stage at tt, because la and lb both start from vss and the output pair would otherwise split its tail towards the pull-up (see Out rose while the comparator woke). Its delay is an RC of rhigh and cap_cmim, so it follows the corner of the ramp capacitor. The comparator must have been awake once before its first sleep, because floating channels that never conducted hold no useful charge (see Delay after the first wake). The sleep line resets low, so the first sleep after reset follows a decision. Two bleeds of about 11 nA into na and nb hold the off side of the output stage on a defined level, which the wake would otherwise leave charged for microseconds (see Output stage remembered the wake for microseconds).
 
 | Device | Size | Gate | Reason |
 |---|---|---|---|
@@ -32,33 +53,61 @@ The output stage wakes about 110 ns after the folding stage at tt, because la an
 
 The inverter and the delay run from the block's own vdd and vss. Nothing else was resized. The schematic carries estimated wire loads again, because the drawn block has no sleep switches and the benches simulate the schematic until it is redrawn. Each net takes the coupling that the extraction of the present floorplan (`signoff extract layout/magic.toml comparator` on 6653849) gave it, summed to ground, so the schematic's delay is 1 ns to 3 ns longer than the extracted one's. They must go once the block is drawn again.
 
+## Testbenches
+
+Every bench that instantiates the comparator follows the schedule, with sleep driven through sg13g2_buf_1 from a PWL source. A bench that runs a conversion starts where the previous frame's result loads: the input held, the ramp above it and the comparator awake and decided, given to the operating point as initial conditions with out high (see comp_delay started away from the previous frame at ss_cold). The comparator sleeps 20 ns in, wakes as track and the ramp reset rise at slot D + 133, and the ramp is released 61 slots later. Each run ends where the logic would put the comparator back to sleep, so no run goes past its decision. The schedule sits in the parameters at the top of each deck, and in the Frame class of bench/gain_trim.py.
+
+| Bench | Previous frame | Comparator |
+|---|---|---|
+| comp_delay | 0.1 V and 0 V: a 0.1 V result at D + 3, asleep 130 slots; 0.35 V: its own result at D + 131, asleep 2 slots; the settled run starts at D + 131 and stays awake | woken 117 slots before en; the 0.35 V run stays awake past D + 131, because at ss the default trim code 16 puts its stop there |
+| comp_noise, comparator_noise | delay instance: the result of its 0.225 V held level at D + 71, asleep 62 slots, on a nominal ramp that resets in 50 ns | noise instance awake at its operating point |
+| gain_trim | the same input, its result three slots after its nominal stop: 0.125 V at D + 17 (asleep 116 slots), 0.325 V at D + 119 (asleep 14 slots) | the low input's frame ends 880 ns after the ramp start, three slots after its latest stop over the trim range |
+| sampler_settle | four frames in a row at D = 63 | awake while the sampler tracks; asleep from slot 68 of a 0.1 V hold and from D + 131 of a 0.35 V hold to the next track rise |
+| sampler_noise | | awake, as while the sampler tracks |
+| sampler_switch | | leakage read asleep and awake, because both occur while the input is held; on-resistance read awake |
+
+Each deck refuses a run whose events it cannot find, and comp_delay and gain_trim refuse a run that starts more than 1 mV away from the previous frame's ramp and held levels.
+
 ## Results
 
-The figures come from `signoff sim signoff/severn_ramp.toml comp_delay --corner tt,ss_cold,ss_hot,ff_hot --schematic -j 3` on cb29481 (11 min of wall time). comp_delay runs the sampler, the ramp block, the comparator, the Schmitt trigger and the phase sampler through one instance. The comparator starts awake, sleeps 20 ns into the run as after the decision of a previous frame, and wakes at slot D - 25 with D = 57. Before waking it has therefore slept 0.79 us, against 0.94 us to 2.2 us in a frame. The idle currents are the mean current of the comparator's own supply from 0.6 us to 0.8 us (ramp running, below hold), asleep in the 0.1 V run and awake in the run that keeps it awake throughout. They include the 2 uA of the bias diode.
+The comp_delay figures come from `signoff sim signoff/severn_ramp.toml comp_delay --corner C --schematic`, one corner at a time, on 7f71f1a. Every run is on the schematic, because the drawn block has no sleep switches yet. The D - 25 figures are those of the wake at slot D - 25 (comp_delay on cb29481), and the README gives the converter's signed-off figures without the sleep (extracted core, CI run of 09df28b).
 
-| Corner | Idle awake (uA) | Idle asleep (uA) | Delay at 0.1 V awake throughout (ns) | Delay at 0.1 V after waking (ns) | Error (ns) | ibias at the crossing (mV) | Held-level shift, 0.35 V less 0.1 V (mV) | Lead of stop ahead of en at 0 V (ns) | Peak of out before the crossing (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 36.87 | 19.47 | 86.49 | 87.57 | +1.08 | -1.44 | -0.013 | 90.3 | 33.5 |
-| ss_cold | 35.52 | 18.77 | 91.59 | 96.67 | +5.08 | -1.47 | -0.010 | -14.1 | 7.2 |
-| ss_hot | 36.15 | 19.03 | 103.42 | 113.18 | +9.77 | -1.40 | -0.001 | 63.5 | 51.7 |
-| ff_hot | 37.94 | 19.17 | 93.16 | 101.33 | +8.17 | -5.24 | -0.058 | 153.8 | 67.0 |
+| Corner | Delay at 0.1 V awake throughout (ns) | Delay at 0.1 V after sleeping (ns) | Delay at 0.35 V (ns) | delay_diff_ns | Limit | D - 25 | Without the sleep |
+|---|---|---|---|---|---|---|---|
+| tt | 86.43 | 86.30 | 86.67 | 0.37 | 1.25 ns | -0.87 | |
+| ss_cold | 91.40 | 91.20 | 91.68 | 0.48 | 1.25 ns | -4.86 | |
+| ss_hot | 103.34 | 103.35 | 104.00 | 0.65 | 1.25 ns | -9.11 | |
+| ff_hot | 93.16 | 92.27 | 93.83 | 1.56 | 1.25 ns | -7.03 | 0.26 to 0.65 over the corners, extracted |
 
-| Corner | delay_low_ns | delay_high_ns | delay_diff_ns | hold_kick_low_mv | hold_kick_high_mv |
-|---|---|---|---|---|---|
-| tt | 87.57 | 86.70 | -0.87 | 0.037 | 0.023 |
-| ss_cold | 96.67 | 91.81 | -4.86 | 0.028 | 0.018 |
-| ss_hot | 113.18 | 104.08 | -9.11 | 0.041 | 0.041 |
-| ff_hot | 101.33 | 94.30 | -7.03 | 0.227 | 0.169 |
+| Corner | sleep_wake_delay (ns, within 0.1) | D - 25 | sleep_hold_shift (mV, within 0.2) | D - 25 | sleep_zero_stop (ns, at least 10) | D - 25 | ibias at the 0.1 V crossing (mV) | Peak of out before the crossing (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -0.131 | +1.08 | 0.006 | -0.013 | 882 | 90.3 | -0.65 | 11.3 |
+| ss_cold | -0.192 | +5.08 | 0.005 | -0.010 | 893 | -14.1 | -0.54 | 8.2 |
+| ss_hot | +0.008 | +9.77 | 0.015 | -0.001 | 862 | 63.5 | -0.61 | 13.3 |
+| ff_hot | -0.894 | +8.17 | 0.033 | -0.058 | 907 | 153.8 | -4.32 | 42.5 |
 
-The sleep halves the comparator's current, 19 uA asleep against 36 uA to 38 uA awake, as planned. The held level is undisturbed: its shift from the ramp start to the decision differs between 0.1 V and 0.35 V by 0.058 mV at most (row sleep_hold_shift, limit 0.2 mV). ibias at the crossing sits 1.4 mV to 5.2 mV below its settled level.
+Woken as tracking starts, the comparator raises stop for a 0 V input 862 ns to 907 ns before en, during tracking, and the held-level shift difference stays under 0.04 mV. sleep_wake_delay is met at ss_hot alone. The error at tt and ss_cold is 0.13 ns to 0.19 ns, the bias lines' remaining 0.5 mV to 0.7 mV. At ff_hot the delay spread misses its limit, because the floating folding sources drift while asleep and ibias is still 4.3 mV low at the 0.1 V crossing, while a 0.35 V input, which sleeps for 2 slots, keeps its settled delay (see Delay at ff_hot remembers the previous frame's sleep). A comparator awake throughout reads 0.68 ns there.
 
-The wake at slot D - 25 does not work. The delay after waking is 1.1 ns to 9.8 ns longer than the settled delay (row sleep_wake_delay, limit 0.1 ns), so delay_spread reads -0.87 ns at tt and -4.9 ns to -9.1 ns at the other corners (limit 1.25 ns), and at ss_cold a 0 V input raises stop 14 ns after en (row sleep_zero_stop, at least one period of ph0). Out rises by up to 67 mV between the wake and the crossing, far from the Schmitt trigger's threshold but not nil. At tt the error comes from the bias lines, which have not returned to their settled levels. At the other corners the output stage is also released late: the rhigh delay is longest at ss_cold, and at ss_hot and ff_hot a 0.1 V input crosses only 134 ns to 225 ns after the wake.
+The settled run starts two slots before track rises, so that the ramp's reset lands as in the other runs. A settled run on the whole schedule of the 0.1 V run, awake from its start, read 86.44 ns at tt in a copy of comp_delay at 473aabf, 0.02 ns slower than the short one.
+
+## Power
+
+The idle currents are means of the comparator's own supply source in comp_delay's transients: asleep over the previous frame's ramp, 0.5 us after the sleep until 0.1 us before the wake, and awake over the ramp from 0.1 us to 0.3 us after its start in the settled run. Both include the 2 uA of the bias diode. The frame current is the mean over the 250 slots from the previous result to slot D + 3 of the 0.1 V frame, wake included.
+
+| Corner | Awake (uA) | Asleep (uA) | Frame at 0.1 V (uA) |
+|---|---|---|---|
+| tt | 36.90 | 19.48 | 28.27 |
+| ss_cold | 35.56 | 18.77 | 27.08 |
+| ss_hot | 36.21 | 19.03 | 27.58 |
+| ff_hot | 37.97 | 19.11 | 29.63 |
+
+At tt the comparator takes 44.28 uW awake throughout. The frame current at 0.10 V gives 33.92 uW, 10.36 uW saved. The idle currents alone give 27.84 uA for that frame, so each wake costs about 1.1 pC (0.43 uA over the frame). At 0.30 V and 0.35 V the idle currents with the asleep slots of the schedule give 35.02 uA and 36.76 uA, 42.03 uW and 44.11 uW, which saves 2.26 uW and 0.17 uW before the cost of the wake. The Power section of the severn-ramp architecture assumed a wake at slot D - 25, which the same idle currents put at 25.7 uW, 34.3 uW and 36.4 uW, so the schedule gives up about 8 uW at 0.30 V.
 
 ## Wake-up time
 
-The wake-up time is the time from sleep falling until the comparator decides a 0.1 V input with its settled delay within 0.1 ns. On this design it is longer than the 25 slots that the logic gives it at every corner.
+The wake-up time is the time from sleep falling until the comparator decides a 0.1 V input with its settled delay within 0.1 ns. On this design it is longer than any wake slot inside the frame allows at tt, ss_cold and ff_hot.
 
-The table gives the delay at 0.1 V after waking less the settled delay, and delay_diff_ns, for three wake slots. The D - 25 figures are those of the results above. The other two come from copies of bench/comp_delay.sp at cb29481 with wake_lead changed and the whole run moved 1.5 us later (track falls at 1.9 us and rst at 2.0 us), so that the comparator can wake before the ramp starts, run with `signoff sim CONFIG comp_delay --corner tt,ss_cold,ss_hot,ff_hot --schematic -j 3` through a configuration that holds the locked limits and the copy alone. The comparator then sleeps 1.37 us (D - 117) and 1.94 us (D - 60) before waking. D - 117 is slot D + 133 of the frame before, where tracking starts, and D - 60 falls 30 ns before track falls.
+Before the logic moved the wake, three wake slots were compared in copies of bench/comp_delay.sp at cb29481, which slept from 20 ns into the run with the ramp in reset, run with `signoff sim CONFIG comp_delay --corner tt,ss_cold,ss_hot,ff_hot --schematic -j 3` through a configuration that holds the locked limits and the copy alone. The comparator slept 0.79 us before a wake at D - 25, 1.94 us before D - 60 and 1.37 us before D - 117. The table gives the delay at 0.1 V after waking less the settled delay, and delay_diff_ns.
 
 | Corner | Error at D - 25 (ns) | Error at D - 60 (ns) | Error at D - 117 (ns) | delay_diff_ns at D - 25 | at D - 60 | at D - 117 | ibias at the crossing, D - 117 (mV) |
 |---|---|---|---|---|---|---|---|
@@ -67,13 +116,11 @@ The table gives the delay at 0.1 V after waking less the settled delay, and dela
 | ss_hot | +9.77 | -0.56 | -0.08 | -9.11 | -1.57 | 0.52 | -0.82 |
 | ff_hot | +8.17 | -1.93 | -0.98 | -7.03 | -0.54 | 0.81 | -4.62 |
 
-Woken at D - 60, the comparator disturbs the hold node while it is being sampled: the held level then moves by 0.17 mV to 0.50 mV between the ramp start and the decision, the shift difference reaches -0.33 mV at ff_hot (limit 0.2 mV), and ibias at ff_hot, asleep for longer, still sits 11.3 mV low at the crossing. Woken 117 slots ahead, the comparator meets delay_spread at every corner (0.26 ns to 0.81 ns, against 0.21 ns to 0.78 ns on the schematic of 6653849 without the sleep and without wire loads), and the held-level shift difference stays under 0.08 mV. The 0.1 ns of sleep_wake_delay is met only at ss_hot. In the scratch testbench of the attempts below, version 6, which differs from the design only in its output stage's release, stayed near -0.15 ns at tt from 100 to 150 slots ahead, so no wake slot inside the frame brings tt, ss_cold or ff_hot within 0.1 ns. The logic should wake the comparator 117 slots ahead of en, when tracking starts, which keeps delay_spread, gain_error (see below) and the 0 V case (a lead of 870 ns to 960 ns) and leaves the comparator asleep from its decision to the end of the window. That saves 18 uA for about 1.3 us of the frame at 0.1 V and about 0.25 us at 0.30 V, against the saving from slot D - 25 that the Power section of the severn-ramp architecture assumes.
-
-Every bench carries the wake slot as wake_lead (WAKE_LEAD in bench/gain_trim.py), 25 slots today as in the logic, and it must follow the logic's WAKE_LEAD. comp_delay and the gain_trim frame track for 400 ns and 600 ns before the ramp starts, so a lead beyond about 60 slots also needs their runs moved later, as the copies above were.
+At D - 25 the bias lines had not settled at the crossing and the output stage was released late. At D - 60 the wake disturbed the hold node while it was sampled, and the shift difference reached -0.33 mV at ff_hot. Those copies ran every level after the same sleep, so at D - 117 the 0.35 V input also followed a long sleep and was fast by about 0.8 ns at ff_hot, and delay_diff_ns read 0.81 ns there. The benches on the schedule run each level after a frame of the same level, so their 0.35 V delay carries no such error.
 
 ## Attempts
 
-Each version ran in a scratch testbench outside the project: the chain of comp_delay with a supply source of its own on the comparator and the sleep pin driven through sg13g2_buf_1, at tt. The comparator decided a previous frame awake, went to sleep at slot 61 of that frame, three slots after a 0.1 V stop, and woke at slot D - 25 or at the stated lead. The error is the delay at 0.1 V less the delay with the comparator awake throughout.
+Each version ran in a scratch testbench outside the project: the chain of comp_delay with a supply source of its own on the comparator and the sleep pin driven through sg13g2_buf_1, at tt. The comparator decided a previous frame awake, went to sleep at slot 61 of that frame, three slots after a 0.1 V stop, and woke at slot D - 25 or at the stated slot. The error is the delay at 0.1 V less the delay with the comparator awake throughout.
 
 | Version | Change | Error, woken at D - 25 (ns) | Error, woken earlier (ns) | Outcome |
 |---|---|---|---|---|
@@ -94,43 +141,50 @@ A floating folding source settles about 72 mV below vdd, where its channel keeps
 
 ## Why the wake takes so long
 
-The delay moves by 0.41 ns for each mV of ibias (0.71 ns/mV for the folding sources alone, 0.4 ns/mV for nbias and 0.28 ns/mV for kbias), because the load diodes carry only the 0.5 uA left between the 8 uA folding sources and the 7.5 uA of tail and sink. A tenth of a nanosecond is therefore about 9 nA of folding current, or 3.6 fC on ibias, whose 1,700 um2 of gate is restored by a 2 uA diode with a time constant of about 0.9 us. The kbias line (0.5 uA into 1u x 8u) takes about 0.5 us. The folding sources' gates leak 1.7 nA each at tt and 8.3 nA at ff_hot with their channels at vdd (operating points of a single 32u x 12u device), so even a floating channel drifts by several fC while asleep. Waking earlier is the remaining remedy. A wake at slot D + 133 of the frame before, when tracking starts, is 117 slots ahead of en and keeps the comparator asleep only from its decision to the end of the window.
+The delay moves by 0.41 ns for each mV of ibias (0.71 ns/mV for the folding sources alone, 0.4 ns/mV for nbias and 0.28 ns/mV for kbias), because the load diodes carry only the 0.5 uA left between the 8 uA folding sources and the 7.5 uA of tail and sink. A tenth of a nanosecond is therefore about 9 nA of folding current, or 3.6 fC on ibias, whose 1,700 um2 of gate is restored by a 2 uA diode with a time constant of about 0.9 us. The kbias line (0.5 uA into 1u x 8u) takes about 0.5 us. The folding sources' gates leak 1.7 nA each at tt and 8.3 nA at ff_hot with their channels at vdd (operating points of a single 32u x 12u device), so even a floating channel drifts by several fC while asleep. Waking earlier was the remaining remedy, and the logic now wakes the comparator as tracking starts, as early as a frame allows.
 
 ## Other benches
 
-Every other bench that instantiates the comparator drives its sleep pin through sg13g2_buf_1 as in a frame: asleep while the sampler tracks, awake from slot D - 25, asleep again after the decision where the run goes past it. comp_noise and comparator_noise keep the noise instance awake at its operating point and wake the delay instance at slot D - 25 of a frame at the 0.225 V held level, 840 ns before its crossing. sampler_switch reads the leakage into the hold node with the comparator asleep and awake and keeps the larger. gain_trim sleeps the comparator again 880 ns after the ramp start for the low input, three slots after its latest stop over the trim range, and refuses a frame whose low input has not stopped by then.
+The figures come from `signoff sim signoff/severn_ramp.toml BENCH --corner C --schematic` for comp_noise, sampler_noise, sampler_settle and sampler_switch and `signoff sim signoff/comparator.toml comparator_noise --corner C --schematic`, one corner at a time, on e1a8848. The D - 25 figures come from the same benches on cb29481, and the figures without the sleep from the README (extracted, CI run of 09df28b) and from the comparator layout note (comparator_noise on the merged extraction, CI run of c794993).
 
-The figures come from `signoff sim signoff/severn_ramp.toml comp_noise sampler_noise sampler_switch sampler_settle --corner tt,ss_cold,ss_hot,ff_hot --schematic -j 3` and `signoff sim signoff/comparator.toml comparator_noise --corner tt,ss_cold,ss_hot,ff_hot --schematic -j 3` on cb29481. The figures of the comparator without the sleep come from the README (extracted, CI run of 09df28b), from the comparator layout note (comparator_noise on the merged extraction, CI run of c794993) and from the same commands on 6653849 with `--schematic` (its schematic has no wire loads).
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | D - 25 (tt, ss_cold, ss_hot, ff_hot) | Without the sleep |
+|---|---|---|---|---|---|---|---|
+| comp_noise, vn_in_uv | 100 uV | 76.7 | 60.4 | 92.3 | 93.2 | 76.7, 60.4, 92.3, 93.2 | 95.1 at ss_hot |
+| comp_noise, td_ns | | 87.9 | 90.2 | 102.9 | 98.0 | 88.2, 90.5, 103.2, 98.5 | |
+| comparator_noise, vn_in_uv | 100 uV | 79.0 | 65.8 | 95.0 | 96.0 | 79.0, 65.8, 95.0, 96.0 | 79.1, 64.0, 97.9, 95.7 |
+| comparator_noise, td_ns | | 80.3 | 78.0 | 94.5 | 90.4 | | |
+| sampler_ktc | 50 uV | 39.4 | 33.0 | 43.2 | 48.1 | 39.1, 32.9, 43.0, 47.7 | 47.9 at ff_hot |
+| sampler_settle | 0.5 LSB | 0.006 | 0.043 | 0.036 | 0.086 | 0.007, 0.035, 0.016, 0.044 | 0.035 at ss_cold |
+| sampler_leakage | 70 pA | 12.1 | 3.7 | 29.7 | 66.2 | 12.1, 3.7, 29.7, 66.2 | 58.5 at ff_hot |
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Without the sleep |
-|---|---|---|---|---|---|---|
-| comp_noise, vn_in_uv | 100 uV | 76.7 | 60.4 | 92.3 | 93.2 | 95.1 at ss_hot extracted; 81.1, 63.9, 100.4, 98.1 on the schematic of 6653849 |
-| comp_noise, td_ns | | 88.2 | 90.5 | 103.2 | 98.5 | 78.8, 83.3, 88.6, 87.3 on the schematic of 6653849 |
-| comparator_noise, vn_in_uv | 100 uV | 79.0 | 65.8 | 95.0 | 96.0 | 79.1, 64.0, 97.9, 95.7 extracted |
-| sampler_ktc | 50 uV | 39.1 | 32.9 | 43.0 | 47.7 | 47.9 at ff_hot extracted; 48.1 on the schematic of 6653849 |
-| sampler_settle | 0.5 LSB | 0.007 | 0.035 | 0.016 | 0.044 | 0.035 at ss_cold extracted |
-| sampler_leakage | 70 pA | 12.1 | 3.7 | 29.7 | 66.2 | 58.5 at ff_hot extracted; 66.2 on the schematic of 6653849 |
+Every row holds. The noise figures do not move, because the noise instance is awake in both, and the delay instance now crosses 1.76 us after its wake. The comparator is now awake while the sampler tracks, which raises sampler_ktc by up to 0.4 uV, and its wake lands on the hold node during the shortest tracking time, which doubles the settling error at ff_hot, still a sixth of the limit. The leakage is the same asleep and awake within 0.05 pA, because the hold-side follower never sleeps.
 
-Every row holds. The wire estimates bring the schematic's noise back under the limit at ss_hot, where the schematic of 6653849 without them read 100.4 uV. The leakage is the same asleep and awake within 0.05 pA, because the hold-side follower never sleeps.
-
-gain_error ran once, with `signoff sim signoff/severn_ramp.toml gain_trim --corner tt,ss_cold,ff_hot --at vdd=1.08,1.2,1.32 --at temp=-40,27,125 --schematic -j 3` on cb29481 (15 min of wall time). It misses its limit of 0.5% at tt and 125 C: the low input (0.125 V) decides about 330 ns after the wake at slot D - 25, while the bias lines are still settling, and the high input about 1.5 us after it, so the span loses the low input's wake error, which changes with temperature. The search found codes 16, 28 and 3.
-
-| Process | -40 C (1.08 V, 1.2 V, 1.32 V) | 27 C | 125 C |
-|---|---|---|---|
-| tt | -0.471, -0.479, -0.488 | -0.070, -0.080, -0.076 | -0.646, -0.629, -0.616 |
-| ss | -0.012, -0.026, -0.011 | +0.352, +0.342, +0.319 | +0.017, +0.055, +0.069 |
-| ff | -0.159, -0.185, -0.189 | -0.017, -0.004, -0.001 | -0.159, -0.182, -0.193 |
-
-The README gives -0.360% to +0.321% without the sleep (extracted core, CI run of 09df28b).
-
-A copy of bench/gain_trim.py at cb29481 that tracks until 2.1 us and wakes the comparator 117 slots ahead of en, after 1.48 us asleep, run the same way through a configuration with the locked limits and the copy alone, met the row at all 27 points: -0.299% to +0.216%, with codes 16, 29 and 3.
+gain_error ran once, with `signoff sim signoff/severn_ramp.toml gain_trim --corner tt,ss_cold,ff_hot --at vdd=1.08,1.2,1.32 --at temp=-40,27,125 --schematic -j 3` on 1a1aa7e (14 min 27 s of wall time). It meets its limit of 0.5% at all 27 points, from -0.291% to +0.267%, with codes 16, 29 and 3.
 
 | Process | -40 C (1.08 V, 1.2 V, 1.32 V) | 27 C | 125 C |
 |---|---|---|---|
-| tt | -0.178, -0.171, -0.159 | -0.137, -0.135, -0.131 | -0.038, -0.048, -0.054 |
-| ss | -0.292, -0.298, -0.299 | -0.275, -0.274, -0.268 | -0.236, -0.235, -0.228 |
-| ff | -0.007, -0.007, -0.011 | +0.036, +0.037, +0.036 | +0.216, +0.198, +0.174 |
+| tt | -0.147, -0.161, -0.151 | -0.123, -0.128, -0.127 | -0.035, -0.047, -0.044 |
+| ss | -0.286, -0.288, -0.291 | -0.268, -0.263, -0.263 | -0.213, -0.227, -0.222 |
+| ff | -0.001, -0.001, -0.003 | +0.050, +0.046, +0.044 | +0.267, +0.240, +0.216 |
+
+With the wake at D - 25 (cb29481) it read -0.646% at tt and 125 C, and the README gives -0.360% to +0.321% without the sleep (extracted core, CI run of 09df28b).
+
+## Run time
+
+The benches were timed one corner at a time on the design machine, three runs side by side while other jobs shared it, before (836ff31, wake at D - 25) and after (e1a8848, comp_delay on 7f71f1a, gain_trim on 1a1aa7e). gain_trim was timed at the row's point of each corner (1.2 V and 27 C at tt, 1.08 V and -40 C at ss_cold).
+
+| Bench | tt before (s) | tt after (s) | ss_cold before (s) | ss_cold after (s) |
+|---|---|---|---|---|
+| comp_delay | 235 | 331 | 247 | 346 |
+| comp_noise | 82 | 134 | 86 | 135 |
+| comparator_noise | 27 | 42 | 29 | 47 |
+| sampler_settle | 80 | 72 | 75 | 61 |
+| sampler_noise | 3 | 3 | 3 | 3 |
+| sampler_switch | 7 | 8 | 6 | 7 |
+| gain_trim | 32 | 34 | 125 | 127 |
+
+comp_delay simulates 9.2 us in four runs against 6.8 us before, because the 0.1 V and 0 V runs carry the 1.3 us sleep of the frame before. The noise benches carry the delay instance's 0.6 us sleep and 0.6 us of tracking. Each gain_trim frame is 0.16 us to 0.20 us longer. The previous frame's sleep adds 0.16 us to the high input's and 1.18 us to the low input's, whose frame now ends where it sleeps again, 0.98 us before the window's end.
 
 ## Not run
 
-No mismatch sample was run on the sleep rows. The comparator's layout, and with it every run on the extracted netlist, waits for the redraw. The analog top (circuit/severn_ramp.sp) and the whole-converter benches still instantiate the comparator without its sleep pin, so adc_typ and adc_corners cannot run until they are brought up to date.
+No mismatch sample was run on the sleep rows. The comparator's layout, and with it every run on the extracted netlist, waits for the redraw. adc_typ and adc_corners were not run with the sleep line.
