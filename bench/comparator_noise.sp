@@ -5,12 +5,12 @@ Comparator alone: input-referred noise at the trip point
 .param slope=195.3e3
 
 * frame timing of the delay instance
-* It starts where the previous frame's result at its held level loads, in slot 128 (D + 71),
-* three slots after that frame's stop: its ramp above the held level and the instance awake
-* and decided. It sleeps 20 ns in and wakes at slot D + 133 as its ramp resets, and the ramp
+* It starts where the previous frame at its held level goes to sleep, in slot 157 (D + 100),
+* the earliest slot that the logic allows, 29 slots after that frame's result: its ramp above
+* the held level and the instance awake and decided. It sleeps 20 ns in and wakes at slot D + 133 as its ramp resets, and the ramp
 * leaves vss again at slot 1 of the next frame, 117 slots after the wake. The reset takes
 * 50 ns, about as long as the ramp block's own from 0.36 V at tt.
-.param slot=10n edge=50p dslot=57 tdecide=20n result=128
+.param slot=10n edge=50p dslot=57 tdecide=20n result=157
 .param twake={tdecide+(dslot+133-result)*slot} tramp={twake+61*slot} treset=50n
 .param vstart={((result-1)*slot-tdecide)*slope} vtop={vstart+twake*slope}
 .csparam tramp={tramp} slope={slope}

@@ -41,6 +41,10 @@ SLEEP_ENTRY = 20e-9
 TRACK_SLOTS = 60
 LOW_SLEEP = 880e-9
 
+# The logic puts the comparator to sleep no earlier than slot D + 100, that is
+# 99 slots after the ramp's release
+SLEEP_FLOOR = 99
+
 # A stop later than the window would read full scale, so the frame ends there.
 WINDOW = (FULL_CODE + DEFAULT_OFFSET + 1) * CODE_PERIOD + 10e-9
 
@@ -60,7 +64,7 @@ class Frame:
 
     def __init__(self, level):
         nominal_stop = (DEFAULT_OFFSET + (level - ZERO_INPUT) / LSB) * CODE_PERIOD
-        self.result_slots = min(math.floor(nominal_stop / SLOT) + 3, DELAY_SLOTS + 130)
+        self.result_slots = max(min(math.floor(nominal_stop / SLOT) + 3, DELAY_SLOTS + 130), DELAY_SLOTS + SLEEP_FLOOR)
         self.ramp_level = round(SLOPE * (self.result_slots * SLOT - SLEEP_ENTRY), 6)
         self.wake = round(SLEEP_ENTRY + (DELAY_SLOTS + 132 - self.result_slots) * SLOT, 15)
         self.track_end = round(self.wake + TRACK_SLOTS * SLOT, 15)

@@ -14,9 +14,9 @@ Sampler settling in the shortest tracking time
 
 * comparator sleep
 * It is awake while the sampler tracks and wakes as track rises. It sleeps when its result
-* loads: in slot 68 of a 0.1 V hold, three slots after the latest stop over the corners, and
-* at en's fall (D + 131) of a 0.35 V hold.
-.param low={68*slot} high={(dslot+131)*slot}
+* loads, but not before slot D + 100: in slot D + 100 of a 0.1 V hold, and at en's fall
+* (D + 131) of a 0.35 V hold.
+.param low={(dslot+100)*slot} high={(dslot+131)*slot}
 
 vdd vdd 0 {vdd}
 

@@ -181,14 +181,14 @@ def test_parse_run_refuses_empty_text():
 
 
 def test_frame_of_the_low_input():
-    print("0.125 V: previous result in slot D + 17, wake 117 slots before en")
+    print("0.125 V: previous result in slot D + 17, asleep from slot D + 100, wake 117 slots before en")
     frame = gain_trim.Frame(0.125)
-    assert frame.result_slots == 73
-    assert frame.wake == pytest.approx(20e-9 + 116 * 10e-9, abs=1e-15)
+    assert frame.result_slots == 156
+    assert frame.wake == pytest.approx(20e-9 + 33 * 10e-9, abs=1e-15)
     assert frame.ramp_start == pytest.approx(frame.wake + 610e-9, abs=1e-15)
     en = frame.ramp_start + 56 * 10e-9
     assert en - frame.wake == pytest.approx(117 * 10e-9, abs=1e-15)
-    assert frame.ramp_level == pytest.approx(195.3e3 * 710e-9, abs=1e-6)
+    assert frame.ramp_level == pytest.approx(195.3e3 * 1540e-9, abs=1e-6)
     assert frame.sleep_after == pytest.approx(880e-9)
     assert frame.end == pytest.approx(frame.ramp_start + 880e-9, abs=1e-15)
 
@@ -225,13 +225,13 @@ def test_deck_trim_bits():
 def test_deck_sleep_track_and_reset():
     print("sleep at 20 ns, wake with track and the ramp reset, ramp released a slot after track falls")
     text = gain_trim.deck(Path("header.spice"), Path("cells.spice"), 16, 0.125, True)
-    assert "vsleep sleepsrc 0 pwl(0 0 2e-08 0 2.005e-08 {vdd} 1.18e-06 {vdd} 1.18005e-06 0)" in text
-    assert "vtrack tracksrc 0 pwl(0 0 1.18e-06 0 1.18005e-06 {vdd} 1.78e-06 {vdd} 1.78005e-06 0)" in text
-    assert "vrst rstsrc 0 pwl(0 0 1.18e-06 0 1.18005e-06 {vdd} 1.79e-06 {vdd} 1.79005e-06 0)" in text
-    assert ".ic v(hold)=0.125 v(ramp)=0.138663" in text
-    assert "tran 0.1n 2.67e-06 0 1n" in text
-    assert "td=1.79e-06" in text
-    assert "let start_error = abs(v(ramp)[0] - 0.138663) + abs(v(hold)[0] - 0.125)" in text
+    assert "vsleep sleepsrc 0 pwl(0 0 2e-08 0 2.005e-08 {vdd} 3.5e-07 {vdd} 3.5005e-07 0)" in text
+    assert "vtrack tracksrc 0 pwl(0 0 3.5e-07 0 3.5005e-07 {vdd} 9.5e-07 {vdd} 9.5005e-07 0)" in text
+    assert "vrst rstsrc 0 pwl(0 0 3.5e-07 0 3.5005e-07 {vdd} 9.6e-07 {vdd} 9.6005e-07 0)" in text
+    assert ".ic v(hold)=0.125 v(ramp)=0.300762" in text
+    assert "tran 0.1n 1.84e-06 0 1n" in text
+    assert "td=9.6e-07" in text
+    assert "let start_error = abs(v(ramp)[0] - 0.300762) + abs(v(hold)[0] - 0.125)" in text
 
 
 def test_missing_environment_fails(monkeypatch):
