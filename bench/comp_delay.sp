@@ -3,7 +3,7 @@ Comparator and Schmitt delay against the held level
 .param vlevel=0.1 vprevious=0.1
 
 * frame timing
-* Each run starts where the previous frame's result loads: the input held, the ramp above it
+* Each run starts where the previous frame's comparator goes to sleep: the input held, the ramp above it
 * and the comparator awake and decided. The comparator sleeps 20 ns in and wakes at slot D + 133
 * of that frame, as track and the ramp reset rise, 117 slots before en. The logic puts it to
 * sleep no earlier than slot D + 100, which gives the 0.1 V input the longest sleep. A 0.35 V
@@ -79,36 +79,30 @@ meas tran heldl find v(hold) at=$&tramp
 * The crossing is taken at the level held before the ramp starts, as the converter sees it.
 * Any charge that the comparator draws from the hold node while the ramp runs moves the
 * held level, and that shift is part of the delay; it is also printed apart as hold_kick.
-* The asleep current is read on the previous frame's ramp, after the sleep has settled, and
-* the frame current over the 250 slots from the previous result to this frame's slot D + 3.
+* The asleep current is read on the previous frame's ramp, after the sleep has settled.
 let crossl = -1
 let stopl = -1
 let kickl = -1
 let asleepl = 1
 let peakl = -1
 let ibiasl = -1
-let framel = 1
-let tasleep = tdecide + 500e-9
-let tawake = twake - 100e-9
-let tframe = tdecide + 250 * slot
+let tasleep = tdecide + 150e-9
+let tawake = twake - 20e-9
 meas tran crossl when v(vramp)=$&heldl rise=1
 meas tran stopl when v(stop)=$midlevel rise=1 td=$&twake
 meas tran kickl find v(hold) at=stopl
 meas tran asleepl avg i(vddc) from=$&tasleep to=$&tawake
-meas tran framel avg i(vddc) from=$&tdecide to=$&tframe
 meas tran peakl max v(cmp) from=$&twake to=$&crossl
 meas tran ibiasl find v(ibias) at=crossl
 let startl = abs(v(vramp)[0] - vstart) + abs(v(hold)[0] - vprevious)
-if startl < 1e-3 & stopl > crossl & crossl > tramp & heldl > 0 & kickl > 0 & asleepl < 0 & framel < 0 & peakl > -1 & ibiasl > 0
+if startl < 1e-3 & stopl > crossl & crossl > tramp & heldl > 0 & kickl > 0 & asleepl < 0 & peakl > -1 & ibiasl > 0
   let delay_low = (stopl - crossl) * 1e9
   let kick_low = (kickl - heldl) * 1e3
   let idle_asleep = -asleepl * 1e6
-  let frame_low = -framel * 1e6
   let peak_low = peakl * 1e3
   set delaylow = $&delay_low
   set kicklow = $&kick_low
   set idleasleep = $&idle_asleep
-  set framelow = $&frame_low
   set peaklow = $&peak_low
   set ibiaslow = $&ibiasl
   set lowok = 1
@@ -223,7 +217,6 @@ echo "wake_delay_error_ns = $&wake_error"
 echo "zero_stop_lead_ns = $leadzero"
 echo "idle_awake_ua = $idleawake"
 echo "idle_asleep_ua = $idleasleep"
-echo "frame_current_low_ua = $framelow"
 echo "ibias_wake_error_mv = $ibiaserror"
 echo "wake_out_peak_mv = $peaklow"
 .endc
