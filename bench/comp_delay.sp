@@ -3,14 +3,14 @@ Comparator and Schmitt delay against the held level
 .param vlevel=0.1 vprevious=0.1
 
 * frame timing
-* Each run starts where the previous frame's comparator goes to sleep: the input held, the ramp above it
-* and the comparator awake and decided. The comparator sleeps 20 ns in and wakes at slot D + 133
-* of that frame, as track and the ramp reset rise, 117 slots before en. The logic puts it to
-* sleep no earlier than slot D + 100, which gives the 0.1 V input the longest sleep. A 0.35 V
-* input loads at en's fall (D + 131) at the latest. The low run ends three slots after its latest stop over the
-* corners, where the logic puts the comparator back to sleep, and the 0 V run a slot after en
-* rises. The high run stays awake to three slots after its own latest stop, past D + 131,
-* because at ss the default trim code 16 puts its stop there.
+* Each run starts where the previous frame's comparator goes to sleep: the input held, the
+* ramp above it and the comparator awake and decided. The comparator sleeps 20 ns in and wakes
+* at slot D + 133 of that frame, as track and the ramp reset rise, 117 slots before en. The
+* logic puts it to sleep no earlier than slot D + 100, which gives a low input the longest
+* sleep, and a 0.35 V input at en's fall (D + 131) at the latest. The low run ends three slots
+* after its latest stop over the corners, and the 0 V run a slot after en rises. The high run
+* stays awake to three slots after its own latest stop, past D + 131, because at ss the
+* default trim code 16 puts its stop there.
 .param slot=10n edge=50p slope=195.3e3 dslot=57 tdecide=20n
 .param late=0 asleep=1
 .param result={late ? dslot+131 : dslot+100}
