@@ -41,7 +41,7 @@ module power_tb;
         if (!$value$plusargs("stop_ns=%f", stop_ns)) $fatal(1, "stop_ns missing");
         if (!$value$plusargs("offset=%d", offset)) $fatal(1, "offset missing");
         if (!$value$plusargs("vcd=%s", vcd_name)) vcd_name = "activity.vcd";
-        fine_step = int'($floor(stop_ns / 1.25)) % 8;
+        fine_step = ((int'($floor(stop_ns / 1.25)) % 8) + 8) % 8;
         $dumpfile(vcd_name);
         $dumpvars(0, dut);
         #1 reset_n = 1'b0;
@@ -50,12 +50,15 @@ module power_tb;
 
     // Start the stop timer at the edge that ends the ramp reset
     // The edge is taken from the clock rather than from ramp_reset itself, so
-    // that the output delay of a timed netlist does not move the stop.
+    // that the output delay of a timed netlist does not move the stop. A stop
+    // due before the reset's end (an input below the ramp's start) rises at
+    // once, because a negative delay would never end.
     always @(negedge ramp_reset) begin
         if (reset_n && ramp_edge < 0.0) begin
             ramp_edge = last_rise;
             $display("activity: ramp_edge_ns %0.3f", ramp_edge);
-            #(ramp_edge + stop_ns - $realtime) stop = 1'b1;
+            if (ramp_edge + stop_ns > $realtime) #(ramp_edge + stop_ns - $realtime);
+            stop = 1'b1;
             #0.2 phases = sequence_rom[fine_step];
         end
     end

@@ -422,3 +422,9 @@ def test_register_named_against_its_waveform_fails(tmp_path, netlist):
     with pytest.raises(power.PowerError, match="waveform is not that of code.1."):
         table.match_registers(netlist, {"_2036_": "code[1]"}, RTL_NAMES,
                               str(tmp_path / "gate.vcd"), str(tmp_path / "rtl.vcd"), 0.0)
+
+
+@pytest.mark.parametrize("stop_ns, code", [(-0.8, 0), (100.0, 0), (700.6, 101)])
+def test_replay_converts_stops_before_and_after_the_ramp_edge(tmp_path, stop_ns, code):
+    measured = power.measure("synthesised", stop_ns, 459, str(tmp_path))
+    assert measured.result["code"] == code
