@@ -5,13 +5,13 @@ severn-ramp is a 10-bit single-slope housekeeping ADC for a power-management chi
 ```
  vin ──[sampler]── vhold ───────────┐
           │ track                   ├─[comparator]── cmp ──[schmitt]── stop ────┐
- iref ─[ramp]───── vramp ───────────┘       │ ibias        │ tin, tsel         │
+ iref ─[ramp]───── vramp ───────────┘       │ ibias, sleep │ tin, tsel         │
           │ ibias ──────────────────────────┘                                  ▼
           │ trim[4:0], rst        ph0..ph3, en ──────────────────────▶ [phase_sampler] ── q[3:0]
           │                                                                    │
  ┌────────┴───────── logic (SystemVerilog, clocked by ph0) ◀─── stop, q[3:0] ──┘
  │ sequencer, signed count, chosen-edge capture, ROM encoder, test mode, offset trim
- └─▶ track, rst, en, tsel (through kit buffers)       code[9:0], coarse, fine, valid, hit, bubble ─▶
+ └─▶ track, rst, en, tsel, sleep (through kit buffers)  code[9:0], coarse, fine, valid, hit, bubble ─▶
 ```
 
 The five analog blocks are hand-written SPICE subcircuits in `circuit/`, and `circuit/severn_ramp.sp` joins them. The comparator, the Schmitt trigger and the gated phase sampler are drawn in `layout/` from the PDK's PCells, and every bench simulates them from their extracted netlists (capacitance only). The sampler and the ramp are not drawn and are simulated from their schematics with estimated wire loads. The logic is SystemVerilog in `logic/` and runs inside every whole-converter transient through ngspice's d_cosim and Verilator. It is placed and routed by the PDK's stock OpenROAD flow (`flow/`), and its power is measured by OpenSTA on the routed netlist with the activity of the conversion.
@@ -87,6 +87,8 @@ make check
 | `make corners VIN=0.30` | the same conversion at tt, ss_cold, ss_hot and ff_hot, recorded in `doc/runs/corners.md` |
 | `make mc VIN=0.30` | the same conversion over 20 mismatch samples at typical, recorded in `doc/runs/mc.md` |
 | `make range` | 0 V, 0.099 V and 0.351 V, which must read 0, 0 and 1023, recorded in `doc/runs/range.md` |
+| `make power` | 0.10 V, 0.30 V, 0.35 V and 0.40 V at tt with each block's share of the power, recorded in `doc/runs/power.md` |
+| `make settle VIN=0.30` | the conversion over two frames after reset, whose stops must agree within 0.1 ns, recorded in `doc/runs/settle.md` |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives (`bench/crossings.toml`), recorded in `doc/runs/crossings.md` |
 | `make layout` | draws the comparator, the Schmitt trigger and the phase sampler into `build/gds/`, and merges the comparator's extracted fingers |
 | `make core` | draws the three blocks, runs `signoff run` on their configurations (DRC, LVS, extraction and their rows), and prints comp_delay and fine_code at tt on the extracted netlists beside the schematics |

@@ -22,4 +22,4 @@ A converter that converts a 0.1 V input after a 0.35 V input, or the reverse, se
 
 ## Fix
 
-None yet. The benches follow the logic's schedule, and no wake slot can come earlier than tracking. The circuit must change: the folding sources' gates must not drift while asleep, or the ibias line must return faster, or the stage must sleep for less of the frame. Each costs power or noise, and the comparator is redrawn in parallel, so the choice is left open.
+The stage now sleeps for less of the frame. The logic puts the comparator to sleep no earlier than slot D + 100 (stage SLEEP_FROM), so a 0.1 V input sleeps 33 slots, and a decision after that slot sleeps from the decision as before. On the extracted comparator (`signoff sim signoff/severn_ramp.toml comp_delay --corner tt,ss_cold,ss_hot,ff_hot -j 4` on b79fc29) the delay spread reads 0.21 ns to 0.55 ns over the corners, 0.55 ns at ff_hot, and ibias is 0.54 mV low at the 0.1 V crossing there. sleep_wake_delay still misses at ff_hot by 0.005 ns (+0.105 ns), and stays open. The later start costs about 8.6 uW of comparator power at 0.10 V and none at 0.30 V (design note Comparator sleep, Power).

@@ -1,6 +1,6 @@
 # Comparator sleep
 
-The comparator has a sleep input. While sleep is high the folded second stage and the output stage carry no current, and out is held low, the level that means the ramp is below the held input. The followers and every bias line (the ibias diode, nbias, cbias, pcas and kbias) stay awake, so the hold-side follower keeps its current and every terminal voltage. The logic drives sleep through a kit buffer. It wakes the comparator at slot D + 133 of the frame before, as track and the ramp reset rise, 117 slots before en, and puts it to sleep when the frame's result loads or when en falls.
+The comparator has a sleep input. While sleep is high the folded second stage and the output stage carry no current, and out is held low, the level that means the ramp is below the held input. The followers and every bias line (the ibias diode, nbias, cbias, pcas and kbias) stay awake, so the hold-side follower keeps its current and every terminal voltage. The logic drives sleep through a kit buffer. It wakes the comparator at slot D + 133 of the frame before, as track and the ramp reset rise, 117 slots before en, and puts it to sleep at the frame's decision, but not before slot D + 100, or when en falls.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -18,17 +18,17 @@ The sleep line comes from a register of the logic and changes on a rising edge o
 | Event | Slot | sleep |
 |---|---|---|
 | reset | | low; the logic resets into tracking at slot 195 |
-| the frame's result loads, three slots after the first sampler edge that sees the stop | two or three slots after stop rises | rises |
+| the stop is decided, three slots after the first sampler edge that sees it | from D + 100 on | rises |
+| slot D + 100 with the stop already decided | D + 100 | rises |
 | en falls with no stop decided | D + 131 | rises |
 | track and the ramp reset rise | D + 133 | falls |
-| a result that loads after D + 133 | | stays low |
-| test mode | | high through the frame |
+| test mode | | low through the frame |
 
-The comparator is therefore awake through tracking and through the ramp until its decision, and asleep from the decision to the next track rise. A 0.10 V input stops in slot D + 1, and its result loads at D + 3 or D + 4, the earliest in a normal frame. A 0.30 V input (code 819) loads at D + 106, and a 0.35 V input (code 1023) stops in slot D + 129 and sleeps when en falls.
+The comparator is therefore awake through tracking and through the ramp until its decision, and asleep from the decision, or from slot D + 100 for an earlier decision, to the next track rise. The later start keeps a low input's sleep short, because the floating folding sources drift while asleep and the next frame's delay remembers it (see Delay at ff_hot remembers the previous frame's sleep). A 0.10 V input stops in slot D + 1, and sleeps from D + 100. A 0.30 V input (code 819) is decided at about D + 106, and a 0.35 V input (code 1023) stops in slot D + 129 and sleeps when en falls. Test frames stay awake, because a tester edge can come at any slot of the window and a wake needs 117 slots.
 
 | Input | Awake slots | Asleep slots |
 |---|---|---|
-| 0.10 V, result at D + 3 | 120 | 130 |
+| 0.10 V | 217 | 33 |
 | 0.30 V | 223 | 27 |
 | 0.35 V and above | 248 | 2 |
 
@@ -59,10 +59,10 @@ Every bench that instantiates the comparator follows the schedule, with sleep dr
 
 | Bench | Previous frame | Comparator |
 |---|---|---|
-| comp_delay | 0.1 V and 0 V: a 0.1 V result at D + 3, asleep 130 slots; 0.35 V: its own result at D + 131, asleep 2 slots; the settled run starts at D + 131 and stays awake | woken 117 slots before en; the 0.35 V run stays awake past D + 131, because at ss the default trim code 16 puts its stop there |
-| comp_noise, comparator_noise | delay instance: the result of its 0.225 V held level at D + 71, asleep 62 slots, on a nominal ramp that resets in 50 ns | noise instance awake at its operating point |
-| gain_trim | the same input, its result three slots after its nominal stop: 0.125 V at D + 17 (asleep 116 slots), 0.325 V at D + 119 (asleep 14 slots) | the low input's frame ends 880 ns after the ramp start, three slots after its latest stop over the trim range |
-| sampler_settle | four frames in a row at D = 63 | awake while the sampler tracks; asleep from slot 68 of a 0.1 V hold and from D + 131 of a 0.35 V hold to the next track rise |
+| comp_delay | 0.1 V and 0 V: a 0.1 V frame asleep from D + 100, 33 slots; 0.35 V: its own result at D + 131, asleep 2 slots; the settled run starts at D + 131 and stays awake | woken 117 slots before en; the 0.35 V run stays awake past D + 131, because at ss the default trim code 16 puts its stop there |
+| comp_noise, comparator_noise | delay instance: its 0.225 V held level decided at D + 71 and asleep from D + 100, 33 slots, on a nominal ramp that resets in 50 ns | noise instance awake at its operating point |
+| gain_trim | the same input, its result three slots after its nominal stop: 0.125 V decided at D + 17 and asleep from D + 100 (33 slots), 0.325 V at D + 119 (asleep 14 slots) | the low input's frame ends 880 ns after the ramp start, three slots after its latest stop over the trim range |
+| sampler_settle | four frames in a row at D = 63 | awake while the sampler tracks; asleep from D + 100 of a 0.1 V hold and from D + 131 of a 0.35 V hold to the next track rise |
 | sampler_noise | | awake, as while the sampler tracks |
 | sampler_switch | | leakage read asleep and awake, because both occur while the input is held; on-resistance read awake |
 
@@ -70,38 +70,38 @@ Each deck refuses a run whose events it cannot find, and comp_delay and gain_tri
 
 ## Results
 
-The comp_delay figures come from `signoff sim signoff/severn_ramp.toml comp_delay --corner C --schematic`, one corner at a time, on 7f71f1a. Every run is on the schematic with estimated wire loads, before the block was drawn with its sleep switches. The D - 25 figures are those of the wake at slot D - 25 (comp_delay on cb29481), and the README gives the converter's signed-off figures without the sleep (extracted core, CI run of 09df28b).
+The figures come from `signoff sim signoff/severn_ramp.toml comp_delay --corner tt,ss_cold,ss_hot,ff_hot -j 4` on b79fc29, with the comparator, the Schmitt trigger and the phase sampler from their extracted netlists and the sleep from slot D + 100. The columns headed 130 slots are the runs on the schematic with estimated wire loads and the sleep from the decision (7f71f1a), and those headed D - 25 the wake at slot D - 25 (cb29481). The extraction and the shorter sleep came together, so the columns do not separate their effects.
 
-| Corner | Delay at 0.1 V awake throughout (ns) | Delay at 0.1 V after sleeping (ns) | Delay at 0.35 V (ns) | delay_diff_ns | Limit | D - 25 | Without the sleep |
-|---|---|---|---|---|---|---|---|
-| tt | 86.43 | 86.30 | 86.67 | 0.37 | 1.25 ns | -0.87 | |
-| ss_cold | 91.40 | 91.20 | 91.68 | 0.48 | 1.25 ns | -4.86 | |
-| ss_hot | 103.34 | 103.35 | 104.00 | 0.65 | 1.25 ns | -9.11 | |
-| ff_hot | 93.16 | 92.27 | 93.83 | 1.56 | 1.25 ns | -7.03 | 0.26 to 0.65 over the corners, extracted |
+| Corner | Delay at 0.1 V awake throughout (ns) | Delay at 0.1 V after sleeping (ns) | Delay at 0.35 V (ns) | delay_diff_ns (within 1.25) | 130 slots | D - 25 |
+|---|---|---|---|---|---|---|
+| tt | 84.83 | 84.84 | 85.05 | 0.21 | 0.37 | -0.87 |
+| ss_cold | 88.67 | 88.59 | 88.92 | 0.32 | 0.48 | -4.86 |
+| ss_hot | 100.88 | 100.97 | 101.51 | 0.54 | 0.65 | -9.11 |
+| ff_hot | 92.42 | 92.53 | 93.08 | 0.55 | 1.56 | -7.03 |
 
-| Corner | sleep_wake_delay (ns, within 0.1) | D - 25 | sleep_hold_shift (mV, within 0.2) | D - 25 | sleep_zero_stop (ns, at least 10) | D - 25 | ibias at the 0.1 V crossing (mV) | Peak of out before the crossing (mV) |
+| Corner | sleep_wake_delay (ns, within 0.1) | 130 slots | D - 25 | sleep_hold_shift (mV, within 0.2) | sleep_zero_stop (ns, at least 10) | ibias at the 0.1 V crossing (mV) | 130 slots | Peak of out before the crossing (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -0.131 | +1.08 | 0.006 | -0.013 | 882 | 90.3 | -0.65 | 11.3 |
-| ss_cold | -0.192 | +5.08 | 0.005 | -0.010 | 893 | -14.1 | -0.54 | 8.2 |
-| ss_hot | +0.008 | +9.77 | 0.015 | -0.001 | 862 | 63.5 | -0.61 | 13.3 |
-| ff_hot | -0.894 | +8.17 | 0.033 | -0.058 | 907 | 153.8 | -4.32 | 42.5 |
+| tt | +0.012 | -0.131 | +1.08 | 0.001 | 901 | -0.21 | -0.65 | 11.3 |
+| ss_cold | -0.076 | -0.192 | +5.08 | 0.001 | 886 | -0.23 | -0.54 | 8.4 |
+| ss_hot | +0.092 | +0.008 | +9.77 | 0.010 | 882 | -0.19 | -0.61 | 14.4 |
+| ff_hot | +0.105 | -0.894 | +8.17 | 0.003 | 904 | -0.54 | -4.32 | 21.4 |
 
-Woken as tracking starts, the comparator raises stop for a 0 V input 862 ns to 907 ns before en, during tracking, and the held-level shift difference stays under 0.04 mV. sleep_wake_delay is met at ss_hot alone. The error at tt and ss_cold is 0.13 ns to 0.19 ns, the bias lines' remaining 0.5 mV to 0.7 mV. At ff_hot the delay spread misses its limit, because the floating folding sources drift while asleep and ibias is still 4.3 mV low at the 0.1 V crossing, while a 0.35 V input, which sleeps for 2 slots, keeps its settled delay (see Delay at ff_hot remembers the previous frame's sleep). A comparator awake throughout reads 0.68 ns there.
+With a 33-slot sleep for a 0.1 V input the delay spread holds at every corner with 0.7 ns to spare, and sleep_wake_delay holds at tt, ss_cold and ss_hot. At ff_hot it misses by 0.005 ns, because ibias is still 0.54 mV low at the 0.1 V crossing, against 4.3 mV after the 130-slot sleep (see Delay at ff_hot remembers the previous frame's sleep). The row stays open in signoff/pending. Woken as tracking starts, the comparator raises stop for a 0 V input 882 ns to 904 ns before en, and the held-level shift difference stays under 0.011 mV.
 
-The settled run starts two slots before track rises, so that the ramp's reset lands as in the other runs. A settled run on the whole schedule of the 0.1 V run, awake from its start, read 86.44 ns at tt in a copy of comp_delay at 473aabf, 0.02 ns slower than the short one.
+The settled run starts two slots before track rises, so that the ramp's reset lands as in the other runs. A settled run on the whole schedule of the 0.1 V run, awake from its start, read 86.44 ns at tt in a copy of comp_delay at 473aabf (schematic), 0.02 ns slower than the short one.
 
 ## Power
 
-The idle currents are means of the comparator's own supply source in comp_delay's transients: asleep over the previous frame's ramp, 0.5 us after the sleep until 0.1 us before the wake, and awake over the ramp from 0.1 us to 0.3 us after its start in the settled run. Both include the 2 uA of the bias diode. The frame current is the mean over the 250 slots from the previous result to slot D + 3 of the 0.1 V frame, wake included.
+The idle currents are means of the comparator's own supply source in the comp_delay runs above: asleep from 150 ns after the previous frame's decision until 20 ns before the wake, and awake over the ramp from 0.1 us to 0.3 us after its start in the settled run. Both include the 2 uA of the bias diode.
 
-| Corner | Awake (uA) | Asleep (uA) | Frame at 0.1 V (uA) |
-|---|---|---|---|
-| tt | 36.90 | 19.48 | 28.27 |
-| ss_cold | 35.56 | 18.77 | 27.08 |
-| ss_hot | 36.21 | 19.03 | 27.58 |
-| ff_hot | 37.97 | 19.11 | 29.63 |
+| Corner | Awake (uA) | Asleep (uA) |
+|---|---|---|
+| tt | 36.90 | 19.35 |
+| ss_cold | 35.56 | 18.60 |
+| ss_hot | 36.21 | 18.96 |
+| ff_hot | 37.96 | 19.63 |
 
-At tt the comparator takes 44.28 uW awake throughout. The frame current at 0.10 V gives 33.92 uW, 10.36 uW saved. The idle currents alone give 27.84 uA for that frame, so each wake costs about 1.1 pC (0.43 uA over the frame). At 0.30 V and 0.35 V the idle currents with the asleep slots of the schedule give 35.02 uA and 36.76 uA, 42.03 uW and 44.11 uW, which saves 2.26 uW and 0.17 uW before the cost of the wake. The Power section of the severn-ramp architecture assumed a wake at slot D - 25, which the same idle currents put at 25.7 uW, 34.3 uW and 36.4 uW, so the schedule gives up about 8 uW at 0.30 V.
+At tt the comparator takes 44.28 uW awake throughout. In the whole converter (`make power`, doc/runs/power.md, 23fe36b) its share over the first frame after reset is 42.50 uW at 0.10 V, 42.59 uW at 0.30 V, 44.42 uW at 0.35 V and 44.31 uW at 0.40 V. With the sleep from the decision, comp_delay's mean current over a 0.10 V frame on the schematic of 7f71f1a gave 33.92 uW, so the later start gives up about 8.6 uW at 0.10 V and nothing at 0.30 V and above, where the decision comes after slot D + 100. The Power section of the severn-ramp architecture counted on about 34 uW at 0.30 V, so the analog blocks take 54.87 uW there against its 50 uW. The whole converter reads 98.65 uW at 0.30 V, the input of the power row, and 101.23 uW at 0.35 V, where the comparator is awake for 248 slots and the stop samplers run until slot D + 129. That figure is 1.23 uW over the plan's line for 0.35 V and stays open in signoff/pending.
 
 ## Wake-up time
 
@@ -138,6 +138,8 @@ Each version ran in a scratch testbench outside the project: the chain of comp_d
 At ss_cold, ss_hot and ff_hot version 6 gave +3.6 ns, +10.5 ns and +3.8 ns at D - 25, and -0.24 ns, -0.06 ns and -0.88 ns at D - 117.
 
 A floating folding source settles about 72 mV below vdd, where its channel keeps the charge it had in saturation, but the charge under the channel and on the overlaps does not return exactly, and version 8 still kicks ibias by +3.8 mV when it sleeps and -3.2 mV when it wakes (tt). A capacitor on the cut drain moves the floating level, and 9u x 9u of cap_cmim brought both kicks under 0.6 mV at tt, ss_cold and ss_hot. The delay error did not follow, because the kicks of nbias and kbias, whose tail and sinks still lose their current, then dominate, and the capacitor slows the folding node by 1.3 ns. At ff_hot the floating channels drift while asleep, through the source switches' subthreshold current and the folding sources' own gate leakage (8.3 nA each), and ibias had moved by 10.8 mV by the wake.
+
+After version 10 the schedule was changed in place of the circuit. The sleep starts no earlier than slot D + 100, so a 0.1 V input sleeps 33 slots in place of 130, which took sleep_wake_delay at ff_hot from -0.894 ns to +0.105 ns and delay_spread there from 1.56 ns to 0.55 ns (Results, extracted).
 
 ## Why the wake takes so long
 
@@ -187,4 +189,4 @@ comp_delay simulates 9.2 us in four runs against 6.8 us before, because the 0.1 
 
 ## Not run
 
-No mismatch sample was run on the sleep rows. The comparator's layout, and with it every run on the extracted netlist, waits for the redraw. adc_typ and adc_corners were not run with the sleep line.
+No mismatch sample was run on the sleep rows. The figures under Other benches and Run time were taken on the schematic, before the comparator was drawn with its sleep switches and before the sleep's start moved to slot D + 100. The README gives those rows from the CI run on the extracted netlist.

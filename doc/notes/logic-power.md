@@ -2,7 +2,7 @@
 
 ## What runs on each clock
 
-Three cells see every edge of ph0: the halving register, which toggles on the falling edge through an inverter, and the two first-level clock gates. The rest of the frame timing runs on the divided clocks, and the count changes half a period after the edge that starts its slot, so the registers on the rising edge need no hold buffer on any path from it. The stop samplers run on a gated ph0 while the capture window is open. Every other register sits behind a second-level clock gate on the event clock, which pulses only in the slots of the sequencer's events and of a stop's capture. The stage, the lines, the sleep line and the request registers are clocked at their own events, and the alarm reaches each gate's enable through one or two gates. No gate's enable is built from the changes of a register's value. The counts below are for one frame at 0.30 V (stop 1596 ns after the ramp edge, offset 459), read from the VCD of the timed replay.
+Three cells see every edge of ph0: the halving register, which toggles on the falling edge through an inverter, and the two first-level clock gates. The rest of the frame timing runs on the divided clocks, and the count changes half a period after the edge that starts its slot, so the registers on the rising edge need no hold buffer on any path from it. The stop samplers run on a gated ph0 while the capture window is open. Every other register sits behind a second-level clock gate on the event clock, which pulses only in the slots of the sequencer's events and of a stop's capture. The stage, the lines, the sleep line and the request registers are clocked at their own events, and the alarm reaches each gate's enable through one or two gates. No gate's enable is built from the changes of a register's value. The counts below are for one frame at 0.30 V (stop 1599.6 ns after the ramp edge, offset 459), read from the VCD of the timed replay.
 
 | Clock | Registers | Edges a frame |
 |---|---|---:|
@@ -13,7 +13,7 @@ Three cells see every edge of ph0: the halving register, which toggles on the fa
 | event clock, gated ph0 | none directly, it feeds eight gates | 15 |
 | `sequencer.stage_gate`, every alarm | stage (4), en, sampling and the armed flags (4) | 11 |
 | `sequencer.line_gate`, at slots 0, 1, D - 1, D and D + 133 | track and rst (2), tsel and frame_ok (2), first-edge flags (2) | 5 |
-| `sequencer.sleep_gate`, at slots 248, 0, D - 25, D + 131, the result, valid's end and the decision | sleep and valid (2) | 7 |
+| `sequencer.sleep_gate`, at slots D + 100, D + 131, D + 133, the result, valid's end and the decision | sleep and valid (2) | 6 |
 | `sequencer.request_gate`, at slot 248 | test request and held trim (10) | 1 |
 | `capture.state_gate`, in slot 0 and while a stop is pending | capture flags and previous samples (8) | 5 |
 | `capture.rise_gate`, `capture.fall_gate` | rising and falling marks (9 and 9) | 1 each |
@@ -35,7 +35,7 @@ The logic of f6c05a7, placed and routed by `make flow` on two threads (371 s of 
 - The control registers are clocked at their own events with enables that take the alarm directly, in place of enables built from a comparison of each group's next and present value. The event clock drives eight gates and needs no clock tree, and the stage and window flags share one gate of eight registers.
 - The flow maps the logic for area (ABC_AREA). With it and the changes above the combinational cells went from 1090 to 772.
 
-The sleep line adds one register, which is clocked seven times a frame, and one stage to the sequencer.
+The sleep line adds one register, which is clocked six times a frame, and one stage to the sequencer (SLEEP_FROM at D + 100). With the sleep from the decision no earlier than that stage, and test frames kept awake, the logic of c253c2b reads 43.78 uW with the corrected Liberty and 60.42 uW with the kit Liberty in `python3 bench/logic_power.py --stop-ns=1599.6 --offset=459 --netlist=routed` on 23fe36b, the frame and stop of adc_typ at 0.30 V on that commit, which printed the same figures.
 
 | Logic | Netlist, replay and flow | Logic power |
 |---|---|---:|
@@ -51,23 +51,24 @@ The sleep line adds one register, which is clocked seven times a frame, and one 
 | same | routed, as f1f3b25 | 74.2 uW |
 | same (6653849), corrected Liberty | routed, as f1f3b25 | 58.73 uW |
 | Falling-edge count, sleep line, event enables, area mapping (f6c05a7) | routed, ABC_AREA, core at 70% | 44.35 uW (60.75 uW with the kit Liberty) |
+| Sleep from the decision no earlier than D + 100, no request terms (c253c2b) | routed, as f6c05a7 | 43.78 uW (60.42 uW with the kit Liberty) |
 
-Every row above the last two reads the kit Liberty.
+Every row above the last three reads the kit Liberty.
 
 ## Where the power goes
 
 | Part | Power (uW) |
 |---|---:|
-| halving register with its clock inverter | 8.51 |
-| pair registers and the half clock's buffer | 8.54 |
-| tens registers and the tenth clock's buffer | 2.66 |
-| window gate, stop samplers and the falling sampler's inverter | 5.42 |
-| event gate | 2.45 |
-| second-level gates, their registers and clock trees | 6.03 |
-| combinational logic, data buffers and ties | 10.66 |
+| halving register with its clock inverter | 8.77 |
+| pair registers and the half clock's buffer | 8.12 |
+| tens registers and the tenth clock's buffer | 2.80 |
+| window gate, stop samplers and the falling sampler's inverter | 5.53 |
+| event gate | 2.44 |
+| second-level gates, their registers and clock trees | 6.11 |
+| combinational logic, data buffers and ties | 10.01 |
 
-The ten largest cells are the halving register (7.66 uW), the window gate (2.77 uW), the event gate (2.45 uW), the three pair registers (2.26 uW to 2.37 uW each), the half clock's buffer (1.55 uW), the two stop samplers (1.14 uW each) and the clock inverter of the halving register (0.85 uW). Together they take 24.6 uW, and the divider chain, the two gates on ph0 and the samplers take 27.6 uW of the 44.35 uW.
+The table is that of c253c2b (logic-power-table.md). The ten largest cells are the halving register (7.92 uW), the window gate (2.83 uW), the event gate (2.44 uW), the three pair registers (2.17 uW to 2.38 uW each), the half clock's buffer (1.33 uW), the two stop samplers (1.14 uW each) and the clock inverter of the halving register (0.85 uW). Together they take 24.4 uW, and the divider chain, the two gates on ph0 and the samplers take 27.7 uW of the 43.78 uW.
 
 ## Why 42 uW is not reached
 
-The plan allows the routed logic 42 uW. The arrangement that the plan describes costs about 27.6 uW before any control register, because the divider, the two gates on ph0 and the samplers see ph0 or its halves in every slot or through the window. The events of the frame then take about 6 uW in their gates and registers, and the combinational logic 10.7 uW, of which the alarm's comparison, the stage's next-state logic and the fanout buffers are the largest parts. Two attempts to shorten this further made the alarm's half-period paths fail setup at the slow corner (Logic through the OpenROAD flow), and a denser placement (80%, 0.85) read 45.70 uW. Within the plan's arrangement no further cut was found that keeps the timing, so the figure stays 2.35 uW over the line. A merged first-level gate on ph0, with the event gate behind it, would take one gate's clock pin (about 1.6 uW) off ph0 at the cost of one more gate level for every event register, and a divider of 2 x 5 x 5 x 5 would clock three registers at 2 MHz in place of two of the five at 10 MHz (about 0.8 uW). Both change the plan's arrangement and were not built.
+The plan allows the routed logic 42 uW. The arrangement that the plan describes costs about 27.7 uW before any control register, because the divider, the two gates on ph0 and the samplers see ph0 or its halves in every slot or through the window. The events of the frame then take about 6 uW in their gates and registers, and the combinational logic 10.0 uW, of which the alarm's comparison, the stage's next-state logic and the fanout buffers are the largest parts. Two attempts to shorten this further made the alarm's half-period paths fail setup at the slow corner (Logic through the OpenROAD flow), and a denser placement (80%, 0.85) read 45.70 uW. Within the plan's arrangement no further cut was found that keeps the timing, so the figure stays over the line: 2.35 uW on f6c05a7 and 1.78 uW on c253c2b. The power row holds nevertheless, at 98.65 uW in adc_typ at 0.30 V on 23fe36b, with the analog blocks at 54.87 uW against the plan's 50 uW (the comparator 42.59 uW, because a 0.30 V frame sleeps only from its decision at D + 106), so the 8 uW of margin under the plan's 92 uW is used up. A merged first-level gate on ph0, with the event gate behind it, would take one gate's clock pin (about 1.6 uW) off ph0 at the cost of one more gate level for every event register, and a divider of 2 x 5 x 5 x 5 would clock three registers at 2 MHz in place of two of the five at 10 MHz (about 0.8 uW). Both change the plan's arrangement and were not built.
