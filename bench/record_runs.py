@@ -140,13 +140,13 @@ def commit():
     return f"commit {head}" + (" with uncommitted changes" if dirty else "")
 
 
-def record(name, text):
+def record(name, text, started):
     path = os.path.join(ROOT, "doc", "runs", f"{name}.md")
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as handle:
         handle.write(f"# {name.capitalize()} run\n\n")
         command = " ".join(["python3", "bench/record_runs.py", *sys.argv[1:]])
-        handle.write(f"Made by `{command}` on {datetime.date.today().isoformat()} at {commit()}, "
+        handle.write(f"Made by `{command}` on {datetime.date.today().isoformat()} at {started}, "
                      "with the transistor-level analog blocks and the co-simulated logic. "
                      "This file is written by bench/record_runs.py.\n\n")
         handle.write(text + "\n")
@@ -160,24 +160,27 @@ def main():
     parser.add_argument("--jobs", type=int, default=4)
     arguments = parser.parse_args()
 
+    # Name the tree that the runs simulate, as it is when they start
+    started = commit()
+
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
         if arguments.what == "corners":
             runs = {corner: pool.submit(signoff_run, f"corners_{corner}", corner, arguments.vin) for corner in CORNERS}
             rows = [(corner, run.result()) for corner, run in runs.items()]
             text = f"Input {arguments.vin} V, ideal code {round((arguments.vin - 0.1) * 4096)}.\n\n" + table(rows, "Corner")
-            record("corners", text)
+            record("corners", text, started)
         elif arguments.what == "mc":
             runs = {seed: pool.submit(mismatch_run, seed, arguments.vin) for seed in range(1, 21)}
             rows = [(f"seed {seed}", run.result()) for seed, run in runs.items()]
             text = f"Input {arguments.vin} V at tt, 1.2 V, 27 C, with device mismatch.\n\n" + table(rows, "Sample")
-            record("mc", text)
+            record("mc", text, started)
         elif arguments.what == "power":
             runs = {vin: pool.submit(signoff_run, f"power_{vin}", "tt", vin) for vin in POWER_INPUTS}
             rows = [(f"{vin:.2f} V", run.result()) for vin, run in runs.items()]
             text = ("Power at tt, 1.2 V, 27 C over the first frame after reset, the analog blocks on their own "
                     "supply sources and the logic from OpenSTA on the routed netlist with the corrected Liberty "
                     "(the kit Liberty's figure beside it).\n\n" + power_table(rows))
-            record("power", text)
+            record("power", text, started)
         elif arguments.what == "settle":
             figures = signoff_run("settle", "tt", arguments.vin, SETTLE_FRAMES)
             rows = [(f"{SETTLE_FRAMES} frames", figures)]
@@ -196,14 +199,14 @@ def main():
                         + "\n".join(lines))
                 if abs(step) > SETTLE_LIMIT_NS:
                     rows = [(rows[0][0], {"failure": f"frames 1 and 2 differ by {step:+.3f} ns"})]
-            record("settle", text)
+            record("settle", text, started)
         else:
             runs = {vin: pool.submit(signoff_run, f"range_{vin}", "tt", vin) for vin, _ in RANGE_INPUTS}
             rows = [(f"{vin} V (must read {want})", run.result()) for (vin, want), run in zip(RANGE_INPUTS, runs.values())]
             misses = [label for (label, figures), (_, want) in zip(rows, RANGE_INPUTS)
                       if "failure" in figures or round(figures["code"]) != want]
             text = table(rows, "Input") + "\n\n" + (f"Missed: {', '.join(misses)}." if misses else "Every input read its code.")
-            record("range", text)
+            record("range", text, started)
             if misses:
                 sys.exit(1)
 
