@@ -167,7 +167,7 @@ module frame_sequencer
     // lines are set with the earlier stage's.
     always_comb begin
         if (stage == REQUEST)                                               stage_next = START;
-        else if (!tester_select && stage == RELEASE && delay <= 6'd1)       stage_next = SAMPLERS_OFF;
+        else if (!tester_select && stage == RELEASE && delay <= 6'd1)       stage_next = SLEEP_FROM;
         else if (!tester_select && stage == RELEASE && delay == 6'd2)       stage_next = ARM;
         else if (stage == RELEASE)                                          stage_next = SAMPLERS_ON;
         else if (tester_select && stage == ARM && delay <= 6'd3)            stage_next = DISARM;

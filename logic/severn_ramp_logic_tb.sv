@@ -74,11 +74,15 @@ module severn_ramp_logic_tb;
     // first sees the sample at the next rising edge, no earlier than slot
     // D + 1, where the armed flags are first seen, and the result loads three
     // edges after that.
+    // Locals sit at function scope, because Icarus crashes on locals declared
+    // inside a loop of an automatic function.
     function automatic int load_slot(longint rose, logic at_edge);
+        longint sample_edge;
+        int     seen;
         for (int half_slot = 2 * frame_delay; half_slot <= 2 * (frame_delay + 130) + 1; half_slot++) begin
-            longint sample_edge = edge_time(0) + longint'(half_slot) * (PERIOD / 2);
+            sample_edge = edge_time(0) + longint'(half_slot) * (PERIOD / 2);
             if (rose < sample_edge || (rose == sample_edge && at_edge)) begin
-                int seen = half_slot / 2 + 1;
+                seen = half_slot / 2 + 1;
                 if (seen < frame_delay + 1) seen = frame_delay + 1;
                 return seen + 3;
             end
@@ -88,12 +92,13 @@ module severn_ramp_logic_tb;
 
     function automatic logic expected_sleep(int at_slot, logic at_edge);
         int rise_slot;
+        int loaded;
         if (!started || frame_test) return 1'b0;
         if (at_slot >= frame_delay + 133) return 1'b0;
         rise_slot = frame_delay + 131;
         if (stop_at_start || stop_time >= 0) begin
-            int loaded = load_slot(stop_at_start ? edge_time(0) - PERIOD : stop_time, at_edge);
-            if (loaded >= 0 && frame_delay >= 2 && loaded < frame_delay + 100) loaded = frame_delay + 100;
+            loaded = load_slot(stop_at_start ? edge_time(0) - PERIOD : stop_time, at_edge);
+            if (loaded >= 0 && loaded < frame_delay + 100) loaded = frame_delay + 100;
             if (loaded >= 0 && loaded < rise_slot) rise_slot = loaded;
         end
         return at_slot >= rise_slot;
