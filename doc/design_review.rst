@@ -637,3 +637,77 @@ check whether the phase latches keep their code when the sleep at D + 131
 pulls stop low after a stop in the window's last slots, because the phase
 sampler was not in its set. Its latches are edge-triggered on the rising
 stop (``circuit/phase_sampler.sp``), so a falling stop leaves q as it is.
+
+Review of the sleep's later start
+---------------------------------
+
+The sleep's start was then moved to no earlier than slot D + 100 (stage
+SLEEP_FROM), so that a 0.1 V input sleeps 33 slots in place of about 128.
+One reviewer who had no part in it read the specification, that change of the
+plan with its measured figures, and the circuits and logic as built. It ran
+Icarus testbenches of its own on copies of the logic (D = 0, 1, 2, 3, 57 and
+63, stops before en, at D + 1, around D + 100, at D + 129, in both halves of
+D + 130 and none, mode changes and resets in eight stages) and ngspice decks
+of the schematic comparator and Schmitt trigger with ideal hold, ramp and bias
+sources at tt, ss_cold and ff_hot. It ran none of the project's benches and
+no extracted or whole-converter run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - major
+     - The converter reads 101.23 uW at 0.35 V at tt, inside the input
+       range, against the specification's 100 uW, and 98.65 uW at 0.30 V
+       against the plan's 92 uW. The later start does not cause it: a 0.35 V
+       frame sleeps from D + 131 either way. In the reviewer's schematic deck
+       a wake at D + 153 in place of D + 133 saves 1.55 uW of comparator power
+       at 0.35 V, which alone leaves about 99.7 uW.
+     - None built. The power row is taken at 0.30 V and holds, and the 0.35 V
+       figure stays open in signoff/pending. A later wake would shorten the
+       117-slot lead that the wake-up time needs, and the rest would have to
+       come from the logic or the comparator's bias.
+     - ``make power`` (0.10 V, 0.30 V, 0.35 V and 0.40 V at tt).
+   * - F2
+     - serious
+     - The logic testbench crashed in Icarus 13 (segmentation fault at the
+       first stop), on locals declared inside a loop of an automatic
+       function, so the sleep line's reference could not run there.
+     - The locals moved to function scope. The project runs the bench in
+       Verilator, where it ran before and after.
+     - ``logic_bench``.
+   * - F3
+     - minor
+     - At D = 1 (and 0) the sequencer went from RELEASE straight to
+       SAMPLERS_OFF, so SLEEP_FROM never ran and a 0.10 V stop slept about
+       128 slots, the schedule that read 0.85 ns early at ff, 125 C in the
+       reviewer's deck. The testbench had excused D below 2.
+     - RELEASE goes to SLEEP_FROM when D is 1 or less, and the testbench
+       checks the floor at every D. With the old transition it reads 3702
+       failures.
+     - ``logic_bench`` (frames at D = 0 and 1).
+   * - F4
+     - minor
+     - The sleep rises three and a half slots after a falling-edge sample and
+       four after a rising-edge one, not three, and the old schedule's 0.1 V
+       sleep was 127 to 128 slots, not 130.
+     - The design note Comparator sleep gives both.
+     - ``logic_bench`` (its reference takes the right timing).
+
+The reviewer also found the sleep line as described for every normal frame
+with D from 2 to 63, the code unchanged by the sleep at D + 100 (stop falls
+2.7 ns after sleep rises and stays low until the wake, so the phase latches
+see no new edge while en is high), test frames awake, every reset driving the
+line low, and the held level and the 0 V and 0.099 V readings untouched, since
+no sleep edge falls between track's fall and the decision. Its decks read the
+0.1 V delay after the sleep at ff, 125 C within +0.03 ns (1.32 V) and +0.09 ns
+(1.08 V) of settled, against -0.85 ns and -0.76 ns with the earlier schedule.
+It could not check kickback on the hold node at the sleep edges, the phase
+latches' clock skew at stop's fall, mismatch or the extracted figures, because
+its decks had ideal sources and no layout.

@@ -101,7 +101,7 @@ make check
 
 ### Using the logic
 
-The logic drives the comparator's sleep line (`sleep`, high while the second stage is asleep). In normal mode it rises when the frame's result loads, two or three slots after stop rises, but not before slot D + 100, or at the start of slot D + 131, where en falls, whichever comes first, so an input above the range sleeps at D + 131. The later start keeps the sleep short at the fast hot corner, where the comparator's cut folding sources drift by gate leakage while it sleeps (`doc/notes/comparator-sleep.md`). It falls at the start of slot D + 133, with track and the ramp reset, because the comparator's bias lines need about 117 slots after a wake to settle (`doc/notes/comparator-sleep.md`). A decision that loads after slot D + 133 leaves it awake. Test frames keep it awake, because a long sleep leaves the comparator off its settled delay for more than a frame after the wake. It resets low, and it comes from a register that changes only on a rising edge of ph0. The wake lies 117 slots ahead of en only while the offset trim is unchanged: after the trim's top six bits fall by N, the next frame's comparator has N slots less to settle, and at ff and 125 C a fall of 30 moved a 0.1 V delay by 1.0 ns (design review, finding A5), so take that frame's code again.
+The logic drives the comparator's sleep line (`sleep`, high while the second stage is asleep). In normal mode it rises when the stop is decided, three and a half to four slots after the first sampler edge that sees it, but not before slot D + 100 at any offset trim, or at the start of slot D + 131, where en falls, whichever comes first, so an input above the range sleeps at D + 131. The later start keeps the sleep short at the fast hot corner, where the comparator's cut folding sources drift by gate leakage while it sleeps (`doc/notes/comparator-sleep.md`). It falls at the start of slot D + 133, with track and the ramp reset, because the comparator's bias lines need about 117 slots after a wake to settle (`doc/notes/comparator-sleep.md`). A decision that loads after slot D + 133 leaves it awake. Test frames keep it awake, because a long sleep leaves the comparator off its settled delay for more than a frame after the wake. It resets low, and it comes from a register that changes only on a rising edge of ph0. The wake lies 117 slots ahead of en only while the offset trim is unchanged: after the trim's top six bits fall by N, the next frame's comparator has N slots less to settle, and at ff and 125 C a fall of 30 moved a 0.1 V delay by 1.0 ns (design review, finding A5), so take that frame's code again.
 
 Release reset_n 0.3 ns to 2 ns after a rising edge of ph0 as the clock reaches the logic's registers (a reset synchroniser on ph0 does this). The flow times the release's recovery and removal against that window.
 

@@ -18,7 +18,7 @@ The sleep line comes from a register of the logic and changes on a rising edge o
 | Event | Slot | sleep |
 |---|---|---|
 | reset | | low; the logic resets into tracking at slot 195 |
-| the stop is decided, three slots after the first sampler edge that sees it | from D + 100 on | rises |
+| the stop is decided, three and a half slots after a falling-edge sample and four after a rising-edge sample first sees it | from D + 100 on | rises |
 | slot D + 100 with the stop already decided | D + 100 | rises |
 | en falls with no stop decided | D + 131 | rises |
 | track and the ramp reset rise | D + 133 | falls |
@@ -70,7 +70,7 @@ Each deck refuses a run whose events it cannot find, and comp_delay and gain_tri
 
 ## Results
 
-The figures come from `signoff sim signoff/severn_ramp.toml comp_delay --corner tt,ss_cold,ss_hot,ff_hot -j 4` on b79fc29, with the comparator, the Schmitt trigger and the phase sampler from their extracted netlists and the sleep from slot D + 100. The columns headed 130 slots are the runs on the schematic with estimated wire loads and the sleep from the decision (7f71f1a), and those headed D - 25 the wake at slot D - 25 (cb29481). The extraction and the shorter sleep came together, so the columns do not separate their effects.
+The figures come from `signoff sim signoff/severn_ramp.toml comp_delay --corner tt,ss_cold,ss_hot,ff_hot -j 4` on b79fc29, with the comparator, the Schmitt trigger and the phase sampler from their extracted netlists and the sleep from slot D + 100. The columns headed 130 slots are the runs on the schematic with estimated wire loads and the bench's sleep from slot D + 3 (7f71f1a), which the logic of that commit gave as 127 to 128 slots, and those headed D - 25 the wake at slot D - 25 (cb29481). The extraction and the shorter sleep came together, so the columns do not separate their effects.
 
 | Corner | Delay at 0.1 V awake throughout (ns) | Delay at 0.1 V after sleeping (ns) | Delay at 0.35 V (ns) | delay_diff_ns (within 1.25) | 130 slots | D - 25 |
 |---|---|---|---|---|---|---|
