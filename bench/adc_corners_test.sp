@@ -29,10 +29,13 @@ vtin tin_src 0 pwl(0 0
 * Relax the tolerance of the run
 * reltol 1e-3 halves the run time of the whole converter, and the stop times
 * it measures stay well inside a fine step. It follows the configuration's
-* options in the run's deck, so it takes effect. xtrtol=7 and trap each cut
-* the run time further but stopped runs on 'timestep too small', so neither
-* is set.
-.options reltol=1e-3
+* options in the run's deck, so it takes effect. xtrtol=7 restores the
+* truncation tolerance that the XSPICE devices lower to 1, which takes a
+* further third off. Both decks at ss_cold gave the same 18 codes with it,
+* and stop times within 0.04 ns. It moves the phase sampler's supply energy
+* by 5% in adc_typ, so that bench, which reads the power, keeps trtol at 1.
+* trap still stops runs on 'timestep too small'.
+.options reltol=1e-3 xtrtol=7
 
 .control
 set num_threads=1
