@@ -8,32 +8,32 @@ The figures are for one frame of 2500 ns on the routed netlist (build/flow/sever
 
 | Part | Cells | Energy a frame (pJ) | Power (uW) | Kit Liberty (pJ) | Kit Liberty (uW) |
 |---|---:|---:|---:|---:|---:|
-| Registers on ph0 (direct) | 1 | 19.803 | 7.92 | 28.107 | 11.24 |
-| Registers on capture.fall_gate (gated) | 9 | 0.377 | 0.15 | 0.668 | 0.27 |
-| Registers on capture.rise_gate (gated) | 9 | 0.401 | 0.16 | 0.695 | 0.28 |
-| Registers on capture.state_gate (gated) | 8 | 1.466 | 0.59 | 2.761 | 1.10 |
-| Registers on result_gate (gated) | 23 | 1.206 | 0.48 | 1.973 | 0.79 |
-| Registers on sequencer.line_gate (gated) | 6 | 1.005 | 0.40 | 1.970 | 0.79 |
+| Registers on ph0 (direct) | 1 | 20.154 | 8.06 | 28.458 | 11.38 |
+| Registers on capture.fall_gate (gated) | 9 | 0.376 | 0.15 | 0.667 | 0.27 |
+| Registers on capture.rise_gate (gated) | 9 | 0.396 | 0.16 | 0.690 | 0.28 |
+| Registers on capture.state_gate (gated) | 8 | 1.469 | 0.59 | 2.764 | 1.11 |
+| Registers on result_gate (gated) | 23 | 1.202 | 0.48 | 1.970 | 0.79 |
+| Registers on sequencer.line_gate (gated) | 6 | 1.007 | 0.40 | 1.972 | 0.79 |
 | Registers on sequencer.request_gate (gated) | 10 | 0.294 | 0.12 | 0.612 | 0.24 |
-| Registers on sequencer.sleep_gate (gated) | 2 | 0.535 | 0.21 | 0.933 | 0.37 |
-| Registers on sequencer.stage_gate (gated) | 8 | 4.069 | 1.63 | 6.933 | 2.77 |
-| Registers on window_gate (gated) | 2 | 5.708 | 2.28 | 12.539 | 5.02 |
-| Registers on counter_chain.half_buffer (divided) | 3 | 16.988 | 6.80 | 28.978 | 11.59 |
-| Registers on counter_chain.tenth_buffer (divided) | 5 | 5.869 | 2.35 | 9.822 | 3.93 |
-| Clock gate capture.fall_gate.kit_gate | 1 | 0.353 | 0.14 | 0.443 | 0.18 |
-| Clock gate capture.rise_gate.kit_gate | 1 | 0.356 | 0.14 | 0.449 | 0.18 |
-| Clock gate capture.state_gate.kit_gate | 1 | 0.649 | 0.26 | 0.729 | 0.29 |
-| Clock gate event_gate.kit_gate | 1 | 6.092 | 2.44 | 6.653 | 2.66 |
-| Clock gate result_gate.kit_gate | 1 | 0.308 | 0.12 | 0.353 | 0.14 |
-| Clock gate sequencer.line_gate.kit_gate | 1 | 0.771 | 0.31 | 1.028 | 0.41 |
-| Clock gate sequencer.request_gate.kit_gate | 1 | 0.371 | 0.15 | 0.480 | 0.19 |
-| Clock gate sequencer.sleep_gate.kit_gate | 1 | 0.778 | 0.31 | 1.169 | 0.47 |
-| Clock gate sequencer.stage_gate.kit_gate | 1 | 1.717 | 0.69 | 2.340 | 0.94 |
-| Clock gate window_gate.kit_gate | 1 | 7.085 | 2.83 | 7.125 | 2.85 |
-| Clock buffers and inverters | 18 | 8.218 | 3.29 | 8.218 | 3.29 |
-| Combinational logic, data buffers and ties | 738 | 25.021 | 10.01 | 26.082 | 10.43 |
-| Sum of the lines | 852 | 109.439 | 43.78 | 151.061 | 60.42 |
-| Total from report_power | | 109.439 | 43.78 | 151.061 | 60.42 |
+| Registers on sequencer.sleep_gate (gated) | 2 | 0.517 | 0.21 | 0.913 | 0.37 |
+| Registers on sequencer.stage_gate (gated) | 8 | 3.993 | 1.60 | 6.854 | 2.74 |
+| Registers on window_gate (gated) | 2 | 5.706 | 2.28 | 12.537 | 5.01 |
+| Registers on counter_chain.half_buffer (divided) | 3 | 17.303 | 6.92 | 29.292 | 11.72 |
+| Registers on counter_chain.tenth_buffer (divided) | 5 | 5.749 | 2.30 | 9.706 | 3.88 |
+| Clock gate capture.fall_gate.kit_gate | 1 | 0.314 | 0.13 | 0.362 | 0.14 |
+| Clock gate capture.rise_gate.kit_gate | 1 | 0.311 | 0.12 | 0.359 | 0.14 |
+| Clock gate capture.state_gate.kit_gate | 1 | 0.634 | 0.25 | 0.714 | 0.29 |
+| Clock gate event_gate.kit_gate | 1 | 6.110 | 2.44 | 6.623 | 2.65 |
+| Clock gate result_gate.kit_gate | 1 | 0.310 | 0.12 | 0.357 | 0.14 |
+| Clock gate sequencer.line_gate.kit_gate | 1 | 0.754 | 0.30 | 1.013 | 0.41 |
+| Clock gate sequencer.request_gate.kit_gate | 1 | 0.335 | 0.13 | 0.407 | 0.16 |
+| Clock gate sequencer.sleep_gate.kit_gate | 1 | 0.778 | 0.31 | 1.164 | 0.47 |
+| Clock gate sequencer.stage_gate.kit_gate | 1 | 1.748 | 0.70 | 2.303 | 0.92 |
+| Clock gate window_gate.kit_gate | 1 | 7.253 | 2.90 | 7.295 | 2.92 |
+| Clock buffers and inverters | 18 | 8.063 | 3.23 | 8.063 | 3.23 |
+| Combinational logic, data buffers and ties | 725 | 26.853 | 10.74 | 27.767 | 11.11 |
+| Sum of the lines | 839 | 111.627 | 44.65 | 152.862 | 61.14 |
+| Total from report_power | | 111.627 | 44.65 | 152.862 | 61.14 |
 
 ## Registers
 
@@ -41,40 +41,40 @@ Clock edges count the active edges at the register's clock pin, output toggles c
 
 | Clock | Register | Edge | Clock edges | Output toggles | Energy a frame (pJ) | Kit Liberty (pJ) |
 |---|---|---|---:|---:|---:|---:|
-| ph0 (direct) | counter_chain.half | falling | 250 | 250 | 19.803 | 28.107 |
+| ph0 (direct) | counter_chain.half | falling | 250 | 250 | 20.154 | 28.458 |
 | capture.fall_gate (gated) | capture.fall_mark[0] | rising | 1 | 0 | 0.023 | 0.055 |
 | capture.fall_gate (gated) | capture.fall_mark[1] | rising | 1 | 0 | 0.023 | 0.055 |
-| capture.fall_gate (gated) | capture.fall_mark[2] | rising | 1 | 1 | 0.081 | 0.114 |
-| capture.fall_gate (gated) | capture.fall_mark[3] | rising | 1 | 1 | 0.074 | 0.108 |
+| capture.fall_gate (gated) | capture.fall_mark[2] | rising | 1 | 1 | 0.080 | 0.113 |
+| capture.fall_gate (gated) | capture.fall_mark[3] | rising | 1 | 1 | 0.073 | 0.106 |
 | capture.fall_gate (gated) | capture.fall_mark[4] | rising | 1 | 0 | 0.023 | 0.055 |
 | capture.fall_gate (gated) | capture.fall_mark[5] | rising | 1 | 0 | 0.023 | 0.055 |
 | capture.fall_gate (gated) | capture.fall_mark[6] | rising | 1 | 0 | 0.023 | 0.055 |
 | capture.fall_gate (gated) | capture.fall_mark[7] | rising | 1 | 0 | 0.023 | 0.055 |
-| capture.fall_gate (gated) | capture.fall_mark[8] | rising | 1 | 1 | 0.085 | 0.118 |
+| capture.fall_gate (gated) | capture.fall_mark[8] | rising | 1 | 1 | 0.086 | 0.119 |
 | capture.rise_gate (gated) | capture.rise_mark[0] | rising | 1 | 0 | 0.043 | 0.078 |
 | capture.rise_gate (gated) | capture.rise_mark[1] | rising | 1 | 0 | 0.023 | 0.055 |
-| capture.rise_gate (gated) | capture.rise_mark[2] | rising | 1 | 1 | 0.083 | 0.116 |
-| capture.rise_gate (gated) | capture.rise_mark[3] | rising | 1 | 1 | 0.078 | 0.111 |
+| capture.rise_gate (gated) | capture.rise_mark[2] | rising | 1 | 1 | 0.082 | 0.115 |
+| capture.rise_gate (gated) | capture.rise_mark[3] | rising | 1 | 1 | 0.076 | 0.109 |
 | capture.rise_gate (gated) | capture.rise_mark[4] | rising | 1 | 0 | 0.023 | 0.055 |
 | capture.rise_gate (gated) | capture.rise_mark[5] | rising | 1 | 0 | 0.023 | 0.055 |
 | capture.rise_gate (gated) | capture.rise_mark[6] | rising | 1 | 0 | 0.023 | 0.055 |
 | capture.rise_gate (gated) | capture.rise_mark[7] | rising | 1 | 0 | 0.023 | 0.055 |
-| capture.rise_gate (gated) | capture.rise_mark[8] | rising | 1 | 1 | 0.083 | 0.116 |
-| capture.state_gate (gated) | capture.decide | rising | 5 | 2 | 0.215 | 0.377 |
-| capture.state_gate (gated) | capture.done | rising | 5 | 1 | 0.211 | 0.374 |
+| capture.rise_gate (gated) | capture.rise_mark[8] | rising | 1 | 1 | 0.080 | 0.113 |
+| capture.state_gate (gated) | capture.decide | rising | 5 | 2 | 0.216 | 0.378 |
+| capture.state_gate (gated) | capture.done | rising | 5 | 1 | 0.207 | 0.370 |
 | capture.state_gate (gated) | capture.fall_previous | rising | 5 | 0 | 0.110 | 0.269 |
-| capture.state_gate (gated) | capture.pending | rising | 5 | 2 | 0.225 | 0.387 |
+| capture.state_gate (gated) | capture.pending | rising | 5 | 2 | 0.226 | 0.388 |
 | capture.state_gate (gated) | capture.rise_previous | rising | 5 | 0 | 0.110 | 0.269 |
 | capture.state_gate (gated) | capture.seen_fall | rising | 5 | 1 | 0.198 | 0.361 |
-| capture.state_gate (gated) | capture.seen_rise | rising | 5 | 1 | 0.197 | 0.361 |
-| capture.state_gate (gated) | capture.waited | rising | 5 | 2 | 0.201 | 0.363 |
+| capture.state_gate (gated) | capture.seen_rise | rising | 5 | 1 | 0.198 | 0.361 |
+| capture.state_gate (gated) | capture.waited | rising | 5 | 2 | 0.205 | 0.367 |
 | result_gate (gated) | bubble | rising | 1 | 0 | 0.023 | 0.055 |
 | result_gate (gated) | coarse[0] | rising | 1 | 0 | 0.023 | 0.055 |
-| result_gate (gated) | coarse[1] | rising | 1 | 1 | 0.076 | 0.110 |
+| result_gate (gated) | coarse[1] | rising | 1 | 1 | 0.076 | 0.111 |
 | result_gate (gated) | coarse[2] | rising | 1 | 1 | 0.076 | 0.110 |
 | result_gate (gated) | coarse[3] | rising | 1 | 0 | 0.023 | 0.055 |
 | result_gate (gated) | coarse[4] | rising | 1 | 0 | 0.023 | 0.055 |
-| result_gate (gated) | coarse[5] | rising | 1 | 1 | 0.075 | 0.110 |
+| result_gate (gated) | coarse[5] | rising | 1 | 1 | 0.076 | 0.110 |
 | result_gate (gated) | coarse[6] | rising | 1 | 1 | 0.076 | 0.110 |
 | result_gate (gated) | coarse[7] | rising | 1 | 0 | 0.023 | 0.055 |
 | result_gate (gated) | code[0] | rising | 1 | 0 | 0.043 | 0.077 |
@@ -87,15 +87,15 @@ Clock edges count the active edges at the register's clock pin, output toggles c
 | result_gate (gated) | code[7] | rising | 1 | 0 | 0.043 | 0.077 |
 | result_gate (gated) | code[8] | rising | 1 | 1 | 0.054 | 0.086 |
 | result_gate (gated) | code[9] | rising | 1 | 1 | 0.054 | 0.086 |
-| result_gate (gated) | fine[0] | rising | 1 | 1 | 0.076 | 0.111 |
+| result_gate (gated) | fine[0] | rising | 1 | 1 | 0.076 | 0.110 |
 | result_gate (gated) | fine[1] | rising | 1 | 1 | 0.076 | 0.110 |
-| result_gate (gated) | fine[2] | rising | 1 | 1 | 0.076 | 0.110 |
-| result_gate (gated) | hit | rising | 1 | 1 | 0.076 | 0.111 |
+| result_gate (gated) | fine[2] | rising | 1 | 1 | 0.075 | 0.110 |
+| result_gate (gated) | hit | rising | 1 | 1 | 0.076 | 0.110 |
 | sequencer.line_gate (gated) | capture.fall_first | rising | 5 | 0 | 0.110 | 0.269 |
 | sequencer.line_gate (gated) | capture.rise_first | rising | 5 | 0 | 0.110 | 0.269 |
-| sequencer.line_gate (gated) | sequencer.line[0] | rising | 5 | 2 | 0.235 | 0.397 |
-| sequencer.line_gate (gated) | sequencer.line[1] | rising | 5 | 2 | 0.230 | 0.392 |
-| sequencer.line_gate (gated) | sequencer.mode[0] | rising | 5 | 1 | 0.211 | 0.373 |
+| sequencer.line_gate (gated) | sequencer.line[0] | rising | 5 | 2 | 0.237 | 0.399 |
+| sequencer.line_gate (gated) | sequencer.line[1] | rising | 5 | 2 | 0.229 | 0.391 |
+| sequencer.line_gate (gated) | sequencer.mode[0] | rising | 5 | 1 | 0.213 | 0.375 |
 | sequencer.line_gate (gated) | sequencer.mode[1] | rising | 5 | 0 | 0.110 | 0.269 |
 | sequencer.request_gate (gated) | sequencer.request | rising | 1 | 0 | 0.023 | 0.055 |
 | sequencer.request_gate (gated) | sequencer.trim[0] | rising | 1 | 0 | 0.034 | 0.066 |
@@ -107,26 +107,26 @@ Clock edges count the active edges at the register's clock pin, output toggles c
 | sequencer.request_gate (gated) | sequencer.trim[6] | rising | 1 | 0 | 0.034 | 0.066 |
 | sequencer.request_gate (gated) | sequencer.trim[7] | rising | 1 | 0 | 0.034 | 0.066 |
 | sequencer.request_gate (gated) | sequencer.trim[8] | rising | 1 | 0 | 0.034 | 0.066 |
-| sequencer.sleep_gate (gated) | sequencer.sleep | rising | 6 | 2 | 0.247 | 0.443 |
-| sequencer.sleep_gate (gated) | sequencer.valid | rising | 6 | 2 | 0.288 | 0.490 |
-| sequencer.stage_gate (gated) | capture.fall_armed | rising | 11 | 2 | 0.411 | 0.767 |
-| sequencer.stage_gate (gated) | capture.rise_armed | rising | 11 | 2 | 0.414 | 0.771 |
-| sequencer.stage_gate (gated) | capture.sampling | rising | 11 | 2 | 0.393 | 0.747 |
-| sequencer.stage_gate (gated) | enable | rising | 11 | 2 | 0.388 | 0.741 |
-| sequencer.stage_gate (gated) | sequencer.stage[0] | rising | 11 | 10 | 0.740 | 1.107 |
-| sequencer.stage_gate (gated) | sequencer.stage[1] | rising | 11 | 6 | 0.848 | 1.215 |
-| sequencer.stage_gate (gated) | sequencer.stage[2] | rising | 11 | 2 | 0.451 | 0.810 |
-| sequencer.stage_gate (gated) | sequencer.stage[3] | rising | 11 | 2 | 0.423 | 0.777 |
+| sequencer.sleep_gate (gated) | sequencer.sleep | rising | 6 | 2 | 0.248 | 0.444 |
+| sequencer.sleep_gate (gated) | sequencer.valid | rising | 6 | 2 | 0.269 | 0.469 |
+| sequencer.stage_gate (gated) | capture.fall_armed | rising | 11 | 2 | 0.413 | 0.769 |
+| sequencer.stage_gate (gated) | capture.rise_armed | rising | 11 | 2 | 0.414 | 0.770 |
+| sequencer.stage_gate (gated) | capture.sampling | rising | 11 | 2 | 0.401 | 0.754 |
+| sequencer.stage_gate (gated) | enable | rising | 11 | 2 | 0.410 | 0.766 |
+| sequencer.stage_gate (gated) | sequencer.stage[0] | rising | 11 | 10 | 0.701 | 1.067 |
+| sequencer.stage_gate (gated) | sequencer.stage[1] | rising | 11 | 6 | 0.767 | 1.128 |
+| sequencer.stage_gate (gated) | sequencer.stage[2] | rising | 11 | 2 | 0.460 | 0.819 |
+| sequencer.stage_gate (gated) | sequencer.stage[3] | rising | 11 | 2 | 0.427 | 0.781 |
 | window_gate (gated) | capture.fall_sample | falling | 107 | 1 | 2.849 | 6.264 |
-| window_gate (gated) | capture.rise_sample | rising | 107 | 1 | 2.859 | 6.275 |
-| counter_chain.half_buffer (divided) | counter_chain.pair[0] | rising | 125 | 50 | 5.626 | 9.622 |
-| counter_chain.half_buffer (divided) | counter_chain.pair[1] | rising | 125 | 50 | 5.941 | 9.938 |
-| counter_chain.half_buffer (divided) | counter_chain.pair[2] | rising | 125 | 50 | 5.421 | 9.418 |
-| counter_chain.tenth_buffer (divided) | counter_chain.tens[0] | rising | 25 | 24 | 1.916 | 2.727 |
-| counter_chain.tenth_buffer (divided) | counter_chain.tens[1] | rising | 25 | 12 | 1.318 | 2.110 |
-| counter_chain.tenth_buffer (divided) | counter_chain.tens[2] | rising | 25 | 6 | 0.983 | 1.768 |
-| counter_chain.tenth_buffer (divided) | counter_chain.tens[3] | rising | 25 | 4 | 0.831 | 1.613 |
-| counter_chain.tenth_buffer (divided) | counter_chain.tens[4] | rising | 25 | 2 | 0.821 | 1.603 |
+| window_gate (gated) | capture.rise_sample | rising | 107 | 1 | 2.857 | 6.273 |
+| counter_chain.half_buffer (divided) | counter_chain.pair[0] | rising | 125 | 50 | 5.782 | 9.777 |
+| counter_chain.half_buffer (divided) | counter_chain.pair[1] | rising | 125 | 50 | 5.984 | 9.981 |
+| counter_chain.half_buffer (divided) | counter_chain.pair[2] | rising | 125 | 50 | 5.538 | 9.534 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[0] | rising | 25 | 24 | 1.890 | 2.702 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[1] | rising | 25 | 12 | 1.262 | 2.057 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[2] | rising | 25 | 6 | 0.971 | 1.756 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[3] | rising | 25 | 4 | 0.812 | 1.596 |
+| counter_chain.tenth_buffer (divided) | counter_chain.tens[4] | rising | 25 | 2 | 0.814 | 1.595 |
 
 ## Clock gates and clock buffers
 
@@ -134,35 +134,35 @@ Output edges count the rising edges that the cell passes on over the frame.
 
 | Instance | Cell | Role | Clock | Output edges | Energy a frame (pJ) | Kit Liberty (pJ) |
 |---|---|---|---|---:|---:|---:|
-| capture.fall_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.fall_gate | 1 | 0.353 | 0.443 |
-| capture.rise_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.rise_gate | 1 | 0.356 | 0.449 |
-| capture.state_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.state_gate | 5 | 0.649 | 0.729 |
-| event_gate.kit_gate | sg13g2_lgcp_1 | clock gate on ph0 | event_gate | 15 | 6.092 | 6.653 |
-| result_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | result_gate | 1 | 0.308 | 0.353 |
-| sequencer.line_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.line_gate | 5 | 0.771 | 1.028 |
-| sequencer.request_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.request_gate | 1 | 0.371 | 0.480 |
-| sequencer.sleep_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.sleep_gate | 6 | 0.778 | 1.169 |
-| sequencer.stage_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.stage_gate | 11 | 1.717 | 2.340 |
-| window_gate.kit_gate | sg13g2_lgcp_1 | clock gate on ph0 | window_gate | 107 | 7.085 | 7.125 |
-| _1202__125 | sg13g2_inv_1 | inverter | ph0 | 250 | 2.134 | 2.134 |
-| _1253__126 | sg13g2_inv_1 | inverter | window_gate | 107 | 1.020 | 1.020 |
-| clkbuf_0_capture.fall_clock | sg13g2_buf_1 | buffer | capture.fall_gate | 1 | 0.028 | 0.028 |
-| clkbuf_0_capture.rise_clock | sg13g2_buf_1 | buffer | capture.rise_gate | 1 | 0.029 | 0.029 |
-| clkbuf_0_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.043 | 0.043 |
-| clkbuf_0_sequencer.request_clock | sg13g2_buf_1 | buffer | sequencer.request_gate | 1 | 0.030 | 0.030 |
-| clkbuf_1_0__f_capture.fall_clock | sg13g2_buf_1 | buffer | capture.fall_gate | 1 | 0.043 | 0.043 |
+| capture.fall_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.fall_gate | 1 | 0.314 | 0.362 |
+| capture.rise_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.rise_gate | 1 | 0.311 | 0.359 |
+| capture.state_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | capture.state_gate | 5 | 0.634 | 0.714 |
+| event_gate.kit_gate | sg13g2_lgcp_1 | clock gate on ph0 | event_gate | 15 | 6.110 | 6.623 |
+| result_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | result_gate | 1 | 0.310 | 0.357 |
+| sequencer.line_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.line_gate | 5 | 0.754 | 1.013 |
+| sequencer.request_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.request_gate | 1 | 0.335 | 0.407 |
+| sequencer.sleep_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.sleep_gate | 6 | 0.778 | 1.164 |
+| sequencer.stage_gate.kit_gate | sg13g2_lgcp_1 | clock gate on event_gate | sequencer.stage_gate | 11 | 1.748 | 2.303 |
+| window_gate.kit_gate | sg13g2_lgcp_1 | clock gate on ph0 | window_gate | 107 | 7.253 | 7.295 |
+| _1178__113 | sg13g2_inv_1 | inverter | ph0 | 250 | 2.103 | 2.103 |
+| _1231__114 | sg13g2_inv_1 | inverter | window_gate | 107 | 0.990 | 0.990 |
+| clkbuf_0_capture.fall_clock | sg13g2_buf_1 | buffer | capture.fall_gate | 1 | 0.030 | 0.030 |
+| clkbuf_0_capture.rise_clock | sg13g2_buf_1 | buffer | capture.rise_gate | 1 | 0.028 | 0.028 |
+| clkbuf_0_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.045 | 0.045 |
+| clkbuf_0_sequencer.request_clock | sg13g2_buf_1 | buffer | sequencer.request_gate | 1 | 0.029 | 0.029 |
+| clkbuf_1_0__f_capture.fall_clock | sg13g2_buf_1 | buffer | capture.fall_gate | 1 | 0.048 | 0.048 |
 | clkbuf_1_0__f_capture.rise_clock | sg13g2_buf_1 | buffer | capture.rise_gate | 1 | 0.045 | 0.045 |
-| clkbuf_1_0__f_sequencer.request_clock | sg13g2_buf_1 | buffer | sequencer.request_gate | 1 | 0.055 | 0.055 |
-| clkbuf_1_1__f_capture.fall_clock | sg13g2_buf_1 | buffer | capture.fall_gate | 1 | 0.044 | 0.044 |
-| clkbuf_1_1__f_capture.rise_clock | sg13g2_buf_1 | buffer | capture.rise_gate | 1 | 0.050 | 0.050 |
-| clkbuf_1_1__f_sequencer.request_clock | sg13g2_buf_1 | buffer | sequencer.request_gate | 1 | 0.056 | 0.056 |
-| clkbuf_2_0__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.047 | 0.047 |
-| clkbuf_2_1__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.044 | 0.044 |
-| clkbuf_2_2__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.050 | 0.050 |
-| clkbuf_2_3__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.047 | 0.047 |
-| counter_chain.half_buffer.kit_buffer | sg13g2_buf_1 | divided clock buffer | counter_chain.half_buffer | 125 | 3.318 | 3.318 |
-| counter_chain.tenth_buffer.kit_buffer | sg13g2_buf_1 | divided clock buffer | counter_chain.tenth_buffer | 25 | 1.135 | 1.135 |
+| clkbuf_1_0__f_sequencer.request_clock | sg13g2_buf_1 | buffer | sequencer.request_gate | 1 | 0.052 | 0.052 |
+| clkbuf_1_1__f_capture.fall_clock | sg13g2_buf_1 | buffer | capture.fall_gate | 1 | 0.043 | 0.043 |
+| clkbuf_1_1__f_capture.rise_clock | sg13g2_buf_1 | buffer | capture.rise_gate | 1 | 0.044 | 0.044 |
+| clkbuf_1_1__f_sequencer.request_clock | sg13g2_buf_1 | buffer | sequencer.request_gate | 1 | 0.052 | 0.052 |
+| clkbuf_2_0__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.048 | 0.048 |
+| clkbuf_2_1__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.046 | 0.046 |
+| clkbuf_2_2__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.049 | 0.049 |
+| clkbuf_2_3__f_result_clock | sg13g2_buf_1 | buffer | result_gate | 1 | 0.048 | 0.048 |
+| counter_chain.half_buffer.kit_buffer | sg13g2_buf_1 | divided clock buffer | counter_chain.half_buffer | 125 | 3.325 | 3.325 |
+| counter_chain.tenth_buffer.kit_buffer | sg13g2_buf_1 | divided clock buffer | counter_chain.tenth_buffer | 25 | 1.038 | 1.038 |
 
 ## Combinational logic
 
-The 738 other cells (logic, data buffers and ties) change their outputs 2544 times over the frame and take 25.021 pJ (26.082 pJ with the kit Liberty).
+The 725 other cells (logic, data buffers and ties) change their outputs 2609 times over the frame and take 26.853 pJ (27.767 pJ with the kit Liberty).

@@ -52,23 +52,24 @@ The sleep line adds one register, which is clocked six times a frame, and one st
 | same (6653849), corrected Liberty | routed, as f1f3b25 | 58.73 uW |
 | Falling-edge count, sleep line, event enables, area mapping (f6c05a7) | routed, ABC_AREA, core at 70% | 44.35 uW (60.75 uW with the kit Liberty) |
 | Sleep from the decision no earlier than D + 100, no request terms (c253c2b) | routed, as f6c05a7 | 43.78 uW (60.42 uW with the kit Liberty) |
+| Sleep floor also at D of 1 or less (4b3e92f) | routed, as f6c05a7 | 44.65 uW (61.14 uW with the kit Liberty) |
 
-Every row above the last three reads the kit Liberty.
+Every row above the last four reads the kit Liberty. The last change touches only frames with D of 1 or less, but the flow placed and routed the netlist afresh, and the combinational cells' share rose from 10.01 uW to 10.74 uW with 13 cells fewer, so about 0.9 uW between two runs of the flow comes from placement and wiring alone.
 
 ## Where the power goes
 
 | Part | Power (uW) |
 |---|---:|
-| halving register with its clock inverter | 8.77 |
-| pair registers and the half clock's buffer | 8.12 |
-| tens registers and the tenth clock's buffer | 2.80 |
-| window gate, stop samplers and the falling sampler's inverter | 5.53 |
+| halving register with its clock inverter | 8.90 |
+| pair registers and the half clock's buffer | 8.25 |
+| tens registers and the tenth clock's buffer | 2.71 |
+| window gate, stop samplers and the falling sampler's inverter | 5.58 |
 | event gate | 2.44 |
-| second-level gates, their registers and clock trees | 6.11 |
-| combinational logic, data buffers and ties | 10.01 |
+| second-level gates, their registers and clock trees | 6.02 |
+| combinational logic, data buffers and ties | 10.74 |
 
-The table is that of c253c2b (logic-power-table.md). The ten largest cells are the halving register (7.92 uW), the window gate (2.83 uW), the event gate (2.44 uW), the three pair registers (2.17 uW to 2.38 uW each), the half clock's buffer (1.33 uW), the two stop samplers (1.14 uW each) and the clock inverter of the halving register (0.85 uW). Together they take 24.4 uW, and the divider chain, the two gates on ph0 and the samplers take 27.7 uW of the 43.78 uW.
+The table is that of 4b3e92f (logic-power-table.md, the frame of adc_typ at 0.30 V with its stop 1599.6 ns after the ramp edge). The ten largest cells are the halving register (8.06 uW), the window gate (2.90 uW), the event gate (2.44 uW), the three pair registers (2.22 uW to 2.39 uW each), the half clock's buffer (1.33 uW), the two stop samplers (1.14 uW each) and the clock inverter of the halving register (0.84 uW). Together they take 24.8 uW, and the divider chain, the two gates on ph0 and the samplers take 27.9 uW of the 44.65 uW.
 
 ## Why 42 uW is not reached
 
-The plan allows the routed logic 42 uW. The arrangement that the plan describes costs about 27.7 uW before any control register, because the divider, the two gates on ph0 and the samplers see ph0 or its halves in every slot or through the window. The events of the frame then take about 6 uW in their gates and registers, and the combinational logic 10.0 uW, of which the alarm's comparison, the stage's next-state logic and the fanout buffers are the largest parts. Two attempts to shorten this further made the alarm's half-period paths fail setup at the slow corner (Logic through the OpenROAD flow), and a denser placement (80%, 0.85) read 45.70 uW. Within the plan's arrangement no further cut was found that keeps the timing, so the figure stays over the line: 2.35 uW on f6c05a7 and 1.78 uW on c253c2b. The power row holds nevertheless, at 98.65 uW in adc_typ at 0.30 V on 23fe36b, with the analog blocks at 54.87 uW against the plan's 50 uW (the comparator 42.59 uW, because a 0.30 V frame sleeps only from its decision at D + 106), so the 8 uW of margin under the plan's 92 uW is used up. A merged first-level gate on ph0, with the event gate behind it, would take one gate's clock pin (about 1.6 uW) off ph0 at the cost of one more gate level for every event register, and a divider of 2 x 5 x 5 x 5 would clock three registers at 2 MHz in place of two of the five at 10 MHz (about 0.8 uW). Both change the plan's arrangement and were not built.
+The plan allows the routed logic 42 uW. The arrangement that the plan describes costs about 27.9 uW before any control register, because the divider, the two gates on ph0 and the samplers see ph0 or its halves in every slot or through the window. The events of the frame then take about 6 uW in their gates and registers, and the combinational logic 10.7 uW, of which the alarm's comparison, the stage's next-state logic and the fanout buffers are the largest parts. Two attempts to shorten this further made the alarm's half-period paths fail setup at the slow corner (Logic through the OpenROAD flow), and a denser placement (80%, 0.85) read 45.70 uW. Within the plan's arrangement no further cut was found that keeps the timing, so the figure stays over the line: 2.35 uW on f6c05a7, 1.78 uW on c253c2b and 2.65 uW on 4b3e92f. The power row holds nevertheless, at 98.65 uW in adc_typ at 0.30 V on 23fe36b, with the analog blocks at 54.87 uW against the plan's 50 uW (the comparator 42.59 uW, because a 0.30 V frame sleeps only from its decision at D + 106), so the 8 uW of margin under the plan's 92 uW is used up. A merged first-level gate on ph0, with the event gate behind it, would take one gate's clock pin (about 1.6 uW) off ph0 at the cost of one more gate level for every event register, and a divider of 2 x 5 x 5 x 5 would clock three registers at 2 MHz in place of two of the five at 10 MHz (about 0.8 uW). Both change the plan's arrangement and were not built.
