@@ -42,6 +42,6 @@ The whole-converter decks therefore set only `reltol=1e-3` and keep the configur
 
 ## xtrtol restored in adc_corners
 
-With the comparator's sleep the whole-converter decks ran about a fifth slower than before it (adc_typ at tt in 13.5 minutes on the design machine against 11.3 minutes for 6653849, the two run side by side), and the CI run of the sleep work took 3329 s. adc_corners now sets `xtrtol=7` again. Both its decks at ss_cold (`signoff sim signoff/severn_ramp.toml adc_corners --corner ss_cold` before and after the change, side by side on 64ffc15) gave the same two conversions (267 and 940) and the same 16 tester codes, with stop times within 0.04 ns, in 16.4 minutes against 24.1 minutes. The range deck that stopped at 3.3 ns with `xtrtol=7` before now runs through the reset and the first frame at 0.099 V (a copy of adc_typ's run deck from `make range` on 23ccbf7, to 1.3 us). adc_typ keeps trtol at 1, because with `xtrtol=7` the phase sampler's share of the power read 5.46 uW against 5.74 uW at 0.30 V, with the same code and a stop time 0.01 ns apart, and that bench reads the power row.
+With the comparator's sleep the whole-converter decks ran about a fifth slower than before it (adc_typ at tt took 13.5 minutes of one core on the design machine against 11.3 minutes for 6653849, each with four to six other runs on the machine), and the CI run of the sleep work took 3329 s. adc_corners now sets `xtrtol=7` again. Both its decks at ss_cold (`signoff sim signoff/severn_ramp.toml adc_corners --corner ss_cold` before and after the change, side by side on 64ffc15) gave the same two conversions (267 and 940) and the same 16 tester codes, with stop times within 0.04 ns, in 16.4 minutes against 24.1 minutes. The range deck that stopped at 3.3 ns with `xtrtol=7` before now runs through the reset and the first frame at 0.099 V (a copy of adc_typ's run deck from `make range` on 23ccbf7, to 1.3 us). adc_typ keeps trtol at 1, because with `xtrtol=7` the phase sampler's share of the power read 5.46 uW against 5.74 uW at 0.30 V, with the same code and a stop time 0.01 ns apart, and that bench reads the power row.
 
 fine_code was tried at reltol 3e-4 in place of the configuration's 1e-4, a quarter to two fifths faster. In mismatch sample 1 at ss_cold and ss_hot it moved no stop by more than 10 ps, but over all 40 samples sample 16 at ss_cold read a transition error of 0.073 fine LSB against 0.032 fine LSB at 1e-4, so the bench keeps 1e-4. A larger step limit (0.5 ns in place of 0.1 ns) changed neither its time nor its figures, and reltol 1e-3 or chgtol 1e-13 moved stops by 25 ps.
