@@ -18,34 +18,41 @@ The five analog blocks are hand-written SPICE subcircuits in `circuit/`, and `ci
 
 ## Results
 
-Every figure below comes from `.ci/run` (that is, `make check` and `signoff run` on each configuration in `signoff/`) on commit 09df28b, run on 2026-12-21 in a clean clone. The default trim is gain code 16 and offset code 459, which places code 0 at 0.1 V at tt (`VIN=0.10 signoff sim signoff/severn_ramp.toml adc_typ --corner tt`, the command behind `make typ`, read a stop 573.27 ns after the counting edge, 458.6 fine steps).
+Every figure below comes from `.ci/run` (that is, `make check` and `signoff run` on each configuration in `signoff/`) on commit d42880a, run on 2026-12-21 in a clean clone with an empty HOME. The default trim is gain code 16 and offset code 459, which places code 0 at 0.1 V at tt (`VIN=0.10 signoff sim signoff/severn_ramp.toml adc_typ --corner tt`, the command behind `make typ`, read a stop 573.27 ns after the counting edge, 458.6 fine steps, before the comparator's sleep).
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| convert_typ, code at 0.30 V less 819 | within 4 LSB | -1 LSB (code 818) | tt | extracted core | met |
-| convert_corners, each code against its stop time | within 1 LSB | 0 LSB at every corner, 16 of 16 tester edges hit | all four | extracted core | met |
-| power | 100 uW | 132.15 uW (analog 58.06 uW on transistors, logic 74.10 uW by OpenSTA on the routed netlist) | tt | extracted core, routed logic | not met (`doc/notes/logic-power.md`) |
-| delay_spread | 1.25 ns | 0.65 ns (0.26 ns to 0.65 ns) | ff_hot | extracted | met |
-| comp_noise, estimate from .noise | 100 uV | 95.1 uV (60.5 uV to 95.1 uV) | ss_hot | extracted | met |
+| convert_typ, code at 0.30 V less 819 | within 4 LSB | +1 LSB (code 820) | tt | extracted core | met |
+| convert_corners, each code against its stop time | within 1 LSB | 1 LSB at ff_hot, 0 LSB at the other corners, 16 of 16 tester edges hit at each | all four | extracted core | met |
+| power at 0.30 V | 100 uW | 99.52 uW (analog 54.87 uW on transistors, logic 44.65 uW by OpenSTA on the routed netlist with the corrected Liberty, 61.14 uW with the kit's) | tt | extracted core, routed logic | met |
+| power_low (stretch) | 60 uW | 99.52 uW | tt | | printed, not met |
+| cell_energy (project row), the corrected Liberty's energy over ngspice's on the kit's cells | at least 0.9 | 0.934 (NAND) | tt | kit cell netlists | met |
+| delay_spread | 1.25 ns | 0.549 ns (0.214 ns to 0.549 ns) | ff_hot | extracted | met |
+| sleep_hold_shift (project row), held-level shift at 0.35 V less at 0.1 V with the sleep | 0.2 mV | 0.010 mV | ss_hot | comparator extracted | met |
+| sleep_wake_delay (project row), delay at 0.1 V after the sleep less the settled delay | 0.1 ns | +0.105 ns (-0.076 ns to +0.105 ns) | ff_hot | comparator extracted | not met (`signoff/pending`) |
+| sleep_zero_stop (project row), lead of stop ahead of en at 0 V | at least 10 ns | 882 ns | ss_hot | comparator extracted | met |
+| comp_noise, estimate from .noise | 100 uV | 93.2 uV (62.1 uV to 93.2 uV) | ff_hot | extracted | met |
 | sampler_ktc | 50 uV | 47.9 uV | ff_hot | sampler schematic, comparator extracted | met |
-| sampler_settle (project row), held level after 540 ns of tracking against its settled value | 0.5 LSB | 0.035 LSB | ss_cold | sampler schematic, comparator extracted | met |
+| sampler_settle (project row), held level after 540 ns of tracking against its settled value | 0.5 LSB | 0.054 LSB | ff_hot | sampler schematic, comparator extracted | met |
 | sampler_leakage (project row), leakage into the hold node, sampler and comparator | 70 pA | 58.5 pA | ff_hot | sampler schematic, comparator extracted | met |
 | fine_bubbles, 20 mismatch samples | 0 | 0 | ss_cold, ss_hot | extracted | met |
 | fine_transition, 20 mismatch samples | 0.3 fine LSB | 0.033 fine LSB | ss_cold, sample 17 | extracted | met |
-| gain_error, trim found at 1.2 V and 27 C | 0.5% | -0.360% (-0.360% to +0.321%, all 27 runs to the end) | tt, 27 C, 1.32 V | extracted core | met |
-| logic_bench | 0 failures | 0 failures in 1674 conversions, and 4 listed misses in a frame of tester edges four periods apart, closer than the procedure allows | RTL | | met |
+| gain_error, trim found at 1.2 V and 27 C | 0.5% | -0.399% (-0.399% to +0.318%, all 27 runs to the end) | tt, -40 C, 1.32 V | extracted core | met |
+| logic_bench | 0 failures | 0 failures in 1725 conversions, the sleep line checked in 114,979 slots, and 4 listed misses in a frame of tester edges four periods apart, closer than the procedure allows | RTL | | met |
 | logic_reset | 0 unknown outputs | 0 unknown bits in the outputs, the divided and gated clocks and the gated registers | RTL, Icarus | | met |
 | logic_route | 0 violations | 0 | | routed logic | met |
-| logic_setup, 5% derate | 0 ns | 1.693 ns (1.877 ns at fast) | slow | routed logic | met |
-| logic_hold, 5% derate | 0 ns | 0.048 ns (0.185 ns at slow) | fast | routed logic | met |
+| logic_setup, 5% derate, with the reset's recovery | 0 ns | 0.565 ns (the reset's recovery at slow) | slow | routed logic | met |
+| logic_hold, 5% derate, with the reset's removal | 0 ns | 0.075 ns (0.219 ns at slow) | fast | routed logic | met |
 | logic_electrical (project row), slew, capacitance and fanout | 0 violations | 0 | slow and fast | routed logic | met |
 | dnl, inl, missing_codes, sndr, model_agreement | | not built yet | | | open |
+
+The power at the other inputs comes from `make power` (`doc/runs/power.md`), because the power row is taken at 0.30 V. The earlier CI run of 09df28b read 132.15 uW (analog 58.06 uW, logic 74.10 uW with the kit Liberty). The difference is the corrected Liberty (about 15 uW of the logic, `doc/notes/logic-energy-liberty.md`), the logic that clocks each register only at its events (about 14 uW, `doc/notes/logic-power.md`) and the comparator's sleep after its decision (`doc/notes/comparator-sleep.md`). The power at 0.35 V stays over 100 uW and is an open item.
 
 The drawn blocks each have a configuration of their own, signed off alone at the four corners on their extracted netlists. Each passes DRC in the PDK's KLayout deck with no error and matches its schematic in LVS (Magic and Netgen).
 
 | Block | Size | Area | Wiring | Row | Worst figure |
 |---|---|---|---|---|---|
-| comparator | 251.7 um x 105.3 um | 26,517 um2 | 977 fF | noise of the block alone into a 16 fF trigger load, at most 100 uV | 97.9 uV at ss_hot |
+| comparator | 257.4 um x 119.3 um | 30,707 um2 | 1,288 fF | noise of the block alone into a 16 fF trigger load, at most 100 uV | 97.8 uV at ss_hot |
 | schmitt | 9.1 um x 7.3 um | 66.3 um2 | 9.4 fF | hysteresis, at least 100 mV | 168 mV at ff_hot |
 | phase_sampler | 66.8 um x 9.6 um | 643 um2 | 109.7 fF | bubbles over a 64-stop sweep of one period, 0 | 0 at every corner |
 
@@ -57,9 +64,11 @@ The drawn blocks each have a configuration of their own, signed off alone at the
 
 The pictures are generated from the GDS by `make pictures` (`layout/plot.py`). `doc/notes/extracted-rows.md` compares the four extracted rows with their schematic figures, and each block's note in `doc/notes/` gives its floorplan and matching. The comparator's extracted fingers are merged back into multi-finger devices before simulation (`doc/notes/comparator-extracted-fingers.md`).
 
-Three planted faults were caught: the sampler switch drawn at half width (`tests/faults/sampler_narrow_switch.patch`) by sampler_settle (0.606 LSB at ss_cold), a missing via on the source of the Schmitt trigger's feedback NMOS (`tests/faults/schmitt_feedback_via.patch`) by LVS, and the halving register of the logic left without its reset (`tests/faults/logic_divider_reset.patch`) by logic_reset (2400 unknown bits). The CI run took 17 min 20 s of wall time and 114 CPU-minutes on 8 cores. The longest runs were adc_corners (430 s to 491 s a corner, two decks side by side), adc_typ (292 s) and the OpenROAD flow (134 s, before the sign-off runs). A second CI run, on 73543ef after the power scripts shared their VCD reader, gave the same verdicts and figures in 27 min 18 s and 153 CPU-minutes; its adc_corners decks took 831 s to 902 s a corner against 430 s to 491 s on the same decks in the first run, so the machine ran slower, for a reason not established.
+Three planted faults were caught: the sampler switch drawn at half width (`tests/faults/sampler_narrow_switch.patch`) by sampler_settle (0.611 LSB at ss_cold), a missing via on the source of the Schmitt trigger's feedback NMOS (`tests/faults/schmitt_feedback_via.patch`) by LVS, and the halving register of the logic left without its reset (`tests/faults/logic_divider_reset.patch`) by logic_reset (2400 unknown bits).
 
-The comparator takes the held input and the ramp through source followers into a folded second stage (`doc/notes/comparator-arrangement-trial.md` gives the trial behind the choice). Its delay at the nominal slope reaches 100.3 ns at ss_hot on the extracted netlist, 0.3 ns over the plan's budget, while every code still matches its stop time there. The design target of 80 uV for comp_noise at 125 C is not reached, although the limit is met. The analog blocks take 58.0 uW at tt, 3 uW over the 55 uW analog line of the plan. The logic has 86 registers and 10 clock gates. Only a halving register, which toggles on the falling edge, and two clock gates see every edge of ph0, the frame timing runs on clocks divided by 2 and 10, and every other register is clocked only at its own events (`doc/notes/logic-power.md`, with a generated table of every register in `doc/notes/logic-power-table.md`). In the CI run above the routed logic took 74 uW with the kit Liberty. The logic of f6c05a7 takes 44.35 uW routed with the corrected Liberty (60.75 uW with the kit's) in `python3 bench/logic_power.py --stop-ns=1596 --offset=459 --netlist=routed`, 2.35 uW over the plan's 42 uW, and the power row is not met. The open items and their reasons are in `signoff/pending`, and each design failure met so far has a note in `doc/notes/`.
+The CI run took 40 min 29 s of wall time and 283 CPU-minutes on 8 cores of the design machine, over the 30 minutes and about 200 CPU-minutes that CI aims at. Before the severn_ramp configuration starts, the logic, the layout and the flow (241 s) are built and the three block configurations run (about 8 minutes in all). Each of the eight adc_corners decks then took 692 s to 805 s, adc_typ 758 s, the 40 fine_code runs 6105 s together, the 27 gain_trim runs 2374 s and comp_delay 1112 s, timed as the wall time of each run with the machine full. The earlier CI runs of 09df28b took 17 min 20 s and 114 CPU-minutes, and 27 min 18 s and 153 CPU-minutes on 73543ef, on faster machines. The comparator's sleep made the whole-converter decks about a fifth slower, and adc_corners has since restored the usual truncation tolerance, a third faster (`doc/notes/converter-bench-time-limit.md`).
+
+The comparator takes the held input and the ramp through source followers into a folded second stage (`doc/notes/comparator-arrangement-trial.md` gives the trial behind the choice), and its second stage sleeps from the frame's decision, or from slot D + 100 for an earlier one, until track rises (`doc/notes/comparator-sleep.md`). Its delay with the Schmitt trigger at the nominal slope reaches 101.5 ns at ss_hot on the extracted netlist (comp_delay at 0.35 V), 1.5 ns over the plan's budget of 100 ns, while every code still matches its stop time there. The design target of 80 uV for comp_noise at 125 C is not reached, although the limit is met. At 0.30 V the analog blocks take 54.87 uW at tt, 4.9 uW over the 50 uW analog line of the plan: the comparator 42.59 uW, the ramp 6.25 uW, the phase sampler 5.74 uW, the Schmitt trigger 0.18 uW, the control buffers 0.11 uW and the sampler under 0.01 uW. The logic has 86 registers and 10 clock gates. Only a halving register, which toggles on the falling edge, and two clock gates see every edge of ph0, the frame timing runs on clocks divided by 2 and 10, and every other register is clocked only at its own events (`doc/notes/logic-power.md`, with a generated table of every register in `doc/notes/logic-power-table.md`). It takes 44.65 uW, 2.65 uW over the plan's 42 uW. The open items and their reasons are in `signoff/pending`, and each design failure met so far has a note in `doc/notes/`.
 
 The recorded runs outside CI are in `doc/runs/`: `make corners` (0.30 V reads 819 at tt, and each corner's code equals the code of its stop time), `make mc` (20 mismatch samples at tt read 813 to 828, each equal to the code of its stop time), `make range` (0 V, 0.099 V and 0.351 V read 0, 0 and 1023) and `make crossings` (every row held at the seven crossings of process, supply, temperature and passives). They were made on the schematics before the core was drawn, with offset code 455, and have not been run again on the extracted core.
 
@@ -73,7 +82,7 @@ To convert one input at typical, run:
 make typ VIN=0.30
 ```
 
-It builds the co-simulation library of the logic, places and routes the logic with `make flow` when its sources have changed (two to three minutes), runs the whole converter on transistors with the logic co-simulated, and prints the coarse count, the fine code, the output code and the power. The logic's power comes from a replay of the same frame on the routed netlist, read by OpenSTA with a copy of the kit's typical Liberty that leaves out the default power groups OpenSTA would otherwise add to the state-dependent ones (`doc/notes/logic-energy-liberty.md`), and the kit Liberty's own figure is printed beside it. A conversion takes about five to seven minutes of one core. The drawn blocks are simulated from their extracted netlists, so draw them first with `make layout`.
+It builds the co-simulation library of the logic, places and routes the logic with `make flow` when its sources have changed (two to three minutes), runs the whole converter on transistors with the logic co-simulated, and prints the coarse count, the fine code, the output code and the power. The logic's power comes from a replay of the same frame on the routed netlist, read by OpenSTA with a copy of the kit's typical Liberty that leaves out the default power groups OpenSTA would otherwise add to the state-dependent ones (`doc/notes/logic-energy-liberty.md`), and the kit Liberty's own figure is printed beside it. A conversion takes about 5 to 13 minutes of one core, depending on the machine. The drawn blocks are simulated from their extracted netlists, so draw them first with `make layout`.
 
 To run the tests and the sign-off, run:
 
