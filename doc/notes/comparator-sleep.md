@@ -147,6 +147,21 @@ The delay moves by 0.41 ns for each mV of ibias (0.71 ns/mV for the folding sour
 
 ## Other benches
 
+The CI run of d42880a ran every bench on the extracted comparator, Schmitt trigger and phase sampler with the sleep from slot D + 100:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| comp_noise, vn_in_uv | 100 uV | 76.7 | 62.1 | 92.2 | 93.2 |
+| comp_noise, td_ns | | 86.4 | 87.5 | 100.5 | 97.3 |
+| comparator_noise, vn_in_uv | 100 uV | 79.0 | 65.7 | 97.8 | 96.0 |
+| comparator_noise, td_ns | | 80.1 | 76.6 | 93.5 | 91.4 |
+| sampler_ktc | 50 uV | 39.3 | 32.9 | 43.1 | 47.9 |
+| sampler_settle | 0.5 LSB | 0.009 | 0.036 | 0.021 | 0.054 |
+| sampler_leakage | 70 pA | 8.9 | 2.9 | 28.5 | 58.5 |
+
+gain_error read -0.399% to +0.318% over its 27 points in the same run. The earlier figures below were taken on the schematic.
+
+
 The figures come from `signoff sim signoff/severn_ramp.toml BENCH --corner C --schematic` for comp_noise, sampler_noise, sampler_settle and sampler_switch and `signoff sim signoff/comparator.toml comparator_noise --corner C --schematic`, one corner at a time, on e1a8848. The D - 25 figures come from the same benches on cb29481, and the figures without the sleep from the README (extracted, CI run of 09df28b) and from the comparator layout note (comparator_noise on the merged extraction, CI run of c794993).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | D - 25 (tt, ss_cold, ss_hot, ff_hot) | Without the sleep |
@@ -189,4 +204,4 @@ comp_delay simulates 9.2 us in four runs against 6.8 us before, because the 0.1 
 
 ## Not run
 
-No mismatch sample was run on the sleep rows. The figures under Other benches and Run time were taken on the schematic, before the comparator was drawn with its sleep switches and before the sleep's start moved to slot D + 100. The README gives those rows from the CI run on the extracted netlist.
+No mismatch sample was run on the sleep rows. The figures under Run time, and those under Other benches after the CI table, were taken on the schematic, before the comparator was drawn with its sleep switches and before the sleep's start moved to slot D + 100.
