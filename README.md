@@ -82,7 +82,7 @@ To convert one input at typical, run:
 make typ VIN=0.30
 ```
 
-It builds the co-simulation library of the logic, places and routes the logic with `make flow` when its sources have changed (two to three minutes), runs the whole converter on transistors with the logic co-simulated, and prints the coarse count, the fine code, the output code and the power. The logic's power comes from a replay of the same frame on the routed netlist, read by OpenSTA with a copy of the kit's typical Liberty that leaves out the default power groups OpenSTA would otherwise add to the state-dependent ones (`doc/notes/logic-energy-liberty.md`), and the kit Liberty's own figure is printed beside it. A conversion takes about 5 to 13 minutes of one core, depending on the machine. The drawn blocks are simulated from their extracted netlists, so draw them first with `make layout`.
+It builds the co-simulation library of the logic, draws the comparator, the Schmitt trigger and the phase sampler with `make layout` and places and routes the logic with `make flow` when their sources have changed (five to ten minutes), runs the whole converter on transistors with the logic co-simulated, and prints the coarse count, the fine code, the output code and the power. The logic's power comes from a replay of the same frame on the routed netlist, read by OpenSTA with a copy of the kit's typical Liberty that leaves out the default power groups OpenSTA would otherwise add to the state-dependent ones (`doc/notes/logic-energy-liberty.md`), and the kit Liberty's own figure is printed beside it. A conversion takes about 5 to 13 minutes of one core, depending on the machine. The drawn blocks are simulated from their extracted netlists.
 
 To run the tests and the sign-off, run:
 
