@@ -129,12 +129,16 @@ def power_table(rows):
 
 
 def commit():
-    """Commit of the working tree, marked when it holds changes."""
+    """Commit of the working tree, marked when it holds changes.
+
+    Changes under doc/ do not count, because no run reads them, and the records
+    themselves are written there.
+    """
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
+                               cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "a tree outside git"
     return f"commit {head}" + (" with uncommitted changes" if dirty else "")
