@@ -46,7 +46,7 @@ Every figure below comes from `.ci/run` (that is, `make check` and `signoff run`
 | logic_electrical (project row), slew, capacitance and fanout | 0 violations | 0 | slow and fast | routed logic | met |
 | dnl, inl, missing_codes, sndr, model_agreement | | not built yet | | | open |
 
-The power at the other inputs comes from `make power` (`doc/runs/power.md`), because the power row is taken at 0.30 V. The earlier CI run of 09df28b read 132.15 uW (analog 58.06 uW, logic 74.10 uW with the kit Liberty). The difference is the corrected Liberty (about 15 uW of the logic, `doc/notes/logic-energy-liberty.md`), the logic that clocks each register only at its events (about 14 uW, `doc/notes/logic-power.md`) and the comparator's sleep after its decision (`doc/notes/comparator-sleep.md`). The power at 0.35 V stays over 100 uW and is an open item.
+The power at the other inputs comes from `make power` (`doc/runs/power.md`), because the power row is taken at 0.30 V. The earlier CI run of 09df28b read 132.15 uW (analog 58.06 uW, logic 74.10 uW with the kit Liberty). The difference is the corrected Liberty (about 15 uW of the logic, `doc/notes/logic-energy-liberty.md`), the logic that clocks each register only at its events (about 14 uW, `doc/notes/logic-power.md`) and the comparator's sleep after its decision (`doc/notes/comparator-sleep.md`). `make power` reads 93.18 uW at 0.10 V, 99.52 uW at 0.30 V, 101.95 uW at 0.35 V and 98.71 uW at 0.40 V, so the power at 0.35 V stays over 100 uW and is an open item.
 
 The drawn blocks each have a configuration of their own, signed off alone at the four corners on their extracted netlists. Each passes DRC in the PDK's KLayout deck with no error and matches its schematic in LVS (Magic and Netgen).
 

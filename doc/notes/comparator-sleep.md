@@ -101,7 +101,7 @@ The idle currents are means of the comparator's own supply source in the comp_de
 | ss_hot | 36.21 | 18.96 |
 | ff_hot | 37.96 | 19.63 |
 
-At tt the comparator takes 44.28 uW awake throughout. In the whole converter (`make power`, doc/runs/power.md, 23fe36b) its share over the first frame after reset is 42.50 uW at 0.10 V, 42.59 uW at 0.30 V, 44.42 uW at 0.35 V and 44.31 uW at 0.40 V. With the sleep from the decision, comp_delay's mean current over a 0.10 V frame on the schematic of 7f71f1a gave 33.92 uW, so the later start gives up about 8.6 uW at 0.10 V and nothing at 0.30 V and above, where the decision comes after slot D + 100. The Power section of the severn-ramp architecture counted on about 34 uW at 0.30 V, so the analog blocks take 54.87 uW there against its 50 uW. The whole converter reads 98.65 uW at 0.30 V, the input of the power row, and 101.23 uW at 0.35 V, where the comparator is awake for 248 slots and the stop samplers run until slot D + 129. That figure is 1.23 uW over the plan's line for 0.35 V and stays open in signoff/pending.
+At tt the comparator takes 44.28 uW awake throughout. In the whole converter (`make power`, doc/runs/power.md, 1b5e908) its share over the first frame after reset is 42.50 uW at 0.10 V, 42.59 uW at 0.30 V, 44.42 uW at 0.35 V and 44.31 uW at 0.40 V. With the sleep from the decision, comp_delay's mean current over a 0.10 V frame on the schematic of 7f71f1a gave 33.92 uW, so the later start gives up about 8.6 uW at 0.10 V and nothing at 0.30 V and above, where the decision comes after slot D + 100. The Power section of the severn-ramp architecture counted on about 34 uW at 0.30 V, so the analog blocks take 54.87 uW there against its 50 uW. The whole converter reads 93.18 uW at 0.10 V, 99.52 uW at 0.30 V, the input of the power row, 101.95 uW at 0.35 V and 98.71 uW at 0.40 V. At 0.35 V the comparator is awake for 248 slots and the stop samplers run until slot D + 129, so that figure is 1.95 uW over the plan's line for 0.35 V and stays open in signoff/pending (design review, finding F1).
 
 ## Wake-up time
 

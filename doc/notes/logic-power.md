@@ -72,4 +72,4 @@ The table is that of 4b3e92f (logic-power-table.md, the frame of adc_typ at 0.30
 
 ## Why 42 uW is not reached
 
-The plan allows the routed logic 42 uW. The arrangement that the plan describes costs about 27.9 uW before any control register, because the divider, the two gates on ph0 and the samplers see ph0 or its halves in every slot or through the window. The events of the frame then take about 6 uW in their gates and registers, and the combinational logic 10.7 uW, of which the alarm's comparison, the stage's next-state logic and the fanout buffers are the largest parts. Two attempts to shorten this further made the alarm's half-period paths fail setup at the slow corner (Logic through the OpenROAD flow), and a denser placement (80%, 0.85) read 45.70 uW. Within the plan's arrangement no further cut was found that keeps the timing, so the figure stays over the line: 2.35 uW on f6c05a7, 1.78 uW on c253c2b and 2.65 uW on 4b3e92f. The power row holds nevertheless, at 98.65 uW in adc_typ at 0.30 V on 23fe36b, with the analog blocks at 54.87 uW against the plan's 50 uW (the comparator 42.59 uW, because a 0.30 V frame sleeps only from its decision at D + 106), so the 8 uW of margin under the plan's 92 uW is used up. A merged first-level gate on ph0, with the event gate behind it, would take one gate's clock pin (about 1.6 uW) off ph0 at the cost of one more gate level for every event register, and a divider of 2 x 5 x 5 x 5 would clock three registers at 2 MHz in place of two of the five at 10 MHz (about 0.8 uW). Both change the plan's arrangement and were not built.
+The plan allows the routed logic 42 uW. The arrangement that the plan describes costs about 27.9 uW before any control register, because the divider, the two gates on ph0 and the samplers see ph0 or its halves in every slot or through the window. The events of the frame then take about 6 uW in their gates and registers, and the combinational logic 10.7 uW, of which the alarm's comparison, the stage's next-state logic and the fanout buffers are the largest parts. Two attempts to shorten this further made the alarm's half-period paths fail setup at the slow corner (Logic through the OpenROAD flow), and a denser placement (80%, 0.85) read 45.70 uW. Within the plan's arrangement no further cut was found that keeps the timing, so the figure stays over the line: 2.35 uW on f6c05a7, 1.78 uW on c253c2b and 2.65 uW on 4b3e92f. The power row holds nevertheless, at 99.52 uW at 0.30 V in the CI run of d42880a, with the analog blocks at 54.87 uW against the plan's 50 uW (the comparator 42.59 uW, because a 0.30 V frame sleeps only from its decision at D + 106), so the 8 uW of margin under the plan's 92 uW is used up. At 0.35 V the logic reads 45.12 uW and the converter 101.95 uW (`make power`, doc/runs/power.md), over the plan's 100 uW there. A merged first-level gate on ph0, with the event gate behind it, would take one gate's clock pin (about 1.6 uW) off ph0 at the cost of one more gate level for every event register, and a divider of 2 x 5 x 5 x 5 would clock three registers at 2 MHz in place of two of the five at 10 MHz (about 0.8 uW). Both change the plan's arrangement and were not built.
