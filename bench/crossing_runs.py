@@ -8,6 +8,10 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import record_runs  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "bench/crossings.toml"
 RECORD = os.path.join(ROOT, "doc", "runs", "crossings.md")
@@ -58,6 +62,9 @@ def main():
     parser.add_argument("--jobs", type=int, default=4)
     arguments = parser.parse_args()
 
+    # Name the tree that the runs simulate, as it is when they start
+    started = record_runs.commit()
+
     # Run every bench at every crossing
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
         runs = {(corner, bench): pool.submit(run, corner, vdd, temp, bench, options)
@@ -68,7 +75,9 @@ def main():
     blocks = {bench: block for block, bench, _ in BENCHES}
     lines = ["# Crossing runs", "",
              f"Made by `make crossings` (python3 bench/crossing_runs.py) on {datetime.date.today().isoformat()}, "
-             f"with the configuration {CONFIG}, on schematics with estimated wire loads. "
+             f"at {started}, with the configuration {CONFIG}, the comparator, Schmitt trigger and "
+             "phase sampler from their extracted netlists and the sampler and ramp from their schematics with "
+             "estimated wire loads. "
              "gain_trim runs at the supply and temperature of the crossing with the trim found at 1.2 V and 27 C "
              "of the same process and passives, and fine_code over two mismatch samples. "
              "This file is written by bench/crossing_runs.py.", "",
