@@ -86,7 +86,7 @@ The figures come from `signoff sim signoff/severn_ramp.toml comp_delay --corner 
 | ss_hot | +0.092 | +0.008 | +9.77 | 0.010 | 882 | -0.19 | -0.61 | 14.4 |
 | ff_hot | +0.105 | -0.894 | +8.17 | 0.003 | 904 | -0.54 | -4.32 | 21.4 |
 
-With a 33-slot sleep for a 0.1 V input the delay spread holds at every corner with 0.7 ns to spare, and sleep_wake_delay holds at tt, ss_cold and ss_hot. At ff_hot it misses by 0.005 ns, because ibias is still 0.54 mV low at the 0.1 V crossing, against 4.3 mV after the 130-slot sleep (see Delay at ff_hot remembers the previous frame's sleep). The row stays open in signoff/pending. Woken as tracking starts, the comparator raises stop for a 0 V input 882 ns to 904 ns before en, and the held-level shift difference stays under 0.011 mV.
+With a 33-slot sleep for a 0.1 V input the delay spread holds at every corner with 0.7 ns to spare, and sleep_wake_delay holds at tt, ss_cold and ss_hot. At ff_hot it misses by 0.005 ns, because ibias is still 0.54 mV low at the 0.1 V crossing, against 4.3 mV after the 130-slot sleep (see Delay at ff_hot remembers the previous frame's sleep). `make crossings` (doc/runs/crossings.md, 58a3d76) reads +0.136 ns at ff, 125 C and 1.08 V and holds it at the other six crossings. The row stays open in signoff/pending. Woken as tracking starts, the comparator raises stop for a 0 V input 882 ns to 904 ns before en, and the held-level shift difference stays under 0.011 mV.
 
 The settled run starts two slots before track rises, so that the ramp's reset lands as in the other runs. A settled run on the whole schedule of the 0.1 V run, awake from its start, read 86.44 ns at tt in a copy of comp_delay at 473aabf (schematic), 0.02 ns slower than the short one.
 
