@@ -68,7 +68,7 @@ Three planted faults were caught: the sampler switch drawn at half width (`tests
 
 The CI run took 33 min 40 s of wall time and 237 CPU-minutes on 8 cores of the design machine, over the 30 minutes and about 200 CPU-minutes that CI aims at, and the run on d42880a 40 min 29 s and 283 CPU-minutes. Before the severn_ramp configuration starts, the logic, the layout and the flow are built and the three block configurations run (about 8 minutes in all). Each of the eight adc_corners decks then took 633 s to 742 s, adc_typ 679 s, the 40 fine_code runs 4910 s together, the 27 gain_trim runs 1691 s and comp_delay 927 s, timed as the wall time of each run with the machine full. The earlier CI runs took 17 min 20 s and 114 CPU-minutes on 09df28b and 27 min 18 s and 153 CPU-minutes on 73543ef, with less to simulate and on machines whose speed against this one was not measured. The comparator's sleep made the whole-converter decks about a fifth slower, and adc_corners has since restored the usual truncation tolerance, a third faster (`doc/notes/converter-bench-time-limit.md`).
 
-The comparator takes the held input and the ramp through source followers into a folded second stage (`doc/notes/comparator-arrangement-trial.md` gives the trial behind the choice), and its second stage sleeps from the frame's decision, or from slot D + 100 for an earlier one, until track rises (`doc/notes/comparator-sleep.md`). Its delay with the Schmitt trigger at the nominal slope reaches 101.5 ns at ss_hot on the extracted netlist (comp_delay at 0.35 V), 1.5 ns over the plan's budget of 100 ns, while every code still matches its stop time there. The design target of 80 uV for comp_noise at 125 C is not reached, although the limit is met. At 0.30 V the analog blocks take 54.87 uW at tt, 4.9 uW over the 50 uW analog line of the plan: the comparator 42.59 uW, the ramp 6.25 uW, the phase sampler 5.74 uW, the Schmitt trigger 0.18 uW, the control buffers 0.11 uW and the sampler under 0.01 uW. The logic has 86 registers and 10 clock gates. Only a halving register, which toggles on the falling edge, and two clock gates see every edge of ph0, the frame timing runs on clocks divided by 2 and 10, and every other register is clocked only at its own events (`doc/notes/logic-power.md`, with a generated table of every register in `doc/notes/logic-power-table.md`). It takes 44.65 uW, 2.65 uW over the plan's 42 uW. The open items and their reasons are in `signoff/pending`, and each design failure met so far has a note in `doc/notes/`.
+The comparator takes the held input and the ramp through source followers into a folded second stage (`doc/notes/comparator-arrangement-trial.md` gives the trial behind the choice), and its second stage sleeps from the frame's decision, or from slot D + 100 for an earlier one, until track rises (`doc/notes/comparator-sleep.md`). Its delay with the Schmitt trigger at the nominal slope reaches 101.5 ns at ss_hot on the extracted netlist (comp_delay at 0.35 V, CI run of 8c4f047), 1.5 ns over the plan's budget of 100 ns, while every code still matches its stop time there. The design target of 80 uV for comp_noise at 125 C is not reached, although the limit is met. At 0.30 V the analog blocks take 54.87 uW at tt in the same run, 4.9 uW over the 50 uW analog line of the plan: the comparator 42.59 uW, the ramp 6.25 uW, the phase sampler 5.74 uW, the Schmitt trigger 0.18 uW, the control buffers 0.11 uW and the sampler under 0.01 uW. The logic has 86 registers and 10 clock gates. Only a halving register, which toggles on the falling edge, and two clock gates see every edge of ph0, the frame timing runs on clocks divided by 2 and 10, and every other register is clocked only at its own events (`doc/notes/logic-power.md`, with a generated table of every register in `doc/notes/logic-power-table.md`). It takes 44.65 uW in the same run, 2.65 uW over the plan's 42 uW. The open items and their reasons are in `signoff/pending`, and each design failure met so far has a note in `doc/notes/`.
 
 The recorded runs outside CI are in `doc/runs/`, each made on a fresh clone with the extracted core and the comparator's sleep: `make corners` (0.30 V reads 820 at tt, 940 at ss_cold, 947 at ss_hot and 706 at ff_hot with the default trim, each equal to the code of its stop time), `make mc` (20 mismatch samples at tt read 805 to 819, each equal to the code of its stop time, at 96.8 uW to 99.0 uW), `make range` (0 V, 0.099 V and 0.351 V read 0, 0 and 1023), `make power` (the four inputs above with each block's share), `make settle` (the second frame's stop 0.050 ns before the first's) and `make crossings` (every row held at the seven crossings of process, supply, temperature and passives except sleep_wake_delay, +0.136 ns at ff devices, 125 C and 1.08 V, an open item).
 
