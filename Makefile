@@ -13,7 +13,7 @@ export TMPDIR := /tmp
 
 LOGIC_BENCH_FLAGS := --binary --timing -Wno-fatal -Wno-lint
 
-.PHONY: all layout pictures logic logic-bench logic-reset typ corners mc range power settle crossings check test signoff core model tester datasheet clean
+.PHONY: all layout pictures logic logic-bench logic-reset typ corners mc range power settle power-up crossings check test signoff core model tester datasheet clean
 
 all: logic
 
@@ -135,6 +135,10 @@ power: logic layout flow
 settle: logic layout flow
 	@echo "settle: converting $(VIN) V at tt over two frames"
 	$(PYTHON) bench/record_runs.py settle --vin $(VIN)
+
+power-up: logic layout
+	@echo "power-up: converting $(VIN) V from power-up at tt, ss_cold and ff_hot"
+	$(PYTHON) bench/record_runs.py power-up --vin $(VIN)
 
 crossings: layout
 	@echo "crossings: the block benches at the crossings of supply, temperature, process and passives"

@@ -1,4 +1,4 @@
-"""Recorded whole-converter runs behind make corners, mc, range, power and settle"""
+"""Recorded whole-converter runs behind make corners, mc, range, power, settle and power-up"""
 
 import argparse
 import concurrent.futures
@@ -16,6 +16,8 @@ POWER_INPUTS = (0.10, 0.30, 0.35, 0.40)
 SHARES = ("sampler", "ramp", "comparator", "schmitt", "phase_sampler", "control_buffers")
 SETTLE_FRAMES = 2
 SETTLE_LIMIT_NS = 0.1
+POWER_UP_CONFIG = "bench/power_up.toml"
+POWER_UP_CORNERS = ("tt", "ss_cold", "ff_hot")
 CELLS = ("sampler", "ramp", "comparator", "schmitt", "phase_sampler")
 FIGURES = ("code", "coarse", "fine", "stop_code", "code_error_lsb", "analog_power_uw", "logic_power_uw", "power_uw")
 
@@ -54,6 +56,61 @@ def signoff_run(label, corner, vin, frames=None):
             return parse_figures(handle.read())
     except (OSError, RunError) as error:
         return {"failure": f"{error}; signoff said: {result.stdout.strip().splitlines()[-1:]}"}
+
+
+def power_up_run(corner, vin):
+    """One power_up run through signoff sim; returns its log's lines or its failure."""
+    out = os.path.join("build", "runs", f"power_up_{corner}")
+    command = ["signoff", "sim", POWER_UP_CONFIG, "power_up", "--corner", corner, "--out", out, "-j", "1"]
+    print(f"power_up_{corner}: {' '.join(command)} with VIN={vin}", flush=True)
+    result = subprocess.run(command, cwd=ROOT, env=dict(os.environ, VIN=str(vin)), capture_output=True, text=True)
+    log = os.path.join(ROOT, out, "spec", "power_up", corner, "command.log")
+    try:
+        with open(log) as handle:
+            text = handle.read()
+    except OSError as error:
+        return {"failure": f"{error}; signoff said: {result.stdout.strip().splitlines()[-1:]}"}
+    frames = re.findall(r"^frame \d+: .*$", text, re.MULTILINE)
+    figures = {}
+    for name in ("settled_stop_ns", "last_step_ns", "first_valid_frame", "first_valid_start_us"):
+        match = re.search(rf"^{name} = (-?[0-9.eE+-]+)\s*$", text, re.MULTILINE)
+        if not match:
+            return {"failure": f"power_up printed no {name}; signoff said: {result.stdout.strip().splitlines()[-1:]}"}
+        figures[name] = float(match.group(1))
+    if not frames:
+        return {"failure": "power_up printed no frame"}
+    figures["frames"] = frames
+    return figures
+
+
+def power_up_text(rows, vin):
+    """Record of the power-up runs: each frame's stop, the first valid frame, and the time to discard."""
+    lines = [f"Input {vin} V through 10 kOhm. The supply rises from 0 V to the corner's supply in 20 ns with no "
+             "initial condition (the transient starts with every node at 0 V), the ideal 2 uA reference sink of "
+             "every bench rises with it, the clock phases run from the start, and reset_n is held low from 20 ps (its falling edge resets the logic's model) until 103.05 ns, so the first frame starts 0.655 us after the supply and "
+             "the frames follow 2.5 us apart. The last frame stands for the settled stop. A frame is valid when its "
+             f"stop and every later one lie within {SETTLE_LIMIT_NS} ns of the last frame's, the bar of make settle.",
+             ""]
+    starts = []
+    for corner, figures in rows:
+        lines.append(f"## {corner}")
+        lines.append("")
+        if "failure" in figures:
+            lines.append(f"The run failed: {figures['failure']}")
+            lines.append("")
+            continue
+        lines += [f"- {frame}" for frame in figures["frames"]]
+        lines.append(f"- last frame less the one before: {figures['last_step_ns']:+.3f} ns")
+        lines.append(f"- first valid frame: {figures['first_valid_frame']:.0f}, starting "
+                     f"{figures['first_valid_start_us']:.3f} us after the supply")
+        lines.append("")
+        starts.append(figures["first_valid_start_us"])
+    if starts and len(starts) == len(rows):
+        lines.append(f"Every frame that starts {max(starts):.3f} us or more after the supply was valid at every "
+                     "corner run; the frames are 2.5 us apart, so an earlier frame start was not tried.")
+    else:
+        lines.append("Not every corner ran, so no time after power-up is given.")
+    return "\n".join(lines)
 
 
 def mismatch_header(folder, seed):
@@ -159,7 +216,7 @@ def record(name, text, started):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=("corners", "mc", "range", "power", "settle"))
+    parser.add_argument("what", choices=("corners", "mc", "range", "power", "settle", "power-up"))
     parser.add_argument("--vin", type=float, default=0.30)
     parser.add_argument("--jobs", type=int, default=4)
     arguments = parser.parse_args()
@@ -185,6 +242,10 @@ def main():
                     "supply sources and the logic from OpenSTA on the routed netlist with the corrected Liberty "
                     "(the kit Liberty's figure beside it).\n\n" + power_table(rows))
             record("power", text, started)
+        elif arguments.what == "power-up":
+            runs = {corner: pool.submit(power_up_run, corner, arguments.vin) for corner in POWER_UP_CORNERS}
+            rows = [(corner, run.result()) for corner, run in runs.items()]
+            record("power-up", power_up_text(rows, arguments.vin), started)
         elif arguments.what == "settle":
             figures = signoff_run("settle", "tt", arguments.vin, SETTLE_FRAMES)
             rows = [(f"{SETTLE_FRAMES} frames", figures)]

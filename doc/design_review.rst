@@ -669,11 +669,12 @@ no extracted or whole-converter run.
        frame sleeps from D + 131 either way. In the reviewer's schematic deck
        a wake at D + 153 in place of D + 133 saves 1.55 uW of comparator power
        at 0.35 V, which alone leaves about 99.7 uW.
-     - None built. The power row is taken at 0.30 V and holds, and the 0.35 V
-       figure, 101.95 uW with the logic of 4b3e92f (``make power`` on
-       1b5e908), stays open in signoff/pending. A later wake would shorten the
-       117-slot lead that the wake-up time needs, and the rest would have to
-       come from the logic or the comparator's bias.
+     - None built. The power row is not met at 0.35 V: 101.95 uW with the
+       logic of 4b3e92f (``make power`` on 1b5e908), open in
+       signoff/pending. CI takes the row at 0.30 V only, where it holds. A
+       later wake would shorten the 117-slot lead that the wake-up time needs,
+       and the rest would have to come from the logic or the comparator's
+       bias.
      - ``make power`` (0.10 V, 0.30 V, 0.35 V and 0.40 V at tt).
    * - F2
      - serious

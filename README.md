@@ -18,14 +18,14 @@ The five analog blocks are hand-written SPICE subcircuits in `circuit/`, and `ci
 
 ## Results
 
-Every figure below comes from `.ci/run` (that is, `make check` and `signoff run` on each configuration in `signoff/`) on commit 8c4f047, run on 2026-12-21 in a clean clone with an empty HOME. An earlier run on d42880a gave the same figures. The default trim is gain code 16 and offset code 459, which places code 0 at 0.1 V at tt (`VIN=0.10 signoff sim signoff/severn_ramp.toml adc_typ --corner tt`, the command behind `make typ`, read a stop 573.27 ns after the counting edge, 458.6 fine steps, before the comparator's sleep).
+Every figure below comes from `.ci/run` (that is, `make check` and `signoff run` on each configuration in `signoff/`) on commit 8c4f047, run on 2026-12-21 in a clean clone with an empty HOME, except the power row's figure at 0.35 V, which comes from `make power` (below). An earlier run on d42880a gave the same figures. The default trim is gain code 16 and offset code 459, which places code 0 at 0.1 V at tt (`VIN=0.10 signoff sim signoff/severn_ramp.toml adc_typ --corner tt`, the command behind `make typ`, read a stop 573.27 ns after the counting edge, 458.6 fine steps, before the comparator's sleep).
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | convert_typ, code at 0.30 V less 819 | within 4 LSB | +1 LSB (code 820) | tt | extracted core | met |
 | convert_corners, each code against its stop time | within 1 LSB | 1 LSB at ff_hot, 0 LSB at the other corners, 16 of 16 tester edges hit at each | all four | extracted core | met |
-| power at 0.30 V | 100 uW | 99.52 uW (analog 54.87 uW on transistors, logic 44.65 uW by OpenSTA on the routed netlist with the corrected Liberty, 61.14 uW with the kit's) | tt | extracted core, routed logic | met |
-| power_low (stretch) | 60 uW | 99.52 uW | tt | | printed, not met |
+| power | 100 uW | 101.95 uW at 0.35 V (99.52 uW at 0.30 V) | tt | extracted core, routed logic | not met at 0.35 V (`signoff/pending`) |
+| power_low (stretch) | 60 uW | 101.95 uW at 0.35 V (99.52 uW at 0.30 V) | tt | | printed, not met |
 | cell_energy (project row), the corrected Liberty's energy over ngspice's on the kit's cells | at least 0.9 | 0.934 (NAND) | tt | kit cell netlists | met |
 | delay_spread | 1.25 ns | 0.549 ns (0.214 ns to 0.549 ns) | ff_hot | extracted | met |
 | sleep_hold_shift (project row), held-level shift at 0.35 V less at 0.1 V with the sleep | 0.2 mV | 0.010 mV | ss_hot | comparator extracted | met |
@@ -46,7 +46,7 @@ Every figure below comes from `.ci/run` (that is, `make check` and `signoff run`
 | logic_electrical (project row), slew, capacitance and fanout | 0 violations | 0 | slow and fast | routed logic | met |
 | dnl, inl, missing_codes, sndr, model_agreement | | not built yet | | | open |
 
-The power at the other inputs comes from `make power` (`doc/runs/power.md`), because the power row is taken at 0.30 V. The earlier CI run of 09df28b read 132.15 uW (analog 58.06 uW, logic 74.10 uW with the kit Liberty). The difference is the corrected Liberty (about 15 uW of the logic, `doc/notes/logic-energy-liberty.md`), the logic that clocks each register only at its events (about 14 uW, `doc/notes/logic-power.md`) and the comparator's sleep after its decision (`doc/notes/comparator-sleep.md`). `make power` reads 93.18 uW at 0.10 V, 99.52 uW at 0.30 V, 101.95 uW at 0.35 V and 98.71 uW at 0.40 V, so the power at 0.35 V stays over 100 uW and is an open item.
+The specification's power row applies over the whole input range, and CI takes it at 0.30 V only: 99.52 uW there (analog 54.87 uW on transistors, logic 44.65 uW by OpenSTA on the routed netlist with the corrected Liberty, 61.14 uW with the kit's). The figure at 0.35 V, 101.95 uW (analog 56.82 uW, logic 45.12 uW), comes from `make power` on a fresh clone of 1b5e908 (`doc/runs/power.md`), which read 93.18 uW at 0.10 V, 99.52 uW at 0.30 V and 98.71 uW at 0.40 V in the same run, so the row is not met at 0.35 V and stands in `signoff/pending`. The power figures leave out the charge that the clock source delivers into ph0 to ph3. The earlier CI run of 09df28b read 132.15 uW at 0.30 V (analog 58.06 uW, logic 74.10 uW with the kit Liberty). The difference is the corrected Liberty (about 15 uW of the logic, `doc/notes/logic-energy-liberty.md`), the logic that clocks each register only at its events (about 14 uW, `doc/notes/logic-power.md`) and the comparator's sleep after its decision (`doc/notes/comparator-sleep.md`).
 
 The drawn blocks each have a configuration of their own, signed off alone at the four corners on their extracted netlists. Each passes DRC in the PDK's KLayout deck with no error and matches its schematic in LVS (Magic and Netgen).
 
@@ -84,6 +84,8 @@ make typ VIN=0.30
 
 It builds the co-simulation library of the logic, draws the comparator, the Schmitt trigger and the phase sampler with `make layout` and places and routes the logic with `make flow` when their sources have changed (five to ten minutes), runs the whole converter on transistors with the logic co-simulated, and prints the coarse count, the fine code, the output code and the power. The logic's power comes from a replay of the same frame on the routed netlist, read by OpenSTA with a copy of the kit's typical Liberty that leaves out the default power groups OpenSTA would otherwise add to the state-dependent ones (`doc/notes/logic-energy-liberty.md`), and the kit Liberty's own figure is printed beside it. A conversion takes about 5 to 13 minutes of one core, depending on the machine. The drawn blocks are simulated from their extracted netlists.
 
+Drive vin from a source of at most 10 kOhm. From 10 kOhm the held level settles within 0.054 LSB in the shortest tracking time of 540 ns (sampler_settle, worst at ff_hot, CI run of 8c4f047). A higher source resistance is not covered.
+
 To run the tests and the sign-off, run:
 
 ```
@@ -98,6 +100,7 @@ make check
 | `make range` | 0 V, 0.099 V and 0.351 V, which must read 0, 0 and 1023, recorded in `doc/runs/range.md` |
 | `make power` | 0.10 V, 0.30 V, 0.35 V and 0.40 V at tt with each block's share of the power, recorded in `doc/runs/power.md` |
 | `make settle VIN=0.30` | the conversion over two frames after reset, whose stops must agree within 0.1 ns, recorded in `doc/runs/settle.md` |
+| `make power-up VIN=0.30` | the conversion from power-up over seven frames at tt, ss_cold and ff_hot, each frame's stop against the last frame's, recorded in `doc/runs/power-up.md` |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives (`bench/crossings.toml`), recorded in `doc/runs/crossings.md` |
 | `make layout` | draws the comparator, the Schmitt trigger and the phase sampler into `build/gds/`, and merges the comparator's extracted fingers |
 | `make core` | draws the three blocks, runs `signoff run` on their configurations (DRC, LVS, extraction and their rows), and prints comp_delay and fine_code at tt on the extracted netlists beside the schematics |
@@ -128,7 +131,7 @@ The project needs the command `signoff`, which is installed on the design machin
 | `layout/` | the drawing scripts of the comparator, the Schmitt trigger and the phase sampler, their shared helpers, the finger merge of the comparator's netlist and the picture script |
 | `logic/` | the SystemVerilog logic, its co-simulation wrapper, its testbenches and its activity testbench |
 | `flow/` | the OpenROAD flow's configuration, constraints and hooks, and the script that runs it |
-| `bench/` | ngspice decks, the shared logic include, the scripts of command benches, and the crossing configuration |
+| `bench/` | ngspice decks, the shared logic include, the scripts of command benches, and the crossing and power-up configurations |
 | `signoff/` | the converter's configuration, the locked limits, the drawn blocks' configurations and their corners, and the open items |
 | `doc/` | the design review, the design notes and recorded runs |
 | `tests/` | pytest for the project's own measurements, with their cases and the planted fault patches |
