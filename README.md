@@ -70,7 +70,7 @@ The CI run took 33 min 40 s of wall time and 237 CPU-minutes on 8 cores of the d
 
 The comparator takes the held input and the ramp through source followers into a folded second stage (`doc/notes/comparator-arrangement-trial.md` gives the trial behind the choice), and its second stage sleeps from the frame's decision, or from slot D + 100 for an earlier one, until track rises (`doc/notes/comparator-sleep.md`). Its delay with the Schmitt trigger at the nominal slope reaches 101.5 ns at ss_hot on the extracted netlist (comp_delay at 0.35 V, CI run of 8c4f047), 1.5 ns over the plan's budget of 100 ns, while every code still matches its stop time there. The design target of 80 uV for comp_noise at 125 C is not reached, although the limit is met. At 0.30 V the analog blocks take 54.87 uW at tt in the same run, 4.9 uW over the 50 uW analog line of the plan: the comparator 42.59 uW, the ramp 6.25 uW, the phase sampler 5.74 uW, the Schmitt trigger 0.18 uW, the control buffers 0.11 uW and the sampler under 0.01 uW. The logic has 86 registers and 10 clock gates. Only a halving register, which toggles on the falling edge, and two clock gates see every edge of ph0, the frame timing runs on clocks divided by 2 and 10, and every other register is clocked only at its own events (`doc/notes/logic-power.md`, with a generated table of every register in `doc/notes/logic-power-table.md`). It takes 44.65 uW in the same run, 2.65 uW over the plan's 42 uW. The open items and their reasons are in `signoff/pending`, and each design failure met so far has a note in `doc/notes/`.
 
-The recorded runs outside CI are in `doc/runs/`, each made on a fresh clone with the extracted core and the comparator's sleep: `make corners` (0.30 V reads 820 at tt, 940 at ss_cold, 947 at ss_hot and 706 at ff_hot with the default trim, each equal to the code of its stop time), `make mc` (20 mismatch samples at tt read 805 to 819, each equal to the code of its stop time, at 96.8 uW to 99.0 uW), `make range` (0 V, 0.099 V and 0.351 V read 0, 0 and 1023), `make power` (the four inputs above with each block's share), `make settle` (the second frame's stop 0.050 ns before the first's) and `make crossings` (every row held at the seven crossings of process, supply, temperature and passives except sleep_wake_delay, +0.136 ns at ff devices, 125 C and 1.08 V, an open item).
+The recorded runs outside CI are in `doc/runs/`, each made on a fresh clone with the extracted core and the comparator's sleep: `make corners` (0.30 V reads 820 at tt, 940 at ss_cold, 947 at ss_hot and 706 at ff_hot with the default trim, each equal to the code of its stop time), `make mc` (20 mismatch samples at tt read 805 to 819, each equal to the code of its stop time, at 96.8 uW to 99.0 uW), `make range` (0 V, 0.099 V and 0.351 V read 0, 0 and 1023), `make power` (the four inputs above with each block's share), `make settle` (the second frame's stop 0.050 ns before the first's), `make power-up` (the time after power-up from which codes are valid, given under Using the logic) and `make crossings` (every row held at the seven crossings of process, supply, temperature and passives except sleep_wake_delay, +0.136 ns at ff devices, 125 C and 1.08 V, an open item).
 
 ## Using it
 
@@ -114,6 +114,8 @@ make check
 ### Using the logic
 
 The logic drives the comparator's sleep line (`sleep`, high while the second stage is asleep). In normal mode it rises when the stop is decided, three and a half to four slots after the first sampler edge that sees it, but not before slot D + 100 at any offset trim, or at the start of slot D + 131, where en falls, whichever comes first, so an input above the range sleeps at D + 131. The later start keeps the sleep short at the fast hot corner, where the comparator's cut folding sources drift by gate leakage while it sleeps (`doc/notes/comparator-sleep.md`). It falls at the start of slot D + 133, with track and the ramp reset, because the comparator's bias lines need about 117 slots after a wake to settle (`doc/notes/comparator-sleep.md`). A decision that loads after slot D + 133 leaves it awake. Test frames keep it awake, because a long sleep leaves the comparator off its settled delay for more than a frame after the wake. It resets low, and it comes from a register that changes only on a rising edge of ph0. The wake lies 117 slots ahead of en only while the offset trim is unchanged: after the trim's top six bits fall by N, the next frame's comparator has N slots less to settle, and at ff and 125 C a fall of 30 moved a 0.1 V delay by 1.0 ns (design review, finding A5), so take that frame's code again.
+
+After power-up, the comparator's bias settles over several microseconds, and a frame that starts earlier reads late. Discard the codes of frames that start within 8.2 us of the supply and the reference current coming up. In `make power-up` on 2dac870 (`doc/runs/power-up.md`: 0.30 V, supply and reference rising from 0 V in 20 ns with no initial condition, reset held until 103 ns), a frame starting 5.655 us after the supply read its stop 0.25 ns late at tt, 0.18 ns at ss_cold and 0.61 ns at ff_hot, and every frame from 8.155 us on lay within 0.1 ns of the settled stop at all three corners; frame starts between the two were not tried.
 
 Release reset_n 0.3 ns to 2 ns after a rising edge of ph0 as the clock reaches the logic's registers (a reset synchroniser on ph0 does this). The flow times the release's recovery and removal against that window.
 
