@@ -66,7 +66,7 @@ The pictures are generated from the GDS by `make pictures` (`layout/plot.py`). `
 
 Three planted faults were caught: the sampler switch drawn at half width (`tests/faults/sampler_narrow_switch.patch`) by sampler_settle (0.611 LSB at ss_cold), a missing via on the source of the Schmitt trigger's feedback NMOS (`tests/faults/schmitt_feedback_via.patch`) by LVS, and the halving register of the logic left without its reset (`tests/faults/logic_divider_reset.patch`) by logic_reset (2400 unknown bits).
 
-The CI run took 33 min 40 s of wall time and 237 CPU-minutes on 8 cores of the design machine, over the 30 minutes and about 200 CPU-minutes that CI aims at, and the run on d42880a 40 min 29 s and 283 CPU-minutes. Before the severn_ramp configuration starts, the logic, the layout and the flow are built and the three block configurations run (about 8 minutes in all). Each of the eight adc_corners decks then took 633 s to 742 s, adc_typ 679 s, the 40 fine_code runs 4910 s together, the 27 gain_trim runs 1691 s and comp_delay 927 s, timed as the wall time of each run with the machine full. The earlier CI runs took 17 min 20 s and 114 CPU-minutes on 09df28b and 27 min 18 s and 153 CPU-minutes on 73543ef, with less to simulate and on machines whose speed against this one was not measured. The comparator's sleep made the whole-converter decks about a fifth slower, and adc_corners has since restored the usual truncation tolerance, a third faster (`doc/notes/converter-bench-time-limit.md`).
+The CI run took 33 min 40 s of wall time and 237 CPU-minutes on 8 cores of the design machine, over the 30 minutes and about 200 CPU-minutes that CI aims at, and the run on d42880a 40 min 29 s and 283 CPU-minutes. The CI run on b1da18d, whose changes since 8c4f047 are documents, tests and a bench outside CI, gave the same figures in 19 min 39 s and 136 CPU-minutes on 8 cores, within the aim, so the time depends on the machine as much as on the benches, and the item stays open. Before the severn_ramp configuration starts, the logic, the layout and the flow are built and the three block configurations run (about 8 minutes in all). Each of the eight adc_corners decks then took 633 s to 742 s, adc_typ 679 s, the 40 fine_code runs 4910 s together, the 27 gain_trim runs 1691 s and comp_delay 927 s, timed as the wall time of each run with the machine full. The earlier CI runs took 17 min 20 s and 114 CPU-minutes on 09df28b and 27 min 18 s and 153 CPU-minutes on 73543ef, with less to simulate and on machines whose speed against this one was not measured. The comparator's sleep made the whole-converter decks about a fifth slower, and adc_corners has since restored the usual truncation tolerance, a third faster (`doc/notes/converter-bench-time-limit.md`).
 
 The comparator takes the held input and the ramp through source followers into a folded second stage (`doc/notes/comparator-arrangement-trial.md` gives the trial behind the choice), and its second stage sleeps from the frame's decision, or from slot D + 100 for an earlier one, until track rises (`doc/notes/comparator-sleep.md`). Its delay with the Schmitt trigger at the nominal slope reaches 101.5 ns at ss_hot on the extracted netlist (comp_delay at 0.35 V, CI run of 8c4f047), 1.5 ns over the plan's budget of 100 ns, while every code still matches its stop time there. The design target of 80 uV for comp_noise at 125 C is not reached, although the limit is met. At 0.30 V the analog blocks take 54.87 uW at tt in the same run, 4.9 uW over the 50 uW analog line of the plan: the comparator 42.59 uW, the ramp 6.25 uW, the phase sampler 5.74 uW, the Schmitt trigger 0.18 uW, the control buffers 0.11 uW and the sampler under 0.01 uW. The logic has 86 registers and 10 clock gates. Only a halving register, which toggles on the falling edge, and two clock gates see every edge of ph0, the frame timing runs on clocks divided by 2 and 10, and every other register is clocked only at its own events (`doc/notes/logic-power.md`, with a generated table of every register in `doc/notes/logic-power-table.md`). It takes 44.65 uW in the same run, 2.65 uW over the plan's 42 uW. The open items and their reasons are in `signoff/pending`, and each design failure met so far has a note in `doc/notes/`.
 
