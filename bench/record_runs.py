@@ -8,6 +8,10 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import power_up  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/severn_ramp.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -41,56 +45,60 @@ def parse_figures(text):
     return figures
 
 
+def bench_log(config, bench, label, corner, settings):
+    """One command bench through signoff sim with settings in its environment; returns its log and signoff's last line."""
+    out = os.path.join("build", "runs", label)
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", out, "-j", "1"]
+    print(f"{label}: {' '.join(command)} with " + " and ".join(f"{name}={value}" for name, value in settings.items()),
+          flush=True)
+    result = subprocess.run(command, cwd=ROOT, env=dict(os.environ, **settings), capture_output=True, text=True)
+    said = f"signoff said: {result.stdout.strip().splitlines()[-1:]}"
+    try:
+        with open(os.path.join(ROOT, out, "spec", bench, corner, "command.log")) as handle:
+            return handle.read(), said
+    except OSError as error:
+        raise RunError(f"{error}; {said}") from error
+
+
 def signoff_run(label, corner, vin, frames=None):
     """One adc_typ run through signoff sim; returns its figures or its failure."""
-    out = os.path.join("build", "runs", label)
-    command = ["signoff", "sim", CONFIG, "adc_typ", "--corner", corner, "--out", out, "-j", "1"]
-    environment = dict(os.environ, VIN=str(vin))
+    settings = {"VIN": str(vin)}
     if frames:
-        environment["FRAMES"] = str(frames)
-    print(f"{label}: {' '.join(command)} with VIN={vin}" + (f" and FRAMES={frames}" if frames else ""), flush=True)
-    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
-    log = os.path.join(ROOT, out, "spec", "adc_typ", corner, "command.log")
+        settings["FRAMES"] = str(frames)
+    said = ""
     try:
-        with open(log) as handle:
-            return parse_figures(handle.read())
-    except (OSError, RunError) as error:
-        return {"failure": f"{error}; signoff said: {result.stdout.strip().splitlines()[-1:]}"}
+        text, said = bench_log(CONFIG, "adc_typ", label, corner, settings)
+        return parse_figures(text)
+    except RunError as error:
+        return {"failure": f"{error}; {said}" if said else str(error)}
 
 
 def power_up_run(corner, vin):
-    """One power_up run through signoff sim; returns its log's lines or its failure."""
-    out = os.path.join("build", "runs", f"power_up_{corner}")
-    command = ["signoff", "sim", POWER_UP_CONFIG, "power_up", "--corner", corner, "--out", out, "-j", "1"]
-    print(f"power_up_{corner}: {' '.join(command)} with VIN={vin}", flush=True)
-    result = subprocess.run(command, cwd=ROOT, env=dict(os.environ, VIN=str(vin)), capture_output=True, text=True)
-    log = os.path.join(ROOT, out, "spec", "power_up", corner, "command.log")
+    """One power_up run through signoff sim; returns its frame lines and figures or its failure."""
     try:
-        with open(log) as handle:
-            text = handle.read()
-    except OSError as error:
-        return {"failure": f"{error}; signoff said: {result.stdout.strip().splitlines()[-1:]}"}
-    frames = re.findall(r"^frame \d+: .*$", text, re.MULTILINE)
-    figures = {}
+        text, said = bench_log(POWER_UP_CONFIG, "power_up", f"power_up_{corner}", corner, {"VIN": str(vin)})
+    except RunError as error:
+        return {"failure": str(error)}
+    figures = {"frames": re.findall(r"^frame \d+: .*$", text, re.MULTILINE)}
+    if not figures["frames"]:
+        return {"failure": f"power_up printed no frame; {said}"}
     for name in ("settled_stop_ns", "last_step_ns", "first_valid_frame", "first_valid_start_us"):
         match = re.search(rf"^{name} = (-?[0-9.eE+-]+)\s*$", text, re.MULTILINE)
         if not match:
-            return {"failure": f"power_up printed no {name}; signoff said: {result.stdout.strip().splitlines()[-1:]}"}
+            return {"failure": f"power_up printed no {name}; {said}"}
         figures[name] = float(match.group(1))
-    if not frames:
-        return {"failure": "power_up printed no frame"}
-    figures["frames"] = frames
     return figures
 
 
 def power_up_text(rows, vin):
     """Record of the power-up runs: each frame's stop, the first valid frame, and the time to discard."""
-    lines = [f"Input {vin} V through 10 kOhm. The supply rises from 0 V to the corner's supply in 20 ns with no "
-             "initial condition (the transient starts with every node at 0 V), the ideal 2 uA reference sink of "
-             "every bench rises with it, the clock phases run from the start, and reset_n is held low from 20 ps (its falling edge resets the logic's model) until 103.05 ns, so the first frame starts 0.655 us after the supply and "
-             "the frames follow 2.5 us apart. The last frame stands for the settled stop. A frame is valid when its "
-             f"stop and every later one lie within {SETTLE_LIMIT_NS} ns of the last frame's, the bar of make settle.",
-             ""]
+    lines = [f"Input {vin} V through 10 kOhm. The supply rises from 0 V to the corner's supply in "
+             f"{power_up.SUPPLY_RISE_NS:g} ns with no initial condition (the transient starts with every node at 0 V), "
+             "the ideal 2 uA reference sink of every bench rises with it, the clock phases run from the start, and "
+             f"reset_n is held low from 20 ps (its falling edge resets the logic's model) until {power_up.RELEASE_NS} ns, "
+             f"so the first frame starts {power_up.FIRST_START_NS / 1000:.3f} us after the supply and the frames follow "
+             "2.5 us apart. The last frame stands for the settled stop. A frame is valid when its stop and every later "
+             f"one lie within {power_up.SETTLED_NS} ns of the last frame's, the bar of make settle.", ""]
     starts = []
     for corner, figures in rows:
         lines.append(f"## {corner}")
