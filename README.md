@@ -115,7 +115,7 @@ make check
 
 The logic drives the comparator's sleep line (`sleep`, high while the second stage is asleep). In normal mode it rises when the stop is decided, three and a half to four slots after the first sampler edge that sees it, but not before slot D + 100 at any offset trim, or at the start of slot D + 131, where en falls, whichever comes first, so an input above the range sleeps at D + 131. The later start keeps the sleep short at the fast hot corner, where the comparator's cut folding sources drift by gate leakage while it sleeps (`doc/notes/comparator-sleep.md`). It falls at the start of slot D + 133, with track and the ramp reset, because the comparator's bias lines need about 117 slots after a wake to settle (`doc/notes/comparator-sleep.md`). A decision that loads after slot D + 133 leaves it awake. Test frames keep it awake, because a long sleep leaves the comparator off its settled delay for more than a frame after the wake. It resets low, and it comes from a register that changes only on a rising edge of ph0. The wake lies 117 slots ahead of en only while the offset trim is unchanged: after the trim's top six bits fall by N, the next frame's comparator has N slots less to settle, and at ff and 125 C a fall of 30 moved a 0.1 V delay by 1.0 ns (design review, finding A5), so take that frame's code again.
 
-After power-up, the comparator's bias settles over several microseconds, and a frame that starts earlier reads late. Discard the codes of frames that start within 8.2 us of the supply and the reference current coming up. In `make power-up` on 2dac870 (`doc/runs/power-up.md`: 0.30 V, supply and reference rising from 0 V in 20 ns with no initial condition, reset held until 103 ns), a frame starting 5.655 us after the supply read its stop 0.25 ns late at tt, 0.18 ns at ss_cold and 0.61 ns at ff_hot, and every frame from 8.155 us on lay within 0.1 ns of the settled stop at all three corners; frame starts between the two were not tried.
+After power-up, the comparator's bias settles over several microseconds, and a frame that starts earlier reads late. Discard the codes of frames that start within 8.2 us of the supply and the reference current coming up. In `make power-up` on 2dac870 (`doc/runs/power-up.md`: 0.30 V, supply and reference rising from 0 V in 20 ns with no initial condition, reset held until 103 ns), a frame starting 5.655 us after the supply read its stop 0.25 ns late at tt, 0.18 ns at ss_cold and 0.61 ns at ff_hot, and every frame from 8.155 us on lay within 0.1 ns of the settled stop at all three corners; frame starts between the two were not tried (`doc/notes/power-up-first-frames.md`).
 
 Release reset_n 0.3 ns to 2 ns after a rising edge of ph0 as the clock reaches the logic's registers (a reset synchroniser on ph0 does this). The flow times the release's recovery and removal against that window.
 
